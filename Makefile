@@ -1,0 +1,46 @@
+# ossa-spread: build, benches and tests
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := build/signoff/pll.sim
+
+.PHONY: all measure unit test lock ring slotline plots clean
+
+all: measure cosim
+
+include tb/Makefile.inc
+
+measure:
+	$(MAKE) -C model measure
+
+# Unit tests: measurement code and the logic testbench, one closing line for both
+unit: all
+	@set -e; mkdir -p build; \
+	$(MAKE) --no-print-directory -C model unit > build/unit_model.log 2>&1 || true; \
+	$(MAKE) --no-print-directory logic-tb > build/unit_logic.log 2>&1 || true; \
+	cat build/unit_model.log build/unit_logic.log; \
+	tools/tally build/unit_model.log build/unit_logic.log
+
+test: unit
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# Closed loop on transistors at the typical corner, with its plot
+lock: all
+	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'" doc/plots/lock.gp
+
+ring: all
+	$(SIGNOFF) sim signoff/pll.toml ring --corner tt
+
+slotline: all
+	$(SIGNOFF) sim signoff/pll.toml slotline --corner tt
+
+plots:
+	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'" doc/plots/lock.gp
+	gnuplot -e "curves='$(wildcard $(SIM).ring/spec/ring/tt_temp_-40/ring_curves.csv)'" doc/plots/tuning.gp
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+* Settling run at N = 32: the reference side of the loop on transistors, with the oscillator and
+* dividers replaced by a phase model fitted to the transistor oscillator of this corner (vco_fit.spice,
+* written by measure tune). The reference leads the divider by 2 ns at the start.
+
+.param tref_first=58n t_div_first=60n
+
+xcore ref div vctl tap8 refq wide ibc
++ ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b
++ s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
++ vdd 0 pll_core
+
+* CML buffer's bias input
+xibc_load ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* oscillator and divide by 32 as phase
+.include vco_fit.spice
+bdiv_phase div_model 0 v = time < 45n ? 0 : {vdd}/2*(1 + tanh(40*sin(2*pi*((vco_fnom*time + v(vco_phase))/32 - vco_fnom*t_div_first/32))))
+xdiv_inv1 div_model div_b vdd 0 stimulus_inverter
+xdiv_inv2 div_b div vdd 0 stimulus_inverter
+
+.ic v(vctl)={vco_vnom} v(xcore.xlpf.vz)={vco_vnom} v(vco_phase)=0
+
+.options method=trap
+.save v(ref) v(div) i(vvdd) v(vctl) v(swap)
++ v(xcore.xcp.fa_up) v(xcore.xcp.fb_up) v(xcore.xcp.fa_dn) v(xcore.xcp.fb_dn)
+
+.control
+set num_threads=1
+set numdgt=12
+set xtrtol=7
+option klu
+tran 100p 5u 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(ref) v(div) i(vvdd) v(vctl) v(swap) v(xcore.xcp.fa_up) v(xcore.xcp.fb_up) v(xcore.xcp.fa_dn) v(xcore.xcp.fb_dn)
+.endc

@@ -1,0 +1,17 @@
+# Lock transient from the loop bench's trace (t_ref_us, error_ns, vctl_v)
+if (!exists("trace")) trace = 'loop_trace.csv'
+if (!exists("out")) out = 'doc/lock_transient.png'
+set terminal pngcairo size 800,500 font ",10"
+set output out
+set datafile separator ","
+set multiplot layout 2,1
+set ylabel "phase error at PFD (ns)"
+set grid
+unset xlabel
+set format x ""
+plot trace every ::1 using 1:2 with linespoints pt 7 ps 0.4 lc rgb "#1f77b4" notitle
+set xlabel "time (us)"
+set format x "%g"
+set ylabel "vctl (V)"
+plot trace every ::1 using 1:3 with lines lc rgb "#d62728" notitle
+unset multiplot

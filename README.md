@@ -1,0 +1,58 @@
+# ossa-spread
+
+ossa-spread is a ring PLL clock generator for a SKY130 1.8 V system on chip. It multiplies a 25 MHz
+reference by an even ratio N from 16 to 32, giving 400 to 800 MHz in 50 MHz steps, and suppresses the
+reference spur with random pulse position modulation and pulse repetition (4-PPM with 2-PR) on the
+charge pump. Every reference period the pump fires twice, 20 ns apart at half current, and both firings
+move together into one of four slots 5 ns apart chosen by a 15-bit LFSR (Thambidurai, "On Pulse
+Position Modulation and its Application to PLLs for Spur Reduction", sections 2.4.1 to 2.4.3).
+
+```
+ ref ─┬─► pfd ─ up, dn ─► slots (swap crossbar, lines A and B, 8 taps each) ─ a[7:0], b[7:0] ─► cp ─► lpf ─ vctl
+      │    ▲                                                                   ▲ s, swap, ppm, pr, code
+      │    └── div ◄─ counter (÷M) ◄─ div2 ◄─ clk ◄─ vco (follower, ring, 4-bit bank)   │
+      │                                            └─► cmlbuf ─► outp, outn            │
+      └─► logic (lfsr15, modulator) ───────────────────────────────────────────────────┘
+          bias: pump, slot and CML reference currents
+```
+
+The circuits are hand-written ngspice subcircuits on the SKY130 devices, one block a file in
+`analog/`, with `analog/pll.spice` as the top level. The logic is SystemVerilog in `rtl/`, and it runs
+inside the transistor loop through ngspice's `d_cosim` with Icarus. The measurement code is C++17 in
+`model/`. `doc/design_review.rst` keeps the review findings with the test or run that covers each one,
+and `doc/failures.md` the faults met during bring-up.
+
+## Results
+
+RESULTS_TABLE
+
+Only a line `SIGNOFF PASS` at the end of `signoff run` means signed off. Every row that is not met yet,
+and every part of the specification not built yet, is listed in `signoff/pending` with its reason.
+
+## Getting started
+
+The machine needs ngspice 45 with XSPICE `d_cosim` and Icarus' `ivlng`, Icarus Verilog, Yosys, the
+SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Two
+commands set up a fresh machine and run the main job and the tests:
+
+```
+make lock     # the closed loop on transistors at tt, with doc/lock_transient.png
+make test     # unit tests, then signoff run on every configuration in signoff/
+```
+
+`make unit` runs the measurement-code tests and the logic testbench alone. `make ring` and
+`make slotline` run those benches at tt, and `make plots` redraws the plots from the last runs.
+`.ci/run` installs the packages, builds everything and calls `make test`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `analog/` | leaf blocks (`bias pfd slots cp lpf vco div2 counter cmlbuf`) and the top `pll.spice` |
+| `rtl/` | `lfsr15`, `modulator` and the `d_cosim` wrapper `cosim_top` |
+| `bench/` | the command bench `bench/run` and its ngspice decks |
+| `model/` | measurement code (`measure`) and its unit tests |
+| `tb/` | the logic testbench |
+| `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and `pending` |
+| `doc/` | design review, failure notes, datasheet and plots |
+| `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |
