@@ -20,11 +20,15 @@ across its resistor, so its current swung widely. An lvt diode leaves more headr
 **Bank too small for the ff cold corner.** With a 42 fF unit, band 0 could not go below 423 MHz
 at ff and -40 C. A 56 fF unit brings it to 352 MHz.
 
-**Native follower sized without the kit's compatibility mode.** The oscillator was first tuned in
-plain ngspice. The sign-off runs set `ngbehavior=hsa`, as the kit recommends, and under it the
-native nfet_03v3_nvt with its source 1 V above the bulk carries about a third of the current
-(0.30 mA against 0.99 mA at vg 1.2 V, vs 1.0 V, w = 100 um). Band 13 at tt then needed 1.27 V
-for 800 MHz instead of 1.16 V. Every hand run now uses the same start-up file as the sign-off runs.
+**Native follower on a model bin edge.** The oscillator was first tuned in plain ngspice, but the
+sign-off runs set `ngbehavior=hsa`, as the kit recommends. The follower (nfet_03v3_nvt) had
+L = 0.6 um, exactly the edge between two model bins (0.5 to 0.6 um and 0.6 to 0.908 um). Plain
+ngspice takes the short bin there and hsa the long one, which carries 3.3 times less current at
+vg 1.2 V and vs 1.0 V (0.30 mA against 0.99 mA at w = 100 um). The ring supply sagged and band 13 at
+tt reached only 824 MHz instead of 907 MHz. The follower is now w = 42 um, L = 0.55 um, inside the
+short bin where both modes agree, and the fixed current was raised (`xmfix` m = 41) to lower the
+supply gain. Every hand run now uses the sign-off start-up settings, and device lengths are kept
+off bin edges.
 
 ## Slot lines and PFD
 
