@@ -30,7 +30,7 @@ test: unit
 # Closed loop on transistors at the typical corner, with its plot
 lock: all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
-	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'" doc/plots/lock.gp
+	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'; label='loop bench settling run, tt, schematic'" doc/plots/lock.gp
 
 ring: all
 	$(SIGNOFF) sim signoff/pll.toml ring --corner tt
@@ -39,8 +39,8 @@ slotline: all
 	$(SIGNOFF) sim signoff/pll.toml slotline --corner tt
 
 plots:
-	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'" doc/plots/lock.gp
-	gnuplot -e "curves='$(wildcard $(SIM).ring/spec/ring/tt_temp_-40/ring_curves.csv)'" doc/plots/tuning.gp
+	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'; label='loop bench settling run, tt, schematic'" doc/plots/lock.gp
+	gnuplot -e "curves='$(SIM).ring/spec/ring/tt_temp_-40/ring_curves.csv'; label='ring bench, tt 1.8 V -40 C, schematic'" doc/plots/tuning.gp
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 * Divider phase of the whole loop before any reference edge, for the start of the count run
 
-.param tref_first=1u
+.param tref_first=1u t_pump_on=1u
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * dividers replaced by a phase model fitted to the transistor oscillator of this corner (vco_fit.spice,
 * written by measure tune). The reference leads the divider by 2 ns at the start.
 
-.param tref_first=58n t_div_first=60n
+.param tref_first=58n t_div_first=60n t_pump_on=100n
 
 xcore ref div vctl tap8 refq wide ibc
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b

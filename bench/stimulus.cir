@@ -43,15 +43,22 @@ xm3 m3 vdd 0 stimulus_level value=0
 xm4 m4 vdd 0 stimulus_level value=1
 xtrima trim_a vdd 0 stimulus_level value=0
 xtrimb trim_b vdd 0 stimulus_level value=0
-xoff off vdd 0 stimulus_level value=0
 xhold hold vdd 0 stimulus_level value=0
 xppmen ppm_en vdd 0 stimulus_level value=1
 xpren pr_en vdd 0 stimulus_level value=1
 vvhold vhold_src 0 1.1
 rvhold vhold_src vhold 1k
 
-* logic reset, released before the first reference edge
-vrst rst_src 0 pwl(0 0 30n 0 30.2n {vdd})
+* pump held off until its registers have taken a code from the logic
+* They load on the falling edge of refq, so before the first reference edge they hold whatever
+* state they powered up in, and the pump would fire at a random code on the divider's edges.
+voff off_src 0 pwl(0 {vdd} {t_pump_on} {vdd} {t_pump_on+0.2e-9} 0)
+roff off_src off 1k
+
+* power-on reset pulse, released before the first reference edge
+* The reset must fall after time zero, because the logic's asynchronous reset acts on an edge and
+* its outputs stay unknown until then, which the bridges pass on as mid-rail pump codes.
+vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 30n 0 30.2n {vdd})
 rrst rst_src rst_n 1k
 
 * sampler input load on tap8

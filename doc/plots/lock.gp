@@ -3,6 +3,7 @@ if (!exists("trace")) trace = 'loop_trace.csv'
 if (!exists("out")) out = 'doc/lock_transient.png'
 set terminal pngcairo size 800,500 font ",10"
 set output out
+if (exists("label")) set title label
 set datafile separator ","
 set multiplot layout 2,1
 set ylabel "phase error at PFD (ns)"

@@ -3,6 +3,7 @@ if (!exists("curves")) curves = 'ring_curves.csv'
 if (!exists("out")) out = 'doc/tuning_curves.png'
 set terminal pngcairo size 800,500 font ",10"
 set output out
+if (exists("label")) set title label
 set datafile separator ","
 set xlabel "vctl (V)"
 set ylabel "frequency (MHz)"

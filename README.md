@@ -24,7 +24,33 @@ and `doc/failures.md` the faults met during bring-up.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (transistors with junction areas and estimated wire loads),
+none from an extracted layout, and each names the bench of `signoff/pll.toml` that made it. Range
+rows hold at the three corners at -40 C and 125 C, the loop rows at each corner. The figures are
+from `signoff run signoff/pll.toml` of RUN_NAME.
+
+| row | limit | worst figure | where | bench (source) |
+|---|---|---|---|---|
+| range_low | at most 400 MHz | 368 MHz | ff 1.89 V 125 C | ring (schematic) |
+| range_high | at least 800 MHz | 865 MHz | ss 1.71 V -40 C | ring (schematic) |
+| band_overlap | at least 10 % | 42.7 % | ss 1.71 V -40 C | ring (schematic) |
+| divider_top_short, divider_top_long | 32 cycles a div period | 32 in every period, up to 1785 MHz | every corner | ring (schematic) |
+LOOP_ROWS
+| spur, spur_reduction, jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built | | model (pending) |
+| logic_bench, reset_test, flow rows | | not built | | logic (pending) |
+
+The loop bench uses the specification's two-run form, because the whole loop of about 1400
+transistors runs about 2 s a simulated nanosecond and 5 us would take hours. The settling run keeps
+the bias, PFD, slot lines, pump, filter and logic on transistors and replaces the oscillator and
+dividers with a phase model fitted to the transistor oscillator at the same corner (`measure tune`).
+It starts 2 ns off and runs 5 us, and its last 40 periods give `locked`, the static phase error and
+the pump firings. The count run has every block on transistors for fourteen periods, started at the
+fitted lock voltage 0.5 ns off, and shows 32 clock cycles in every divider period and a correction of
+the right sign. It also gives the macro's power. `loop.locked` is 1 only when both runs pass.
+
+![Lock transient](doc/lock_transient.png)
+
+![Tuning curves](doc/tuning_curves.png)
 
 Only a line `SIGNOFF PASS` at the end of `signoff run` means signed off. Every row that is not met yet,
 and every part of the specification not built yet, is listed in `signoff/pending` with its reason.

@@ -86,3 +86,10 @@ simulation has already run"). The phase run is now a separate ngspice process.
 took 72 s for 40 ns (with KLU and `xtrtol=7`), so 5 us would take about 2.5 hours. XSPICE also
 forces `trtol=1` whenever an A device is present, which costs another 30 %; `set xtrtol=7` restores
 the default. The loop bench therefore uses the specification's two-run form.
+
+**Unknown logic outputs at power-up.** The first count runs started with vctl at 1.58 V instead of
+the preset 1.09 V at ss, and the loop spent the fourteen periods re-acquiring from 17 ns of phase
+error. The logic's reset was low from time zero, so its asynchronous reset never saw an edge and
+every output stayed unknown until the reference started. The bridges drive an unknown as mid-rail,
+and the pump read mid-rail codes and ran at start-up. The bench now gives a power-on reset pulse
+that falls after time zero, which clears the outputs within 1 ns.
