@@ -71,7 +71,10 @@ Figures measure_count(const Options& options, std::ostream& notes)
 
     // vctl is sampled a nanosecond ahead of the ref edge, while the pump is idle
     const double vctl_change = value_at(vctl, last - 1e-9) - value_at(vctl, first - 1e-9);
-    const bool correction_ok = (vctl_change > 0) == (error_start > 0) && std::fabs(vctl_change) >= 0.1e-3;
+
+    // A loop that corrects with the right sign shrinks the error. Near lock the vctl move over ten
+    // periods is smaller than the pump's own offsets, so the error itself is judged.
+    const bool correction_ok = std::fabs(error_end) <= 0.8 * std::fabs(error_start);
 
     // supply power, the source current being negative while it delivers
     const double power = -mean_over(supply, first, last) * vdd;

@@ -675,7 +675,7 @@ void test_count()
     Result clear = count_run("count_outside", outside);
     check_figure("count outside", clear, "count_ok", 1, 0);
 
-    // the four combinations of phase error and vctl direction
+    // vctl moves either way while the error shrinks, leading or lagging: the error decides
     CountCase leading;
     leading.div_delay = [](int k) { return -(100 - 6 * (k - 2)) * ps; };
     for (bool lags : {true, false}) {
@@ -688,14 +688,33 @@ void test_count()
             check_figure(name, result, "error_start_ps", lags ? 100 : -100, 1e-3);
             check_figure(name, result, "error_end_ps", lags ? 40 : -40, 1e-3);
             check_figure(name, result, "vctl_change_mv", slope > 0 ? 4 : -4, 1e-6);
-            check_figure(name, result, "correction_ok", lags == (slope > 0) ? 1 : 0, 0);
+            check_figure(name, result, "correction_ok", 1, 0);
         }
     }
 
-    // 0.04 mV is too small a move to count as a correction
+    // an error that grows, lagging (100 to 160 ps) or leading, is no correction
+    for (double sign : {1.0, -1.0}) {
+        CountCase growing;
+        growing.div_delay = [=](int k) { return sign * (100 + 6 * (k - 2)) * ps; };
+        const std::string name = std::string("count_growing_") + (sign > 0 ? "lag" : "lead");
+        Result result = count_run(name, growing);
+        check_figure(name, result, "error_end_ps", sign * 160, 1e-3);
+        check_figure(name, result, "correction_ok", 0, 0);
+    }
+
+    // 100 to 90 ps is too small a move to count as a correction
     CountCase sluggish;
-    sluggish.vctl_per_us = 0.1e-3;
-    check_figure("count sluggish", count_run("count_sluggish", sluggish), "correction_ok", 0, 0);
+    sluggish.div_delay = [](int k) { return (100 - (k - 2)) * ps; };
+    Result slow = count_run("count_sluggish", sluggish);
+    check_figure("count sluggish", slow, "error_end_ps", 90, 1e-3);
+    check_figure("count sluggish", slow, "correction_ok", 0, 0);
+
+    // 100 ps lagging to 40 ps leading overshoots, but with the right sign
+    CountCase overshoot;
+    overshoot.div_delay = [](int k) { return (100 - 14 * (k - 2)) * ps; };
+    Result over = count_run("count_overshoot", overshoot);
+    check_figure("count overshoot", over, "error_end_ps", -40, 1e-3);
+    check_figure("count overshoot", over, "correction_ok", 1, 0);
 
     CountCase reversed;
     reversed.supply_sign = 1;
