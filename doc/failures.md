@@ -93,3 +93,10 @@ error. The logic's reset was low from time zero, so its asynchronous reset never
 every output stayed unknown until the reference started. The bridges drive an unknown as mid-rail,
 and the pump read mid-rail codes and ran at start-up. The bench now gives a power-on reset pulse
 that falls after time zero, which clears the outputs within 1 ns.
+
+**Logic events stepped back over.** At ss the settling run logged "time reversal in Icarus Shim
+VPI" five times, each just after a reference edge, and the bench stopped on the word "Error". When
+ngspice rejects a time step after the co-simulated logic has already advanced, Icarus cannot go
+back, so the logic's event stands up to one rejected step early (12 ps at most in that run). The
+loop bench now counts these events, prints `cosim_reversals` and `cosim_reversal_max_ps`, and fails
+when one exceeds 50 ps.
