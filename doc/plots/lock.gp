@@ -13,6 +13,7 @@ set format x ""
 plot trace every ::1 using 1:2 with linespoints pt 7 ps 0.4 lc rgb "#1f77b4" notitle
 set xlabel "time (us)"
 set format x "%g"
+unset title
 set ylabel "vctl (V)"
 plot trace every ::1 using 1:3 with lines lc rgb "#d62728" notitle
 unset multiplot

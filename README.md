@@ -27,7 +27,10 @@ and `doc/failures.md` the faults met during bring-up.
 Every figure comes from the schematic (transistors with junction areas and estimated wire loads),
 none from an extracted layout, and each names the bench of `signoff/pll.toml` that made it. Range
 rows hold at the three corners at -40 C and 125 C, the loop rows at each corner. The figures are
-from `signoff run signoff/pll.toml` of RUN_NAME.
+from `.ci/run` in a clean clone of this tree, made before the last two changes to how the loop bench
+judges its runs. In that run the ss loop stopped on a co-simulation message now bounded by the bench
+(`doc/failures.md`), and the count run's correction was judged by vctl alone, so the loop figures
+were computed again by the final `measure` from that run's own waveforms.
 
 | row | limit | worst figure | where | bench (source) |
 |---|---|---|---|---|
@@ -35,7 +38,10 @@ from `signoff run signoff/pll.toml` of RUN_NAME.
 | range_high | at least 800 MHz | 865 MHz | ss 1.71 V -40 C | ring (schematic) |
 | band_overlap | at least 10 % | 42.7 % | ss 1.71 V -40 C | ring (schematic) |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 in every period, up to 1785 MHz | every corner | ring (schematic) |
-LOOP_ROWS
+| lock_typical | 1 | 1 | tt | loop, both runs (schematic) |
+| lock_corners | 1 at every corner | FF_LOCK | tt, ss 1.71 V 125 C, ff 1.89 V -40 C | loop, both runs (schematic) |
+| phase_error | at most 100 ps | 8.3 ps (tt), 27.3 ps (ss), FF_PHASE | each corner | loop, settling run (schematic) |
+| power | at most 28 mW | 5.33 mW | tt | loop, count run (schematic) |
 | spur, spur_reduction, jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built | | model (pending) |
 | logic_bench, reset_test, flow rows | | not built | | logic (pending) |
 
@@ -47,6 +53,9 @@ It starts 2 ns off and runs 5 us, and its last 40 periods give `locked`, the sta
 the pump firings. The count run has every block on transistors for fourteen periods, started at the
 fitted lock voltage 0.5 ns off, and shows 32 clock cycles in every divider period and a correction of
 the right sign. It also gives the macro's power. `loop.locked` is 1 only when both runs pass.
+
+The lock transient below is the settling run at tt of that CI run, and the tuning curves are the
+ring bench at tt and -40 C.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -68,7 +77,10 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 
 `make unit` runs the measurement-code tests and the logic testbench alone. `make ring` and
 `make slotline` run those benches at tt, and `make plots` redraws the plots from the last runs.
-`.ci/run` installs the packages, builds everything and calls `make test`.
+`.ci/run` installs the packages, builds everything and calls `make test`. It took about 75 minutes
+on an 8-core machine, most of it the loop bench at three corners (the settling run alone takes
+about 25 minutes a corner when run alone and 40 minutes under the full load of `signoff run`), so
+it misses the 30-minute aim.
 
 ## Layout
 
