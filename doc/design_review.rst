@@ -92,8 +92,8 @@ the schematic unless said otherwise.
      - row fails
      - The swap averages the line widths, UP/DN width difference within 10 ps.
      - The slotline bench gives an UP/DN width difference after the swap of at most 5 ps at tt,
-       while the width grows by 19 ps along line A and 45 ps along line B (listed). The loop bench
-       holds the static phase error (``phase_error``) at every corner.
+       while the width grows by 19 ps along line A and 45 ps along line B (listed). The loop bench's
+       settling run gives a static phase error of 8 ps at tt and 27 ps at ss (``phase_error``).
 
 Second review
 -------------
