@@ -93,7 +93,7 @@ the schematic unless said otherwise.
      - The swap averages the line widths, UP/DN width difference within 10 ps.
      - The slotline bench gives an UP/DN width difference after the swap of at most 5 ps at tt,
        while the width grows by 19 ps along line A and 45 ps along line B (listed). The loop bench's
-       settling run gives a static phase error of 8 ps at tt and 27 ps at ss (``phase_error``).
+       settling run gives a static phase error of 8 ps at tt, 27 ps at ss and 21 ps at ff (``phase_error``).
 
 Second review
 -------------

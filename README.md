@@ -39,8 +39,8 @@ were computed again by the final `measure` from that run's own waveforms.
 | band_overlap | at least 10 % | 42.7 % | ss 1.71 V -40 C | ring (schematic) |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 in every period, up to 1785 MHz | every corner | ring (schematic) |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) |
-| lock_corners | 1 at every corner | 1 at tt and ss; at ff the count run passes (error -612 to -27 ps), the settling run had not finished when this table was written | tt, ss 1.71 V 125 C, ff 1.89 V -40 C | loop, both runs (schematic) |
-| phase_error | at most 100 ps | 8.3 ps (tt), 27.3 ps (ss), ff not finished when written | each corner | loop, settling run (schematic) |
+| lock_corners | 1 at every corner | 1 at tt, ss and ff | tt, ss 1.71 V 125 C, ff 1.89 V -40 C | loop, both runs (schematic) |
+| phase_error | at most 100 ps | 8.3 ps (tt), 27.3 ps (ss), 21.2 ps (ff) | each corner | loop, settling run (schematic) |
 | power | at most 28 mW | 5.33 mW | tt | loop, count run (schematic) |
 | spur, spur_reduction, jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built | | model (pending) |
 | logic_bench, reset_test, flow rows | | not built | | logic (pending) |
@@ -78,10 +78,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/
 `make unit` runs the measurement-code tests and the logic testbench alone. `make ring` and
 `make slotline` run those benches at tt, and `make plots` redraws the plots from the last runs.
 `.ci/run` installs the packages, builds everything and calls `make test`. In the clean-clone run on
-an 8-core machine the ring bench and the tt and ss loops were done within 55 minutes, and the ff loop
-was still running after 85 minutes when this was written, so the whole run takes more than 85 minutes
-and misses the 30-minute aim. Most of it is the loop bench's settling run, about 25 minutes a corner
-alone and 40 to more than 60 minutes under the full load of `signoff run`, the longest at ff.
+an 8-core machine the ring bench and the tt and ss loops were done within 55 minutes and the ff loop after
+about 90, so the whole run takes about 90 minutes and misses the 30-minute aim. Most of it is the loop bench's settling run, about 25 minutes a corner
+alone and 40 to 60 minutes under the full load of `signoff run`, the longest at ff.
 
 ## Layout
 
