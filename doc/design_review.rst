@@ -69,7 +69,7 @@ the schematic unless said otherwise.
      - block cannot work
      - Pump ``off`` during trim and hold, hold through the pump's buffer.
      - ``off`` and ``hold`` steer both currents to the dummy branch, and hold drives vctl through
-       522 to 1107 Ohm (pump bench at ff and ss). The lpf and cp bench with the trim pattern and the
+       522 to 1107 Ohm (hand runs of the pump bench at ff and ss with nominal passives). The lpf and cp bench with the trim pattern and the
        model's cold start are not built yet.
    * - R8
      - After ``trim_fail``, PR on with only tap 0 firing halves the charge.

@@ -12,7 +12,8 @@ uses nfet_01v8_lvt at L = 0.3 um and pfet_01v8_lvt at its shortest length, 0.35 
 **K_vco/f of 1.2 to 2.0 per volt.** The unstarved ring's frequency rose much faster with its supply
 than the loop budget allows, worst at ss and -40 C. We starved the falling edge with an NMOS tail
 and moved most of the ring current into a fixed source beside the follower, which brought the
-figure to 0.6 to 1.1 per volt. It is still above 0.95 at -40 C (ring bench, schematic).
+figure to 0.59 to 0.98 per volt over the corners (ring bench in the clean-clone CI run, schematic).
+It is still 0.98 at tt -40 C and 0.59 at ff 125 C, outside the 0.6 to 0.95 target.
 
 **Reference current moved with corner.** A reference on a standard PMOS diode left only 0.5 V
 across its resistor, so its current swung widely. An lvt diode leaves more headroom.
