@@ -11,15 +11,15 @@ all: measure cosim
 include tb/Makefile.inc
 
 measure:
-	$(MAKE) -C model measure
+	$(MAKE) -C measure measure
 
 # Unit tests: measurement code and the logic testbench, one closing line for both
 unit: all
 	@set -e; mkdir -p build; \
-	$(MAKE) --no-print-directory -C model unit > build/unit_model.log 2>&1 || true; \
+	$(MAKE) --no-print-directory -C measure unit > build/unit_measure.log 2>&1 || true; \
 	$(MAKE) --no-print-directory logic-tb > build/unit_logic.log 2>&1 || true; \
-	cat build/unit_model.log build/unit_logic.log; \
-	tools/tally build/unit_model.log build/unit_logic.log
+	cat build/unit_measure.log build/unit_logic.log; \
+	tools/tally build/unit_measure.log build/unit_logic.log
 
 test: unit
 	@for config in $(CONFIGS); do \

@@ -1,8 +1,8 @@
-# Waveform measurements for the benches, built into ../build/model
+# Waveform measurements for the benches, built into ../build/measure
 
 CXX = g++
 CXXFLAGS = -std=c++17 -O2 -Wall -Wextra -MMD -MP
-BUILD = ../build/model
+BUILD = ../build/measure
 
 SOURCES = wave.cpp edges.cpp options.cpp ring.cpp tune.cpp loop.cpp count.cpp ratio.cpp widths.cpp measure.cpp
 OBJECTS = $(SOURCES:%.cpp=$(BUILD)/%.o)
