@@ -4,22 +4,27 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all measure unit test lock ring slotline plots clean
+.PHONY: all measure model unit test lock ring slotline plots clean
 
-all: measure cosim
+all: measure cosim cosim-logic model
 
 include tb/Makefile.inc
 
 measure:
 	$(MAKE) -C measure measure
 
-# Unit tests: measurement code and the logic testbench, one closing line for both
+# Loop model and logic bench around the Verilated logic
+model:
+	$(MAKE) -C model model
+
+# Unit tests: measurement code, loop model and the logic testbench, one closing line for all
 unit: all
 	@set -e; mkdir -p build; \
 	$(MAKE) --no-print-directory -C measure unit > build/unit_measure.log 2>&1 || true; \
+	$(MAKE) --no-print-directory -C model unit > build/unit_model.log 2>&1 || true; \
 	$(MAKE) --no-print-directory logic-tb > build/unit_logic.log 2>&1 || true; \
-	cat build/unit_measure.log build/unit_logic.log; \
-	tools/tally build/unit_measure.log build/unit_logic.log
+	cat build/unit_measure.log build/unit_model.log build/unit_logic.log; \
+	tools/tally build/unit_measure.log build/unit_model.log build/unit_logic.log
 
 test: unit
 	@for config in $(CONFIGS); do \

@@ -1,7 +1,7 @@
 * ossa-spread top level
 
-* Reference side of the loop: bias, PFD, slot lines, pump and filter
-.subckt pll_core ref div vctl tap8 refq wide ibc
+* Reference side of the loop: bias, PFD, slot lines, sampler, pump and filter
+.subckt pll_core ref div vctl q8 q3 refq wide ibc
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b
 + s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
 + vdd vss
@@ -11,7 +11,9 @@ xbias ibp ibs ibc vdd vss bias
 xpfd ref div up dn vdd vss pfd
 
 xslots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
-+ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 refq wide vdd vss slots
++ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 refq wide vdd vss slots
+
+xsampler tap8 tap3 ref q8 q3 vdd vss sampler
 
 xcp a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 refq s0 s1 swap ppm pr
 + code0 code1 code2 code3 code4 code5 off ibp vctl vhold hold vdd vss cp
@@ -41,16 +43,18 @@ cw20 b4 vss 5f
 cw21 b5 vss 5f
 cw22 b6 vss 5f
 cw23 b7 vss 5f
+cw24 tap8 vss 5f
+cw25 tap3 vss 5f
 .ends pll_core
 
 * The whole macro: the core with the oscillator, dividers and output buffer
-.subckt pll ref div clk outp outn vctl tap8 refq wide
+.subckt pll ref div clk outp outn vctl q8 q3 refq wide
 + band0 band1 band2 band3 m0 m1 m2 m3 m4
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b
 + s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
 + vdd vss
 
-xcore ref div vctl tap8 refq wide ibc
+xcore ref div vctl q8 q3 refq wide ibc
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b
 + s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
 + vdd vss pll_core

@@ -1,4 +1,4 @@
-* Ring oscillator testbench, every band over the control window
+* Ring oscillator testbench, every band over a control staircase
 
 * supplies
 vdd vdd 0 {vdd}
@@ -11,10 +11,9 @@ xmloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 xmloads ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control staircase
-* The 1 kOhm stands in for the output resistance of the pump's replica buffer.
-vstair stair 0 pwl(0 0.5 50n 0.5 51n 0.6 100n 0.6 101n 0.7 150n 0.7 151n 0.8 200n 0.8 201n 0.9
-+ 250n 0.9 251n 1.0 300n 1.0 301n 1.05 350n 1.05 351n 1.1 400n 1.1 401n 1.15 450n 1.15
-+ 451n 1.2 500n 1.2 501n 1.3 550n 1.3)
+* The bench writes vstair and the run times into stair.spice. The 1 kOhm stands in for the
+* output resistance of the pump's replica buffer.
+.include stair.spice
 rpump stair vctl 1k
 
 * band code
@@ -34,8 +33,10 @@ xdiv clk q vdd 0 div2
 xcml clk outp outn ibc vdd 0 cmlbuf
 coutp outp 0 200f
 coutn outn 0 200f
+.ic v(xvco.n1)=0
 
 .options method=trap
+.save v(vctl) v(clk) v(half) v(xvco.vring) i(vvco) v(vddvco)
 
 .control
 set num_threads=1
@@ -49,23 +50,29 @@ set vring8 = none
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $k
   reset
-  tran 10p 550n 0 10p
+
+  * The slowest band runs at about a third of the fastest, so its step can be three times longer
+  * for the same 50 steps a cycle.
+  let tstep = ring_step_top*(1 + (15 - $k)*2/15)
+  let tstop = ring_stop
+  tran $&tstep $&tstop 0 $&tstep
   wrdata ring_band{$k}.dat v(vctl) v(clk)
 
-  * lock-point window, last 30 ns of the 1.1 V step
-  * Each measure is preset to -1 because a failed meas keeps its old value.
+  * window at vhold
+  * Each measure is preset because a failed meas keeps its old value.
   let tfirst = -1
   let tlast = -1
   let ivco = 1
-  meas tran tfirst when v(clk)=v(half) rise=1 td=370n
-  meas tran tlast when v(clk)=v(half) rise=6 td=370n
-  meas tran ivco avg i(vvco) from=370n to=400n
-  meas tran vsupply avg v(vddvco) from=370n to=400n
-  if tfirst < 0 or tlast < 0 or tlast > 400n
-    echo "error: no clock edges at vctl 1.1 V in band $k"
+  let vsupply = -1
+  meas tran tfirst when v(clk)=v(half) rise=1 td=$&ring_hold_from
+  meas tran tlast when v(clk)=v(half) rise=2 td=$&ring_hold_from
+  meas tran ivco avg i(vvco) from=$&ring_hold_from to=$&ring_hold_to
+  meas tran vsupply avg v(vddvco) from=$&ring_hold_from to=$&ring_hold_to
+  if tfirst < 0 or tlast < 0 or tlast > ring_hold_to or ivco > 0 or vsupply < 0
+    echo "error: no clock edges at vhold in band $k"
     set failed = 1
   else
-    let freq = 5/(tlast-tfirst)
+    let freq = 1/(tlast-tfirst)
     let df = abs(freq-800e6)
     let pmw = -ivco*vsupply*1e3
     if df < $bestdf
@@ -76,7 +83,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   if $k = 8
     let vring = -1
-    meas tran vring avg v(xvco.vring) from=370n to=400n
+    meas tran vring avg v(xvco.vring) from=$&ring_hold_from to=$&ring_hold_to
     if vring > 0
       set vring8 = "$&vring"
     end

@@ -1,10 +1,12 @@
 * Settling run at N = 32: the reference side of the loop on transistors, with the oscillator and
 * dividers replaced by a phase model fitted to the transistor oscillator of this corner (vco_fit.spice,
-* written by measure tune). The reference leads the divider by 2 ns at the start.
+* written by measure tune). The divider lags the reference by 0.5 ns at the start. The logic
+* acquires with one firing a period and turns PPM and PR on after 32 periods without wide, near
+* 1.4 us, and the last 40 periods are the hold.
 
-.param tref_first=58n t_div_first=60n t_pump_on=100n
+.param tref_first=58n t_div_first=58.5n
 
-xcore ref div vctl tap8 refq wide ibc
+xcore ref div vctl q8 q3 refq wide ibc
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 trim_a trim_b
 + s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
 + vdd 0 pll_core
@@ -21,7 +23,7 @@ xdiv_inv2 div_b div vdd 0 stimulus_inverter
 .ic v(vctl)={vco_vnom} v(xcore.xlpf.vz)={vco_vnom} v(vco_phase)=0
 
 .options method=trap
-.save v(ref) v(div) i(vvdd) v(vctl) v(swap)
+.save v(ref) v(div) i(vvdd) v(vctl) v(swap) v(ppm) v(off)
 + v(xcore.xcp.fa_up) v(xcore.xcp.fb_up) v(xcore.xcp.fa_dn) v(xcore.xcp.fb_dn)
 
 .control
@@ -29,8 +31,9 @@ set num_threads=1
 set numdgt=12
 set xtrtol=7
 option klu
-tran 100p 5u 0 100p
+tran 100p 4u 0 100p
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref) v(div) i(vvdd) v(vctl) v(swap) v(xcore.xcp.fa_up) v(xcore.xcp.fb_up) v(xcore.xcp.fa_dn) v(xcore.xcp.fb_dn)
+wrdata settle.dat v(ref) v(div) i(vvdd) v(vctl) v(swap) v(ppm) v(off) v(xcore.xcp.fa_up) v(xcore.xcp.fb_up) v(xcore.xcp.fa_dn) v(xcore.xcp.fb_dn)
 .endc

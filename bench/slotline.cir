@@ -1,131 +1,112 @@
-* slotline: pfd and slots at the narrowest lock pulse, swap toggling every period
+* slotline: bias, PFD, slot lines and sampler, with the pump's input cells as the tap load
 
-.param ta_code=31 tb_code=31
+* Codes and modes come from the run's codes file, written by bench/slotline.sh. With
+* start_high = 1 the reference rests high and falls first, so the edge that is timed enters a
+* line that still carries the previous falling edge, as it does in trim mode.
 .param period=40n first_edge=2n
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* ref and div, equal phase, through CMOS inverter pairs
-* The slots take ref from a driver of their own, and div_mid drives a spare
-* to match, so the PFD's ref and div nodes see equal loads and edges.
-vref ref_src 0 pulse(0 {vdd} {first_edge} 200p 200p {period/2-200p} {period})
-vdiv div_src 0 pulse(0 {vdd} {first_edge} 200p 200p {period/2-200p} {period})
-xref1n ref_mid ref_src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref1p ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref2n ref ref_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref2p ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrefs_n ref_slots ref_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrefs_p ref_slots ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiv1n div_mid div_src vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiv1p div_mid div_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdiv2n div div_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdiv2p div div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdivs_n div_spare div_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdivs_p div_spare div_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* swap changes 1 ns after the ref edge and is taken on the falling edge of refq
-vswap swap 0 pulse(0 {vdd} {first_edge+1n} 200p 200p {period-200p} {2*period})
-vtrima trim_a 0 0
-vtrimb trim_b 0 0
-
-* trim codes
-vta0 ta0 0 {vdd*(floor(ta_code/1)-2*floor(ta_code/2))}
-vta1 ta1 0 {vdd*(floor(ta_code/2)-2*floor(ta_code/4))}
-vta2 ta2 0 {vdd*(floor(ta_code/4)-2*floor(ta_code/8))}
-vta3 ta3 0 {vdd*(floor(ta_code/8)-2*floor(ta_code/16))}
-vta4 ta4 0 {vdd*(floor(ta_code/16)-2*floor(ta_code/32))}
-vta5 ta5 0 {vdd*(floor(ta_code/32)-2*floor(ta_code/64))}
-vtb0 tb0 0 {vdd*(floor(tb_code/1)-2*floor(tb_code/2))}
-vtb1 tb1 0 {vdd*(floor(tb_code/2)-2*floor(tb_code/4))}
-vtb2 tb2 0 {vdd*(floor(tb_code/4)-2*floor(tb_code/8))}
-vtb3 tb3 0 {vdd*(floor(tb_code/8)-2*floor(tb_code/16))}
-vtb4 tb4 0 {vdd*(floor(tb_code/16)-2*floor(tb_code/32))}
-vtb5 tb5 0 {vdd*(floor(tb_code/32)-2*floor(tb_code/64))}
-
-* stands in for the bias block
-iibs vdd ibs 10u
-
+xbias ibp ibs ibc vdd vss bias
 xpfd ref div up dn vdd vss pfd
-xslots up dn ref_slots swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
-+ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 refq wide vdd vss slots
+xslots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
++ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 refq wide vdd vss slots
+xsampler tap8 tap3 ref q8 q3 vdd vss sampler
 
-* pump mux inputs and register clocks
-ca0 a0 0 5f
-ca1 a1 0 5f
-ca2 a2 0 5f
-ca3 a3 0 5f
-ca4 a4 0 5f
-ca5 a5 0 5f
-ca6 a6 0 5f
-ca7 a7 0 5f
-cb0 b0 0 5f
-cb1 b1 0 5f
-cb2 b2 0 5f
-cb3 b3 0 5f
-cb4 b4 0 5f
-cb5 b5 0 5f
-cb6 b6 0 5f
-cb7 b7 0 5f
-ctap8 tap8 0 5f
-crefq refq 0 20f
+* pump inputs
+* The taps drive the pump's own select cells, with group A on tap 0 and group B on tap 4
+* as the pump selects them without PPM. ibp sinks into a diode of 15 pump units.
+xsel_a_low a0 a1 a2 a3 vss vdd vss vdd sel_a_low vdd vss cp_select
+xsel_b_low b0 b1 b2 b3 vss vdd vss vdd sel_b_low vdd vss cp_select
+xsel_a_high a4 a5 a6 a7 vss vdd vss vdd sel_a_high vdd vss cp_select
+xsel_b_high b4 b5 b6 b7 vss vdd vss vdd sel_b_high vdd vss cp_select
+xibp_load ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15
+xrefq_load refq refq_b vdd vss cp_inv
 
-.options method=trap
+* div carries a copy of the gate load that the slot lines and the sampler put on ref. up and dn
+* then leave the PFD alike, as the loop holds them at lock, and the widths show the lines alone.
+xdiv_load_n div_load div vss vss sky130_fd_pr__nfet_01v8 w=14.65 l=0.15 ad=4.2485 as=4.2485 pd=29.88 ps=29.88
+xdiv_load_p div_load div vdd vdd sky130_fd_pr__pfet_01v8 w=8.98 l=0.15 ad=2.6042 as=2.6042 pd=18.54 ps=18.54
+cdiv_load div vss 12f
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 10p 325n 0 10p
-let half = v(vdd)[0]/2
-let full = v(vdd)[0]
-set half = "$&half"
-set full = "$&full"
+* CML buffer's bias input
+xibc_load ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-wrdata slotline.dat v(swap) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
+* wire loads as in the core
+cw1 ref vss 20f
+cw2 div vss 10f
+cw5 refq vss 10f
+cw6 up vss 5f
+cw7 dn vss 5f
+cw8 a0 vss 5f
+cw9 a1 vss 5f
+cw10 a2 vss 5f
+cw11 a3 vss 5f
+cw12 a4 vss 5f
+cw13 a5 vss 5f
+cw14 a6 vss 5f
+cw15 a7 vss 5f
+cw16 b0 vss 5f
+cw17 b1 vss 5f
+cw18 b2 vss 5f
+cw19 b3 vss 5f
+cw20 b4 vss 5f
+cw21 b5 vss 5f
+cw22 b6 vss 5f
+cw23 b7 vss 5f
+cw24 tap8 vss 5f
+cw25 tap3 vss 5f
 
-* fifth period, well clear of the start-up
-let t_ref = -1
-let t_up = -1
-let t_up_end = -1
-let t_refs = -1
-let t_refq = -1
-let t_a0 = -1
-let t_tap8 = -1
-meas tran t_ref when v(ref)=$half rise=5
-let t_from = t_ref - 2n
-meas tran t_up when v(up)=$half rise=1 td=$&t_from
-meas tran t_up_end when v(up)=$half fall=1 td=$&t_up
-meas tran t_refs when v(ref_slots)=$half rise=5
-meas tran t_refq when v(refq)=$half rise=1 td=$&t_refs
-meas tran t_a0 when v(a0)=$half rise=1 td=$&t_from
-let t_late = t_a0 + 20n
-meas tran t_tap8 when v(tap8)=$half rise=1 td=$&t_late
-if t_ref < 0 | t_up < 0 | t_up_end < 0 | t_refs < 0 | t_refq < 0 | t_a0 < 0 | t_tap8 < 0
-  echo ERROR: a measure of the slot run found no edge
-  quit 1
-end
-let pfd_pulse_ns = (t_up_end - t_up)*1e9
-let refq_delay_ns = (t_refq - t_refs)*1e9
-let cell_delay_a_ns = (t_tap8 - t_a0)*1e9/8
-print pfd_pulse_ns refq_delay_ns cell_delay_a_ns
+.subckt slotline_inverter a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends slotline_inverter
 
-* Line B reaches tap8 only in trim mode, so we rerun briefly with ref fed
-* into it. The first edge after the operating point runs slow, so we time
-* the second.
-alter vtrimb dc=$full
-tran 10p 100n 0 10p
-let t_b0 = -1
-let t_tap8b = -1
-meas tran t_b0 when v(b0)=$half rise=2
-let t_late = t_b0 + 20n
-meas tran t_tap8b when v(tap8)=$half rise=1 td=$&t_late
-if t_b0 < 0 | t_tap8b < 0
-  echo ERROR: a measure of the trim run found no edge
-  quit 1
-end
-let cell_delay_b_ns = (t_tap8b - t_b0)*1e9/8
-print cell_delay_b_ns
-quit 0
-.endc
-.end
+.subckt slotline_level y vss value=0
+vlevel level vss {value}
+rlevel level y 1k
+.ends slotline_level
+
+* A mode input that the logic switches once, at a time past the run's end when it stays put
+.subckt slotline_step y vss low=0 high=0 at=1
+vlevel level vss pwl(0 {low} {at} {low} {at+200p} {high})
+rlevel level y 1k
+.ends slotline_step
+
+* ref and div at equal phase, each through a driver like the reference's
+vref ref_src 0 pulse({vdd*start_high} {vdd*(1-start_high)} {first_edge} 200p 200p {period/2-200p} {period})
+vdiv div_src 0 pulse({vdd*start_high} {vdd*(1-start_high)} {first_edge} 200p 200p {period/2-200p} {period})
+xref1 ref_src ref_b vdd vss slotline_inverter
+xref2 ref_b ref vdd vss slotline_inverter
+xdiv1 div_src div_b vdd vss slotline_inverter
+xdiv2 div_b div vdd vss slotline_inverter
+
+* swap toggles every period, 1 ns after the reference edge, as the logic drives it
+vswap swap_src 0 pulse(0 {vdd} {first_edge+1n} 200p 200p {period-200p} {2*period})
+xswap1 swap_src swap_b vdd vss slotline_inverter
+xswap2 swap_b swap vdd vss slotline_inverter
+
+* trim codes and modes
+xta0 ta0 vss slotline_level value={vdd*(floor(ta_code/1)-2*floor(ta_code/2))}
+xta1 ta1 vss slotline_level value={vdd*(floor(ta_code/2)-2*floor(ta_code/4))}
+xta2 ta2 vss slotline_level value={vdd*(floor(ta_code/4)-2*floor(ta_code/8))}
+xta3 ta3 vss slotline_level value={vdd*(floor(ta_code/8)-2*floor(ta_code/16))}
+xta4 ta4 vss slotline_level value={vdd*(floor(ta_code/16)-2*floor(ta_code/32))}
+xta5 ta5 vss slotline_level value={vdd*(floor(ta_code/32)-2*floor(ta_code/64))}
+xtb0 tb0 vss slotline_level value={vdd*(floor(tb_code/1)-2*floor(tb_code/2))}
+xtb1 tb1 vss slotline_level value={vdd*(floor(tb_code/2)-2*floor(tb_code/4))}
+xtb2 tb2 vss slotline_level value={vdd*(floor(tb_code/4)-2*floor(tb_code/8))}
+xtb3 tb3 vss slotline_level value={vdd*(floor(tb_code/8)-2*floor(tb_code/16))}
+xtb4 tb4 vss slotline_level value={vdd*(floor(tb_code/16)-2*floor(tb_code/32))}
+xtb5 tb5 vss slotline_level value={vdd*(floor(tb_code/32)-2*floor(tb_code/64))}
+xtrima trim_a vss slotline_step low={vdd*trim_a_on} high={vdd} at={trim_from}
+xtrimb trim_b vss slotline_step low={vdd*trim_b_on} high={vdd} at={trim_from}
+
+* logic inputs
+cq8 q8 0 5f
+cq3 q3 0 5f
+cwide wide 0 5f
+
+* KLU runs these decks about a third faster than the default solver, with the same edge times.
+.options method=trap klu

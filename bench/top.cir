@@ -25,10 +25,14 @@ coutn outn 0 200f
 .options method=trap
 .save v(clk) v(div)
 
+* run length from the bench (top_time.spice), at least four div periods after 30 ns at the corner
+.include top_time.spice
+
 .control
 set num_threads=1
 set numdgt=12
-tran 10p 400n 0 10p
+let tstop = top_stop
+tran 14p $&tstop 0 14p
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(clk) v(div)

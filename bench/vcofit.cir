@@ -37,5 +37,6 @@ set numdgt=12
 tran 10p 450n 0 10p
 set wr_singlescale
 set wr_vecnames
+rusage all
 wrdata vcofit.dat v(vctl) v(clk)
 .endc

@@ -39,9 +39,10 @@ the schematic unless said otherwise.
      - row fails
      - Lines swapped each period by a Manchester-coded LFSR bit, crossbars at the line inputs and
        after the narrowing.
-     - The swap runs in the loop (``swap_pairs_ok`` of the loop bench). The spur bench with five
-       seeds, the one-step trim case and the planted fault with swap held at 0 are not built yet
-       (model).
+     - The swap runs in the loop (``swap_pairs_ok`` of the loop bench). The spur bench runs five
+       mismatch samples at each corner, with the trims that ``slot_trim`` finds through the model's
+       sampler. The planted fault ``swap_stuck`` holds the swap register at 0 and must fail the
+       slotline bench's ``swap_width_diff`` row. The one-step trim case is not built yet.
    * - R4
      - Selects changed on the reference edge cut the first firing short when div leads.
      - margin lost
@@ -53,10 +54,8 @@ the schematic unless said otherwise.
      - Band search held vctl at 0.9 V, so the ring locked where K_vco/f is 2 to 5 per volt.
      - rows fail
      - Native follower with a fixed current beside it, lock point near vctl 1.1 V.
-     - The ring bench prints f and K_vco/f at vctl 1.1 V for the bands nearest 400 and 800 MHz at
-       every corner and both temperature ends. The lock point lies at 1.06 to 1.13 V. K_vco/f is
-       0.59 to 0.98 per volt, so the 0.6 to 0.95 target is missed at tt -40 C and ff 125 C
-       (listed in ``signoff/pending``).
+     - Replaced by R12: the ring bench prints the local K_vco/f at the lock point of the band that
+       band search picks for every ratio, at every corner and temperature end.
    * - R6
      - Passive corners and a 15 % I_cp R spread break margin and bandwidth at N = 16.
      - rows fail at corners
@@ -69,19 +68,23 @@ the schematic unless said otherwise.
      - block cannot work
      - Pump ``off`` during trim and hold, hold through the pump's buffer.
      - ``off`` and ``hold`` steer both currents to the dummy branch, and hold drives vctl through
-       522 to 1107 Ohm (hand runs of the pump bench at ff and ss with nominal passives). The lpf and cp bench with the trim pattern and the
-       model's cold start are not built yet.
+       the pump's buffer. The model's cold start showed vctl still 48.5 mV from vhold 1 us after
+       hold from a cold filter, so band search now waits 4 us before it counts. The model's cold
+       start prints the largest distance in any count window (row ``hold_settle``, at most 20 mV).
+       The lpf and cp bench with the trim pattern is not built yet.
    * - R8
      - After ``trim_fail``, PR on with only tap 0 firing halves the charge.
      - rows fail in the fallback
      - Code N/2 only while the repeat firing is enabled.
-     - The modulator gives code N/2 only while ``pr`` is set (logic testbench). The trim-fail case
-       of the logic bench and the model are not built yet.
+     - The modulator gives code N/2 only while ``pr`` is set, and ``pll_logic`` forces PPM and PR
+       off after ``trim_fail``. The logic bench's three trim-fail cases check trim_fail = 1, ppm =
+       0, pr = 0 and code N after lock, and the planted fault ``pr_after_trim_fail`` must fail them.
+       The model prints the least margin and bandwidth after a failed trim (``pm_fallback_*``).
    * - R9
      - Band search takes 8.4 us, not the 6 us budgeted.
      - margin lost
      - Budget re-made: band search 8.4 us, acquisition 5 us.
-     - Not built yet: the model's cold start prints each phase's duration.
+     - The model bench's cold start prints each phase's duration at every corner.
    * - R10
      - Recomputed jitter is 8 to 12 ps against a 7 ps target.
      - margin lost
@@ -124,14 +127,18 @@ A second reading of the plan found five more cases. They are numbered S1 to S5.
      - row fails
      - Also sample tap 3 on the reference edge and treat a high as too long. Model the sampler on
        the waveform.
-     - Not built yet: the sampler and ``slot_trim`` (listed in ``signoff/pending``).
+     - ``sampler`` samples tap 8 and tap 3 on the reference edge (sampler bench rows
+       ``sampler_offset`` and ``sampler_window``), and ``slot_trim`` treats q3 as too long. The
+       logic testbench and the logic bench trim a line near two periods and raise ``trim_fail``.
+       The model samples the lines' waveforms with the sampler's measured offset.
    * - S3
      - A ``wide_clr`` driven by the logic can hold the lock detector's input clear for ever.
      - block cannot work
      - ``wide_clr`` removed. ``slots`` copies the latch to a register on each falling edge of
        ``refq`` and then clears it.
      - ``slots`` has no ``wide_clr``. A hand run at tt keeps ``wide`` at 0 with div 1 ns late and
-       sets it with div 3 ns late. ``lock_detect`` is not built yet.
+       sets it with div 3 ns late. ``lock_detect`` reads the register at each reference edge, and
+       the logic bench's 5 ns step loses and regains lock.
    * - S4
      - Nothing returns the extracted pump to the loop, so 2 fC of layout charge could break the
        phase error row unseen.
@@ -144,4 +151,94 @@ A second reading of the plan found five more cases. They are numbered S1 to S5.
      - row fails
      - ``model.jitter_ps`` is the worst over every ratio. The ring must reach -97 dBc/Hz at 1 MHz
        at 800 MHz and -103 dBc/Hz at 400 MHz.
-     - Not built yet: the model.
+     - Not built yet: the model's jitter by source (listed in ``signoff/pending``). The model's
+       margin and bandwidth already cover every ratio.
+
+After the first closed loop
+---------------------------
+
+The first closed loop was read as a design review, with its netlists, benches, measurement code and
+plots, and its regression run was repeated on a clean clone. The cases below came from that reading
+and are numbered R12 to R20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R12
+     - Every band was flat from vctl 0.5 V to about 1.0 V, because a vdd-referred fixed current
+       set the ring supply until the follower turned on. Band search put 800 MHz on the knee (band
+       14 at tt -40 C, K_vco/f about 0.2 per volt), and the range rows counted the flat part.
+     - rows fail
+     - Every current of the oscillator is a copy of one set by vctl (a native device and a
+       ``res_high_po`` resistor), so the ring tunes as a current-fed ring over the whole range and
+       no current follows vdd. A band counts only where its local K_vco/f lies within 0.5 to 1.15
+       per volt.
+     - Ring bench at every corner and temperature end: range and overlap over that span, the local
+       K_vco/f at the band rule's lock point for every ratio (rows ``kvco_lock_low`` and
+       ``kvco_lock_high``) and the supply pushing at 800 MHz. The model takes its gain from the same
+       points (``params_ring``).
+   * - R13
+     - The regression took 83 minutes on 8 cores at landing, most of it the loop's 5 us settling
+       run.
+     - project cannot land
+     - Settling run from a 0.5 ns step for 4 us, count run of ten periods, divider-phase run
+       stopped at its first edge, and the model's block parts run side by side. ``signoff`` queues
+       runs in the order of the locked rows, so the loop cannot be started first. The whole run is
+       still over the aim (``signoff/pending``, ``ci_time``).
+     - ``doc/ci_time.md`` from the clean-clone run.
+   * - R14
+     - The slot-line and pump benches fed their blocks from ideal currents, which added a supply
+       term and dropped the resistor's corner spread.
+     - model rows wrong at corners
+     - Every bench that feeds the model uses the ``bias`` block with its real loads.
+     - Slotline, pump, sampler and divider benches, and every ``params_*`` part of the model's
+       parameter file.
+   * - R15
+     - The count run passed when the error shrank by 20%, which a silent pump or one of the wrong
+       sign can give.
+     - a lock row can pass unsupported
+     - The count run judges the pump's net charge into the filter in every period against the
+       pump current times the phase error (sign, and 0.5 to 2 times the size).
+     - ``measure count`` with unit tests of a silent pump, a pump of the wrong sign and one of half
+       and double the size; loop bench ``correction_ok``.
+   * - R16
+     - Up and down steering gates were driven unlike, and the unit sources and the up path's
+       replica mirrors were small, so up and down mismatched by about 1.5 fC and 3.5% sigma.
+     - row at risk
+     - Up and down paths drawn alike (drivers, gate loads, mirrors of four times the reference),
+       6 um long unit sources, and ``mult`` beside ``m`` so that an array's mismatch is modelled.
+     - Pump bench row ``pump_match`` with five samples at every corner; the model's static phase
+       error at every ratio with each sample (row ``static_phase_error``).
+   * - R17
+     - Running the spur, model and loop benches again on the extracted pump would double CI.
+     - project cannot land
+     - The drawn pump will get its ``layout`` key in ``pll.toml``.
+     - Not built yet: the drawn pump (listed in ``signoff/pending``).
+   * - R18
+     - Band search raised ``band_fail`` where the band could still lock (band 15 at ss near 710
+       MHz at vhold).
+     - row fails
+     - The nearest band is kept, and ``band_fail`` is raised only when the count shows the band more
+       than 12% off, which with a 32-period window means 5 counts or more.
+     - Logic testbench (counts of 27, 28, 36 and 37) and the logic bench's case with the target 8%
+       above band 15.
+   * - R19
+     - From a 2 ns step the slow tail near the filter zero left about 80 ps at ss when the hold
+       began, so the hold's mean was mostly tail.
+     - row judged wrong
+     - Step and length sized at the slowest corner, and the tail left at the hold fitted and
+       printed.
+     - Loop bench ``tail_ps`` (row ``settle_tail``, at most 10 ps).
+   * - R20
+     - The CI table counted benches, not CPU, so a fault on a spur row or the spur samples alone
+       could exceed the time.
+     - project cannot land
+     - Budget in CPU minutes under load, benches that measure only what their model run needs,
+       faults on short rows.
+     - ``doc/ci_time.md``.

@@ -14,13 +14,16 @@ const char* const usage =
     "               --clk COL --vctl COL [--curves CSV] [--threshold V] FILE...\n"
     "  measure loop --vdd V --fref HZ --n N --periods P --ref COL --div COL --clk COL\n"
     "               --supply COL --vctl COL --fa-up COL --fb-up COL --fa-dn COL --fb-dn COL\n"
-    "               --swap COL [--clk-ratio R] [--trace CSV] [--threshold V] FILE\n"
+    "               --swap COL --tail-from-us T [--clk-ratio R] [--trace CSV] [--threshold V] FILE\n"
+    "  measure agree --transistor CSV --model CSV --step-ns NS --from-us T --fref HZ\n"
     "  measure count --vdd V --fref HZ --n N --periods P --ref COL --div COL --clk COL\n"
-    "                --supply COL --vctl COL [--threshold V] FILE\n"
+    "                --supply COL --vctl COL --vz COL --cz F --cp F --icp A --start-ns NS\n"
+    "                [--trace CSV] [--threshold V] FILE\n"
     "  measure ratio --vdd V --clk COL --div COL --from-ns T [--threshold V] FILE\n"
     "  measure tune --vdd V --steps V0,V1,... --step-ns NS --window-ns NS --clk COL --vctl COL\n"
     "               --fnom HZ --node NODE --control NODE --spice OUT [--threshold V] FILE\n"
-    "  measure widths --vdd V --cell-ns NS --swap COL --a COL,... --b COL,... [--threshold V] FILE\n";
+    "  measure widths --vdd V --cell-ns NS --swap COL --up COL --dn COL --a COL,... --b COL,...\n"
+    "                 [--from-ns T] [--threshold V] FILE\n";
 
 std::string format(double value)
 {
@@ -50,12 +53,15 @@ int run_measure(const std::vector<std::string>& arguments, std::ostream& out, st
             figures = measure_loop(
                 parse_options(mode, rest, {"vdd", "threshold", "fref", "n", "periods", "ref", "div", "clk",
                                            "supply", "vctl", "fa-up", "fb-up", "fa-dn", "fb-dn", "swap",
-                                           "clk-ratio", "trace"}),
+                                           "clk-ratio", "trace", "tail-from-us"}),
                 notes);
+        } else if (mode == "agree") {
+            figures = measure_agree(parse_options(mode, rest, {"transistor", "model", "step-ns", "from-us", "fref"}),
+                                    notes);
         } else if (mode == "count") {
             figures = measure_count(
                 parse_options(mode, rest, {"vdd", "threshold", "fref", "n", "periods", "ref", "div", "clk",
-                                           "supply", "vctl"}),
+                                           "supply", "vctl", "vz", "cz", "cp", "icp", "start-ns", "trace"}),
                 notes);
         } else if (mode == "ratio") {
             figures = measure_ratio(parse_options(mode, rest, {"vdd", "threshold", "clk", "div", "from-ns"}), notes);
@@ -66,7 +72,7 @@ int run_measure(const std::vector<std::string>& arguments, std::ostream& out, st
                 notes);
         } else if (mode == "widths") {
             figures = measure_widths(
-                parse_options(mode, rest, {"vdd", "threshold", "cell-ns", "swap", "a", "b"}), notes);
+                parse_options(mode, rest, {"vdd", "threshold", "cell-ns", "swap", "up", "dn", "a", "b", "from-ns"}), notes);
         } else {
             throw MeasureError("unknown mode '" + mode + "'\n" + usage);
         }

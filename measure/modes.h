@@ -12,6 +12,7 @@ using Figures = std::vector<std::pair<std::string, double>>;
 
 Figures measure_ring(const Options& options, std::ostream& notes);
 Figures measure_loop(const Options& options, std::ostream& notes);
+Figures measure_agree(const Options& options, std::ostream& notes);
 Figures measure_count(const Options& options, std::ostream& notes);
 Figures measure_ratio(const Options& options, std::ostream& notes);
 Figures measure_tune(const Options& options, std::ostream& notes);

@@ -6,6 +6,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <initializer_list>
 
 namespace {
 
@@ -16,6 +17,39 @@ struct Tap {
     double mean(int state) const { return sum[state] / count[state]; }
     double mean() const { return (sum[0] + sum[1]) / (count[0] + count[1]); }
 };
+
+// Mean of the line means that hold pulses in the given swap state, NaN when none does
+double mean_of(std::initializer_list<std::pair<const Tap*, int>> parts)
+{
+    double total = 0;
+    int used = 0;
+    for (const auto& [tap, state] : parts) {
+        if (tap->count[state] == 0)
+            continue;
+        total += tap->mean(state);
+        ++used;
+    }
+    return used > 0 ? total / used : std::nan("");
+}
+
+// Mean width of every whole high pulse of a signal that rises after from
+double mean_width(const Signal& signal, double threshold, double from, const std::string& name)
+{
+    const std::vector<double> rises = rising_edges(signal, threshold);
+    const std::vector<double> falls = falling_edges(signal, threshold);
+    double sum = 0;
+    int count = 0;
+    for (double rise : rises) {
+        const auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
+        if (fall == falls.end() || rise < from)
+            continue;
+        sum += *fall - rise;
+        ++count;
+    }
+    if (count == 0)
+        throw MeasureError("widths: no whole pulse on " + name);
+    return sum / count;
+}
 
 }  // namespace
 
@@ -34,10 +68,14 @@ Figures measure_widths(const Options& options, std::ostream& notes)
 
     const Wave wave = read_wave(options.files.front());
     const Signal swap = wave.signal(options.text("swap"));
+    const double from = std::max(wave.start(), options.number_or("from-ns", -1e9) * 1e-9);
+    const double input_diff = mean_width(wave.signal(options.text("up")), threshold, from, options.text("up"))
+                              - mean_width(wave.signal(options.text("dn")), threshold, from, options.text("dn"));
     const size_t taps = names[0].size();
     std::vector<Tap> lines[2] = {std::vector<Tap>(taps), std::vector<Tap>(taps)};
 
-    // every high pulse, with swap read one nanosecond before the pulse entered the line
+    // every high pulse that entered the line after --from-ns, with swap read one nanosecond
+    // before it entered
     for (int line = 0; line < 2; ++line) {
         for (size_t k = 0; k < taps; ++k) {
             const Signal tap = wave.signal(names[line][k]);
@@ -48,7 +86,7 @@ Figures measure_widths(const Options& options, std::ostream& notes)
             for (double rise : rises) {
                 const auto fall = std::upper_bound(falls.begin(), falls.end(), rise);
                 const double sample = rise - k * cell - 1e-9;
-                if (fall == falls.end() || sample < wave.start()) {
+                if (fall == falls.end() || sample < from) {
                     ++skipped;
                     continue;
                 }
@@ -59,11 +97,9 @@ Figures measure_widths(const Options& options, std::ostream& notes)
 
             if (skipped > 0)
                 notes << "widths: " << skipped << " pulses of " << names[line][k]
-                      << " cut off by the ends of the run\n";
-            for (int state = 0; state < 2; ++state)
-                if (lines[line][k].count[state] == 0)
-                    throw MeasureError("widths: no pulse on " + names[line][k] + " with swap = "
-                                       + std::to_string(state));
+                      << " left out, before --from-ns or cut off by the end of the run\n";
+            if (lines[line][k].count[0] + lines[line][k].count[1] == 0)
+                throw MeasureError("widths: no whole pulse on " + names[line][k]);
         }
     }
 
@@ -76,16 +112,23 @@ Figures measure_widths(const Options& options, std::ostream& notes)
         figures.push_back({std::string("width_change_") + line_names[line] + "_ps",
                            (lines[line][taps - 1].mean() - lines[line][0].mean()) * 1e12});
 
-    // Line A carries up while swap = 0 and down while swap = 1
+    // Line A carries up while swap = 0 and down while swap = 1. Each of up and down is the plain
+    // mean of the line means that it has, so that a swap stuck at one state gives the difference
+    // between the lines rather than no figure. The difference that up and dn bring from the PFD
+    // is taken off, which leaves what the lines and the swap add.
     const std::vector<Tap>& a = lines[0];
     const std::vector<Tap>& b = lines[1];
-    double updn_diff_max = 0;
+    double swap_diff_max = 0;
     for (size_t k = 0; k < taps; ++k) {
-        const double up = (a[k].mean(0) + b[k].mean(1)) / 2;
-        const double dn = (b[k].mean(0) + a[k].mean(1)) / 2;
-        updn_diff_max = std::max(updn_diff_max, std::fabs(up - dn));
+        const double up = mean_of({{&a[k], 0}, {&b[k], 1}});
+        const double dn = mean_of({{&b[k], 0}, {&a[k], 1}});
+        if (std::isnan(up) || std::isnan(dn))
+            throw MeasureError("widths: tap " + std::to_string(k) + " saw no " + (std::isnan(up) ? "up" : "down")
+                               + " pulse on either line");
+        swap_diff_max = std::max(swap_diff_max, std::fabs(up - dn - input_diff));
     }
-    figures.push_back({"updn_diff_max_ps", updn_diff_max * 1e12});
+    figures.push_back({"pfd_width_diff_ps", input_diff * 1e12});
+    figures.push_back({"swap_width_diff_ps", swap_diff_max * 1e12});
 
     return figures;
 }

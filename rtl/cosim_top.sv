@@ -1,61 +1,73 @@
-// Logic wrapper for d_cosim, with one input and one output vector
-//
-// | d_in | signal        | d_out | signal    |
-// |------|---------------|-------|-----------|
-// | 0    | ref           | 1:0   | s         |
-// | 1    | rst_n         | 2     | swap      |
-// | 2    | ppm_en        | 3     | ppm       |
-// | 3    | pr_en         | 4     | pr        |
-// | 8:4  | M = N/2, 8-16 | 10:5  | code      |
+// pll_logic for d_cosim, with one input and one output vector
 
 `timescale 1ns/1ps
 
 module cosim_top (
-    input  logic [8:0]  d_in,
-    output logic [10:0] d_out
+    input  logic [18:0] d_in,
+    output logic [31:0] d_out
 );
 
-    logic [8:0] level;
-    logic       ref_clk;
-    logic       rst_n_async;
-    logic [1:0] reset_sync;
+    logic [18:0] level;
+
+    // adc_bridge sends x while an input sits between its thresholds, and Verilog takes 0-x-1 as
+    // two rising edges. We read x as 0 to keep one edge a crossing.
+    always_comb
+        for (int i = 0; i < 19; i++)
+            level[i] = (d_in[i] === 1'b1);
+
+    logic [3:0] band;
+    logic [5:0] ta;
+    logic [5:0] tb;
+    logic       trim_a;
+    logic       trim_b;
     logic [1:0] s;
     logic       swap;
     logic       ppm;
     logic       pr;
     logic [5:0] code;
+    logic       off;
+    logic       hold;
+    logic       locked;
 
-    // adc_bridge sends x while an input sits between its thresholds, and
-    // Verilog takes 0-x-1 as two rising edges. We read x as 0 to keep one
-    // edge a crossing.
-    always_comb
-        for (int i = 0; i < 9; i++)
-            level[i] = (d_in[i] === 1'b1);
+    // The register read-back, M and the failure flags have no place in the 32-bit output vector.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [7:0] rdata;
+    logic [4:0] m;
+    logic       band_fail;
+    logic       trim_fail;
+    /* verilator lint_on UNUSEDSIGNAL */
 
-    assign ref_clk     = level[0];
-    assign rst_n_async = level[1];
-
-    // reset synchroniser
-    always_ff @(posedge ref_clk or negedge rst_n_async) begin
-        if (!rst_n_async)
-            reset_sync <= 2'b00;
-        else
-            reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    modulator u_modulator (
-        .ref_clk (ref_clk),
-        .rst_n   (reset_sync[1]),
-        .ppm_en  (level[2]),
-        .pr_en   (level[3]),
-        .ratio   ({level[8:4], 1'b0}),
-        .s       (s),
-        .swap    (swap),
-        .ppm     (ppm),
-        .pr      (pr),
-        .code    (code)
+    pll_logic u_logic (
+        .ref_clk   (level[0]),
+        .rst_n     (level[1]),
+        .div       (level[2]),
+        .wide      (level[3]),
+        .q8        (level[4]),
+        .q3        (level[5]),
+        .we        (level[6]),
+        .addr      (level[10:7]),
+        .wdata     (level[18:11]),
+        .rdata     (rdata),
+        .band      (band),
+        .m         (m),
+        .ta        (ta),
+        .tb        (tb),
+        .trim_a    (trim_a),
+        .trim_b    (trim_b),
+        .s         (s),
+        .swap      (swap),
+        .ppm       (ppm),
+        .pr        (pr),
+        .code      (code),
+        .off       (off),
+        .hold      (hold),
+        .locked    (locked),
+        .band_fail (band_fail),
+        .trim_fail (trim_fail)
     );
 
-    assign d_out = {code, pr, ppm, swap, s};
+    // ngspice's Icarus bridge hangs with more than 32 output bits, so m, band_fail and trim_fail
+    // stay inside. A bench drives M itself and reads the failures through the model.
+    assign d_out = {locked, hold, off, code, pr, ppm, swap, s, trim_b, trim_a, tb, ta, band};
 
 endmodule

@@ -1,4 +1,4 @@
-// Self-checking testbench for lfsr15, modulator and cosim_top
+// Self-checking testbench for lfsr15, modulator and cosim_modulator
 
 `timescale 1ns/1ps
 
@@ -38,7 +38,7 @@ module tb_modulator;
         .code    (code)
     );
 
-    cosim_top wrapper (
+    cosim_modulator wrapper (
         .d_in  (d_in),
         .d_out (d_out)
     );

@@ -6,11 +6,11 @@ set output out
 if (exists("label")) set title label
 set datafile separator ","
 set multiplot layout 2,1
-set ylabel "phase error at PFD (ns)"
+set ylabel "phase error at PFD (ps)"
 set grid
 unset xlabel
 set format x ""
-plot trace every ::1 using 1:2 with linespoints pt 7 ps 0.4 lc rgb "#1f77b4" notitle
+plot trace every ::1 using 1:($2*1000) with linespoints pt 7 ps 0.4 lc rgb "#1f77b4" notitle
 set xlabel "time (us)"
 set format x "%g"
 unset title

@@ -344,67 +344,135 @@ std::string write_band(const std::string& name, const std::vector<double>& steps
     return path;
 }
 
+const std::string ring_steps = "0.7,0.8,0.9,1.0,1.05,1.1,1.15,1.2,1.25,1.3";
+
 std::vector<std::string> ring_command(const std::vector<std::string>& files, const std::string& vhold = "1.1")
 {
-    std::vector<std::string> arguments{"ring", "--vdd", "1.8", "--steps", "0.9,1.1,1.3", "--step-ns", "50",
+    std::vector<std::string> arguments{"ring", "--vdd", "1.8", "--steps", ring_steps, "--step-ns", "50",
                                        "--window-ns", "30", "--vhold", vhold, "--clk", "v(clk)", "--vctl",
                                        "v(vctl)"};
     arguments.insert(arguments.end(), files.begin(), files.end());
     return arguments;
 }
 
+// A band that is nearly flat (0.2 per volt) up to a knee at 0.9 V and has K_vco/f = slope above it,
+// with hold_mhz at vctl 1.1 V
+struct KneeBand {
+    double hold_mhz;
+    double slope;
+
+    double mhz(double v) const
+    {
+        const double knee = hold_mhz * std::exp(slope * (0.9 - 1.1));
+        return v < 0.9 ? knee * std::exp(0.2 * (v - 0.9)) : hold_mhz * std::exp(slope * (v - 1.1));
+    }
+    double span_low() const { return mhz(0.9); }
+    double span_high() const { return mhz(1.3); }
+};
+
+std::string write_knee_band(const std::string& name, const KneeBand& band)
+{
+    const std::vector<double> steps{0.7, 0.8, 0.9, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3};
+    std::vector<double> mhz;
+    for (double v : steps)
+        mhz.push_back(band.mhz(v));
+    return write_band(name, steps, mhz);
+}
+
+void check_knee_set(const std::string& what, const std::vector<KneeBand>& set, const std::vector<int>& bands_by_ratio)
+{
+    std::vector<std::string> files;
+    for (size_t k = 0; k < set.size(); ++k)
+        files.push_back(write_knee_band(what + std::to_string(k) + ".dat", set[k]));
+    const Result result = measure(what, ring_command(files));
+
+    // the flat part below the knee must not count
+    double low = set.front().span_low(), high = set.front().span_high();
+    double overlap = 1e9;
+    for (size_t k = 0; k < set.size(); ++k) {
+        low = std::min(low, set[k].span_low());
+        high = std::max(high, set[k].span_high());
+        if (k + 1 < set.size()) {
+            const KneeBand& a = set[k];
+            const KneeBand& b = set[k + 1];
+            const double shared = std::min(a.span_high(), b.span_high()) - std::max(a.span_low(), b.span_low());
+            const double narrower = std::min(a.span_high() - a.span_low(), b.span_high() - b.span_low());
+            overlap = std::min(overlap, 100 * shared / narrower);
+        }
+    }
+    check_figure(what, result, "f_low_mhz", low, 1e-3 * low);
+    check_figure(what, result, "f_high_mhz", high, 1e-3 * high);
+    check_figure(what, result, "overlap_min_pct", overlap, 0.05);
+
+    double least = 1e9, most = -1e9;
+    for (int ratio = 16, i = 0; ratio <= 32; ratio += 2, ++i) {
+        const KneeBand& band = set[bands_by_ratio[i]];
+        const std::string suffix = "_n" + std::to_string(ratio);
+        const double vlock = 1.1 + std::log(ratio * 25 / band.hold_mhz) / band.slope;
+        check_figure(what, result, "band" + suffix, bands_by_ratio[i], 0);
+        check_figure(what, result, "vlock" + suffix + "_v", vlock, 1e-3);
+        check_figure(what, result, "kvco" + suffix + "_per_v", band.slope, 0.02 * band.slope);
+        least = std::min(least, band.slope);
+        most = std::max(most, band.slope);
+    }
+    check_figure(what, result, "kvco_lock_min_per_v", least, 0.02 * least);
+    check_figure(what, result, "kvco_lock_max_per_v", most, 0.02 * most);
+}
+
 void test_ring()
 {
-    const std::vector<double> steps{0.9, 1.1, 1.3};
-    const std::string band_low = write_band("ring_low.dat", steps, {350, 400, 450});
-    const std::string band_mid = write_band("ring_mid.dat", steps, {420, 500, 600});
-    const std::string band_top = write_band("ring_top.dat", steps, {560, 790, 900});
-    const std::string band_gap = write_band("ring_gap.dat", steps, {460, 500, 600});
-    const std::string band_dead = write_band("ring_dead.dat", steps, {420, 500, 0});
+    // Band search picks by frequency at vhold: 400 to 500 MHz in band 0, 550 and 600 in band 1,
+    // 650 to 750 in band 2 and 800 in band 3. The flattest lock comes first in one set, last in the other.
+    check_knee_set("ring_knee_a", {{440, 0.9}, {570, 0.6}, {690, 1.0}, {820, 0.7}}, {0, 0, 0, 1, 1, 2, 2, 2, 3});
+    check_knee_set("ring_knee_b", {{440, 1.0}, {570, 0.7}, {690, 0.9}, {820, 0.6}}, {0, 0, 0, 1, 1, 2, 2, 2, 3});
 
-    // bands in rising order
-    std::vector<std::string> arguments = ring_command({band_low, band_mid, band_top});
+    const std::string band0 = write_knee_band("ring_b0.dat", {440, 0.9});
+    const std::string band1 = write_knee_band("ring_b1.dat", {570, 0.6});
+    const std::string band2 = write_knee_band("ring_b2.dat", {690, 1.0});
+    const std::string band3 = write_knee_band("ring_b3.dat", {820, 0.7});
+
+    std::vector<std::string> arguments = ring_command({band0, band1, band2, band3});
     arguments.push_back("--curves");
     arguments.push_back(scratch + "/ring_curves.csv");
-    Result up = measure("ring rising", arguments);
-    check_figure("ring rising", up, "f_low_mhz", 350, 1e-3);
-    check_figure("ring rising", up, "f_high_mhz", 900, 1e-3);
-    // overlaps 30 of 100 and 40 of 180 MHz
-    check_figure("ring rising", up, "overlap_min_pct", 22.2222, 1e-3);
-    check_figure("ring rising", up, "band400", 0, 0);
-    check_figure("ring rising", up, "f400_mhz", 400, 1e-3);
-    // (450 - 350) / (0.4 x 400)
-    check_figure("ring rising", up, "kvco400_per_v", 0.625, 1e-5);
-    check_figure("ring rising", up, "band800", 2, 0);
-    check_figure("ring rising", up, "f800_mhz", 790, 1e-3);
-    // (900 - 560) / (0.4 x 790)
-    check_figure("ring rising", up, "kvco800_per_v", 1.0759494, 1e-5);
-
+    Result curves_run = measure("ring curves", arguments);
+    check("ring curves: runs", curves_run.status == 0, curves_run.notes);
     const std::string curves = slurp(scratch + "/ring_curves.csv");
-    check("ring curves: header and nine rows", std::count(curves.begin(), curves.end(), '\n') == 10, curves);
-    check("ring curves: first row", contains(curves, "band,vctl,f_mhz\n0,0.9,350\n"), curves);
+    check("ring curves: header and forty rows", std::count(curves.begin(), curves.end(), '\n') == 41, curves);
+    check("ring curves: first row", contains(curves, "band,vctl,f_mhz\n0,0.7,"), curves);
 
-    // same bands in falling order
-    Result down = measure("ring falling", ring_command({band_top, band_mid, band_low}));
-    check_figure("ring falling", down, "f_low_mhz", 350, 1e-3);
-    check_figure("ring falling", down, "f_high_mhz", 900, 1e-3);
-    check_figure("ring falling", down, "overlap_min_pct", 22.2222, 1e-3);
-    check_figure("ring falling", down, "band400", 2, 0);
-    check_figure("ring falling", down, "kvco400_per_v", 0.625, 1e-5);
-    check_figure("ring falling", down, "band800", 0, 0);
-    check_figure("ring falling", down, "kvco800_per_v", 1.0759494, 1e-5);
+    // band search needs a higher band to be faster
+    check_fails("ring swapped bands", measure("ring swapped bands", ring_command({band1, band0, band2, band3})),
+                "band 1 runs at 440 MHz at vhold, not faster than band 0");
 
-    // a gap of 10 MHz below the middle band: -10 of 100, while the upper pair overlaps 40 of 140
-    Result gap = measure("ring gap", ring_command({band_low, band_gap, band_top}));
-    check_figure("ring gap", gap, "overlap_min_pct", -10, 1e-3);
+    // a curve that falls between 1.15 and 1.2 V
+    const std::vector<double> steps{0.7, 0.8, 0.9, 1.0, 1.05, 1.1, 1.15, 1.2, 1.25, 1.3};
+    const std::string falling =
+        write_band("ring_falling.dat", steps, {500, 520, 540, 560, 570, 580, 600, 595, 610, 620});
+    check_fails("ring falling", measure("ring falling", ring_command({band0, falling, band2, band3})),
+                "band 1: the frequency does not rise from vctl 1.15 V to 1.2 V");
 
-    check_fails("ring dead step", measure("ring dead step", ring_command({band_low, band_dead, band_top})),
-                "band 1 step 2");
-    check_fails("ring without vhold", measure("ring without vhold", ring_command({band_low, band_mid}, "1.0")),
+    // 800 MHz is nearest band 2 at vhold, which tops out at 782 MHz
+    const std::string short_top = write_knee_band("ring_short_top.dat", {640, 1.0});
+    check_fails("ring short top", measure("ring short top", ring_command({band0, band1, short_top})),
+                "N = 32 needs 800 MHz, but band 2");
+
+    // a band flat everywhere has no part that the loop can use
+    const std::string flat = write_band("ring_flat.dat", steps, {600, 610, 620, 630, 635, 640, 645, 650, 655, 660});
+    check_fails("ring flat band", measure("ring flat band", ring_command({band0, band1, flat, band3})),
+                "band 2 has no segment with K_vco/f within 0.5 to 1.15 per volt");
+
+    check_fails("ring dead step",
+                measure("ring dead step",
+                        ring_command({band0, write_band("ring_dead.dat", steps, {560, 570, 580, 590, 600, 610, 620, 0,
+                                                                                 640, 650}),
+                                      band2, band3})),
+                "band 1 step 7");
+    check_fails("ring without vhold", measure("ring without vhold", ring_command({band0, band1}, "1.08")),
                 "must contain vhold");
 }
 
-// Loop: reference at 25 MHz rising at 10 ns + k x 40 ns, 50 edges in a 2 us run
+// Loop: reference at 25 MHz rising at 10 ns + k x 40 ns, 50 edges in a 2 us run unless a case
+// asks for more
 
 struct LoopCase {
     std::function<double(int)> div_delay = [](int) { return 0.0; };
@@ -413,11 +481,10 @@ struct LoopCase {
     std::vector<double> b_up_delays{22.5 * ns, 32.5 * ns};
     double clk_mhz = 800;
     double supply_sign = -1;
+    int references = 50;
 };
 
-const int ref_count = 50;
 const double ref_period = 40 * ns;
-const double loop_end = 2000 * ns;
 
 double ref_time(int k)
 {
@@ -426,8 +493,9 @@ double ref_time(int k)
 
 std::string write_loop(const std::string& name, const LoopCase& loop)
 {
+    const double loop_end = loop.references * ref_period;
     std::vector<std::pair<double, double>> ref, div, a_up, b_up, a_dn, b_dn, swap;
-    for (int k = 0; k < ref_count; ++k) {
+    for (int k = 0; k < loop.references; ++k) {
         const double t = ref_time(k);
         ref.push_back({t, 20 * ns});
         div.push_back({t + loop.div_delay(k), 2.5 * ns});
@@ -469,13 +537,14 @@ std::string write_loop(const std::string& name, const LoopCase& loop)
     return path;
 }
 
-std::vector<std::string> loop_command(const std::string& file, const std::string& periods = "40")
+std::vector<std::string> loop_command(const std::string& file, const std::string& periods = "40",
+                                      const std::string& tail_from = "0")
 {
     return {"loop", "--vdd", "1.8", "--fref", "25e6", "--n", "32", "--periods", periods,
             "--ref", "v(ref)", "--div", "v(div)", "--clk", "v(clk)", "--supply", "i(vvdd)",
             "--vctl", "v(vctl)", "--fa-up", "v(xpll.xcp.fa_up)", "--fb-up", "v(xpll.xcp.fb_up)",
             "--fa-dn", "v(xpll.xcp.fa_dn)", "--fb-dn", "v(xpll.xcp.fb_dn)", "--swap", "v(swap)",
-            "--trace", scratch + "/loop_trace.csv", file};
+            "--tail-from-us", tail_from, "--trace", scratch + "/loop_trace.csv", file};
 }
 
 void test_loop()
@@ -578,15 +647,104 @@ void test_loop()
     check_binary_fails("loop ratio 0", with_ratio("0"), "--clk-ratio must be positive");
     check_fails("loop ratio -32", measure("loop ratio -32", with_ratio("-32")), "--clk-ratio must be positive");
     check_fails("loop ratio 32x", measure("loop ratio 32x", with_ratio("32x")), "'32x' is not a number");
+
+    // A step response of 110 periods: a fast pole of 0.2 us, the slow tail of a fifth of the step
+    // at 0.87 us, 20 ps of static error and 2 ps of period-to-period noise. The hold is edges 70
+    // to 109 from 2810 ns, where the tail is 0.2 x step x exp(-2.8 / 0.87).
+    auto response = [](double step, double slow) {
+        return [=](int k) {
+            const double t = k * ref_period;
+            return 20 * ps + step * (1.2 * std::exp(-t / 0.2e-6) - slow * std::exp(-t / 0.87e-6))
+                   + (k % 2 ? 2 : -2) * ps;
+        };
+    };
+    auto drift = [](const std::function<double(int)>& error) {
+        double early = 0;
+        double late = 0;
+        for (int k = 70; k < 110; ++k)
+            (k < 90 ? early : late) += error(k) / 20;
+        return (late - early) / ps;
+    };
+    for (double step : {1 * ns, -1 * ns, 2 * ns}) {
+        LoopCase settling;
+        settling.references = 110;
+        settling.div_delay = response(step, 0.2);
+        const std::string name = "loop tail " + std::to_string(static_cast<int>(step / ps)) + " ps";
+        Result tail = measure(name, loop_command(write_loop("loop_tail.dat", settling), "40", "1.5"));
+        const double expected = 0.2 * std::fabs(step) * std::exp(-2.8 / 0.87) / ps;
+        check_figure(name, tail, "tail_ps", expected, 0.05 * expected);
+        check_figure(name, tail, "tail_tau_us", 0.87, 0.05);
+        check_figure(name, tail, "hold_drift_ps", drift(settling.div_delay), 1e-3);
+        check_figure(name, tail, "locked", 1, 0);
+    }
+
+    // without a slow pole the fit finds nothing left over the noise
+    LoopCase settled;
+    settled.references = 110;
+    settled.div_delay = response(1 * ns, 0);
+    Result none = measure("loop no tail", loop_command(write_loop("loop_no_tail.dat", settled), "40", "1.2"));
+    check("loop no tail: under 0.5 ps", none.figures.count("tail_ps") && none.figures["tail_ps"] < 0.5, none.out);
+
+    check_fails("loop tail from the hold",
+                measure("loop tail from the hold", loop_command(scratch + "/loop_tail.dat", "40", "2.7")),
+                "at least 5 needed");
+
+    // Model against transistors: the transistor trace starts two periods before the step at
+    // 0.098 us. The model is 30 ps off in one period and 10 ps in another, against a 0.5 ns step.
+    auto traces = [&](int far, int near, int model_periods) {
+        std::ofstream transistor(scratch + "/agree_transistor.csv");
+        transistor << "t_ref_us,error_ns,vctl_v\n";
+        for (int k = 0; k < 60; ++k)
+            transistor << 0.018 + 0.04 * k << ',' << 0.5 * std::exp(-0.1 * std::max(0, k - 2)) << ",1.1\n";
+        std::ofstream model(scratch + "/agree_model.csv");
+        model << "period,t_ref_us,error_ns,vctl_v\n";
+        for (int k = 0; k < model_periods; ++k)
+            model << k << ',' << 0.04 * k << ','
+                  << 0.5 * std::exp(-0.1 * k) + (k == far ? 0.03 : 0) - (k == near ? 0.01 : 0) << ",1.1\n";
+    };
+    auto agree = [&](const std::string& from) {
+        return std::vector<std::string>{"agree", "--transistor", scratch + "/agree_transistor.csv", "--model",
+                                        scratch + "/agree_model.csv", "--step-ns", "0.5", "--from-us", from,
+                                        "--fref", "25e6"};
+    };
+    for (auto [far, near] : {std::pair<int, int>{5, 40}, std::pair<int, int>{40, 5}}) {
+        traces(far, near, 58);
+        const std::string name = "agree 30 ps in period " + std::to_string(far);
+        Result result = measure(name, agree("0.098"));
+        check_figure(name, result, "model_error_pct", 6, 1e-3);
+        check_figure(name, result, "model_error_period", far, 0);
+        check_figure(name, result, "model_periods", 58, 0);
+    }
+    traces(-1, -1, 100);
+    check_figure("agree shifted a period", measure("agree shifted", agree("0.138")), "model_error_pct",
+                 100 * (1 - std::exp(-0.1)), 1e-3);
+    check_fails("agree off the edges", measure("agree off the edges", agree("3")), "within half a period");
+    traces(-1, -1, 8);
+    check_fails("agree 8 periods", measure("agree 8 periods", agree("0.098")), "at least 10 needed");
+    {
+        std::ofstream model(scratch + "/agree_model.csv");
+        model << "period,t_ref_us,error_ns,vctl_v\n0,0,0.5,1.1\n1,0.04,zero,1.1\n";
+    }
+    check_binary_fails("agree garbled model", agree("0.098"), "'zero' is not a number");
+    {
+        std::ofstream model(scratch + "/agree_model.csv");
+        model << "period,t_ref_us,vctl_v\n0,0,1.1\n";
+    }
+    check_binary_fails("agree no error column", agree("0.098"), "has no column error_ns");
 }
 
 // Count: reference at 25 MHz rising at 10 ns + k x 40 ns, 13 edges in a 520 ns run, so the
-// window runs from edge 2 to edge 12 (90 ns to 490 ns) and holds the div periods 2 to 11
+// window runs from edge 2 to edge 12 (90 ns to 490 ns) and holds the div periods 2 to 11.
+// The pump puts ratio(k) x I_cp x error into the filter 5 ns after edge k, nothing after edge 0.
+
+const double count_icp = 40e-6;
+const double count_cz = 80e-12;
+const double count_cp = 2e-12;
 
 struct CountCase {
-    std::function<double(int)> div_delay = [](int k) { return (100 - 6 * (k - 2)) * ps; };
+    std::function<double(int)> div_delay = [](int k) { return 500 * ps * std::pow(0.8, k); };
+    std::function<double(int)> ratio = [](int) { return 1.0; };
     std::function<int(int)> clk_edges = [](int) { return 32; };
-    double vctl_per_us = 10e-3;
     double supply_sign = -1;
     double end = 520 * ns;
 };
@@ -608,6 +766,24 @@ std::string write_count(const std::string& name, const CountCase& run)
             clk.push_back({div_time(k) + 0.3 * ns + j * spacing, 0.4 * spacing});
     }
 
+    // Each charge moves vz by a and vctl by 1.5 a, so a swap of Cz and Cp shows in the ratio.
+    // vctl also carries the pump pulse itself, which is gone before the next period.
+    Pwl vz{{{0, 1.0}}};
+    Pwl vctl{{{0, 1.0}}};
+    double vz_level = 1.0;
+    double vctl_level = 1.0;
+    for (int k = 1; k < 13; ++k) {
+        const double t = ref_time(k) + 5 * ns;
+        const double step = run.ratio(k) * count_icp * run.div_delay(k) / (count_cz + 1.5 * count_cp);
+        vz.points.push_back({t, vz_level});
+        vz.points.push_back({t + 1 * ns, vz_level + step});
+        vctl.points.push_back({t, vctl_level});
+        vctl.points.push_back({t + 1 * ns, vctl_level + 0.2});
+        vctl.points.push_back({t + 2 * ns, vctl_level + 1.5 * step});
+        vz_level += step;
+        vctl_level += 1.5 * step;
+    }
+
     // 3 mA before the window and 5 mA in it, with a 10 pC spike at 300 ns
     const double s = -run.supply_sign;
     const Pwl supply{{{0, -3e-3 * s},
@@ -624,19 +800,22 @@ std::string write_count(const std::string& name, const CountCase& run)
                 {"v(div)", pulses(div)},
                 {"v(clk)", pulses(clk)},
                 {"i(vvdd)", supply},
-                {"v(vctl)", Pwl{{{0, 0.9}, {run.end, 0.9 + run.vctl_per_us * run.end * 1e6}}}}});
+                {"v(vctl)", vctl},
+                {"v(xlpf.vz)", vz}});
     return path;
 }
 
-std::vector<std::string> count_command(const std::string& file)
+std::vector<std::string> count_command(const std::string& file, const std::string& start = "0.5")
 {
     return {"count", "--vdd", "1.8", "--fref", "25e6", "--n", "32", "--periods", "10", "--ref", "v(ref)",
-            "--div", "v(div)", "--clk", "v(clk)", "--supply", "i(vvdd)", "--vctl", "v(vctl)", file};
+            "--div", "v(div)", "--clk", "v(clk)", "--supply", "i(vvdd)", "--vctl", "v(vctl)",
+            "--vz", "v(xlpf.vz)", "--cz", "80e-12", "--cp", "2e-12", "--icp", "40e-6", "--start-ns", start,
+            "--trace", scratch + "/count_trace.csv", file};
 }
 
-Result count_run(const std::string& name, const CountCase& run)
+Result count_run(const std::string& name, const CountCase& run, const std::string& start = "0.5")
 {
-    return measure(name, count_command(write_count(name + ".dat", run)));
+    return measure(name, count_command(write_count(name + ".dat", run), start));
 }
 
 void test_count()
@@ -644,16 +823,24 @@ void test_count()
     // 5 mA plus 10 pC over 400 ns, times 1.8 V
     const double power = 1.8 * (5e-3 + 10e-12 / 400e-9) * 1e3;
 
-    // div lags by 100 ps at the start and 40 ps at the end, while vctl rises 4 mV
+    // div lags by 320 ps at edge 2 and 34 ps at edge 12, and edges 2 to 7 have 100 ps or more
     Result steady = count_run("count_steady", CountCase());
     check_figure("count steady", steady, "count_min", 32, 0);
     check_figure("count steady", steady, "count_max", 32, 0);
     check_figure("count steady", steady, "count_ok", 1, 0);
-    check_figure("count steady", steady, "error_start_ps", 100, 1e-3);
-    check_figure("count steady", steady, "error_end_ps", 40, 1e-3);
-    check_figure("count steady", steady, "vctl_change_mv", 4, 1e-6);
+    check_figure("count steady", steady, "error_first_ps", 500, 1e-3);
+    check_figure("count steady", steady, "error_start_ps", 320, 1e-3);
+    check_figure("count steady", steady, "error_end_ps", 500 * std::pow(0.8, 12), 1e-3);
+    check_figure("count steady", steady, "charge_periods", 6, 0);
+    check_figure("count steady", steady, "charge_ratio_min", 1, 1e-6);
+    check_figure("count steady", steady, "charge_ratio_max", 1, 1e-6);
     check_figure("count steady", steady, "correction_ok", 1, 0);
     check_figure("count steady", steady, "power_mw", power, 1e-6);
+
+    const std::string trace = slurp(scratch + "/count_trace.csv");
+    check("count steady trace: header and 10 rows", std::count(trace.begin(), trace.end(), '\n') == 11, trace);
+    check("count steady trace: 12.8 fC at 320 ps", contains(trace, "t_ref_us,error_ps,charge_fc,expected_fc\n0.09,320,12.8"),
+          trace);
 
     // a 33 or a 31 in the first or the last period of the window
     for (int place : {2, 11}) {
@@ -675,58 +862,77 @@ void test_count()
     Result clear = count_run("count_outside", outside);
     check_figure("count outside", clear, "count_ok", 1, 0);
 
-    // vctl moves either way while the error shrinks, leading or lagging: the error decides
-    CountCase leading;
-    leading.div_delay = [](int k) { return -(100 - 6 * (k - 2)) * ps; };
-    for (bool lags : {true, false}) {
-        for (double slope : {10e-3, -10e-3}) {
-            CountCase run = lags ? CountCase() : leading;
-            run.vctl_per_us = slope;
-            const std::string name =
-                std::string("count_") + (lags ? "lag" : "lead") + (slope > 0 ? "_up" : "_down");
-            Result result = count_run(name, run);
-            check_figure(name, result, "error_start_ps", lags ? 100 : -100, 1e-3);
-            check_figure(name, result, "error_end_ps", lags ? 40 : -40, 1e-3);
-            check_figure(name, result, "vctl_change_mv", slope > 0 ? 4 : -4, 1e-6);
-            check_figure(name, result, "correction_ok", 1, 0);
-        }
+    // A silent pump or one of the wrong sign fails even though the error shrinks, leading or lagging
+    for (double sign : {1.0, -1.0}) {
+        const std::string side = sign > 0 ? "lag" : "lead";
+        CountCase run;
+        run.div_delay = [=](int k) { return sign * 500 * ps * std::pow(0.8, k); };
+        const std::string start = sign > 0 ? "0.5" : "-0.5";
+        Result right = count_run("count_right_" + side, run, start);
+        check_figure("count right " + side, right, "error_start_ps", sign * 320, 1e-3);
+        check_figure("count right " + side, right, "charge_ratio_min", 1, 1e-6);
+        check_figure("count right " + side, right, "correction_ok", 1, 0);
+
+        run.ratio = [](int) { return 0.0; };
+        Result silent = count_run("count_silent_" + side, run, start);
+        check_figure("count silent " + side, silent, "charge_ratio_max", 0, 1e-6);
+        check_figure("count silent " + side, silent, "correction_ok", 0, 0);
+
+        run.ratio = [](int) { return -1.0; };
+        Result wrong = count_run("count_wrong_" + side, run, start);
+        check_figure("count wrong " + side, wrong, "charge_ratio_min", -1, 1e-6);
+        check_figure("count wrong " + side, wrong, "correction_ok", 0, 0);
     }
 
-    // an error that grows, lagging (100 to 160 ps) or leading, is no correction
-    for (double sign : {1.0, -1.0}) {
-        CountCase growing;
-        growing.div_delay = [=](int k) { return sign * (100 + 6 * (k - 2)) * ps; };
-        const std::string name = std::string("count_growing_") + (sign > 0 ? "lag" : "lead");
-        Result result = count_run(name, growing);
-        check_figure(name, result, "error_end_ps", sign * 160, 1e-3);
+    // The charge may lie within a factor of 2 of I_cp x error: half or twice passes, beyond fails
+    for (double size : {0.5, 2.0, 0.45, 2.2}) {
+        CountCase run;
+        run.ratio = [=](int) { return size; };
+        const std::string name = "count_size_" + std::to_string(size).substr(0, 4);
+        Result result = count_run(name, run);
+        check_figure(name, result, "charge_ratio_min", size, 1e-6);
+        check_figure(name, result, "correction_ok", (size >= 0.5 && size <= 2) ? 1 : 0, 0);
+    }
+
+    // one bad period in the middle is enough to fail, one of unequal size in either order too
+    for (int place : {3, 6}) {
+        CountCase run;
+        run.ratio = [=](int k) { return k == place ? 0.3 : (k == 9 - place ? 1.6 : 1.0); };
+        const std::string name = "count_bad_period_" + std::to_string(place);
+        Result result = count_run(name, run);
+        check_figure(name, result, "charge_ratio_min", 0.3, 1e-6);
+        check_figure(name, result, "charge_ratio_max", 1.6, 1e-6);
         check_figure(name, result, "correction_ok", 0, 0);
     }
 
-    // 100 to 90 ps is too small a move to count as a correction
-    CountCase sluggish;
-    sluggish.div_delay = [](int k) { return (100 - (k - 2)) * ps; };
-    Result slow = count_run("count_sluggish", sluggish);
-    check_figure("count sluggish", slow, "error_end_ps", 90, 1e-3);
-    check_figure("count sluggish", slow, "correction_ok", 0, 0);
-
-    // 100 ps lagging to 40 ps leading overshoots, but with the right sign
-    CountCase overshoot;
-    overshoot.div_delay = [](int k) { return (100 - 14 * (k - 2)) * ps; };
-    Result over = count_run("count_overshoot", overshoot);
-    check_figure("count overshoot", over, "error_end_ps", -40, 1e-3);
-    check_figure("count overshoot", over, "correction_ok", 1, 0);
+    // Periods under 100 ps are not judged, so a wrong charge there is let through, but fewer than
+    // three judged periods is no evidence at all
+    CountCase late;
+    late.ratio = [](int k) { return k >= 8 ? -1.0 : 1.0; };
+    check_figure("count late periods", count_run("count_late", late), "correction_ok", 1, 0);
+    CountCase small;
+    small.div_delay = [](int k) { return 500 * ps * std::pow(0.6, k); };
+    Result few = count_run("count_few", small);
+    check_figure("count few", few, "charge_periods", 2, 0);
+    check_figure("count few", few, "correction_ok", 0, 0);
 
     CountCase reversed;
     reversed.supply_sign = 1;
     check_figure("count reversed supply", count_run("count_reversed", reversed), "power_mw", -power, 1e-6);
 
-    CountCase small;
-    small.div_delay = [](int) { return 20 * ps; };
-    check_fails("count 20 ps", count_run("count_20ps", small), "under 50 ps");
+    // the divider phase did not carry over: 500 ps against the 2 ns that the bench asked for
+    check_fails("count start off", measure("count start off", count_command(scratch + "/count_steady.dat", "2")),
+                "not the 2000");
 
     std::vector<std::string> missing = count_command(scratch + "/count_steady.dat");
     missing[18] = "v(nope)";
     check_binary_fails("count missing column", missing, "no column 'v(nope)'");
+    std::vector<std::string> no_vz = count_command(scratch + "/count_steady.dat");
+    no_vz[20] = "v(xlpf.nope)";
+    check_binary_fails("count missing vz", no_vz, "no column 'v(xlpf.nope)'");
+    std::vector<std::string> no_current = count_command(scratch + "/count_steady.dat");
+    no_current[26] = "0";
+    check_binary_fails("count zero icp", no_current, "--icp must be positive");
 
     CountCase short_run;
     short_run.end = 300 * ns;
@@ -922,23 +1128,27 @@ void test_tune()
 // Widths: a pulse enters both lines at 20 ns + p x 40 ns, and swap follows p 10 ns ahead of it
 
 std::string write_widths(const std::string& name, std::function<int(int)> swap_of,
-                         std::function<double(int)> extra_a0)
+                         std::function<double(int)> extra_a0, double first_up = 1000 * ps)
 {
     auto width_a = [&](int k, int swap) { return (1000 + 10 * k + 6 * swap) * ps + (swap ? 0 : extra_a0(k)); };
     auto width_b = [&](int k, int swap) { return (1100 + 20 * k - 8 * swap) * ps; };
 
-    std::vector<std::pair<double, double>> a[8], b[8], swap;
+    std::vector<std::pair<double, double>> a[8], b[8], swap, up, dn;
     for (int p = 0; p < 6; ++p) {
         const double t0 = 20 * ns + p * 40 * ns;
         const int state = swap_of(p);
         swap.push_back({t0 - 10 * ns, state ? vdd : 0.0});
+        up.push_back({t0 - 2 * ns, p == 0 ? first_up : 1000 * ps});
+        dn.push_back({t0 - 2 * ns, 1007 * ps});
         for (int k = 0; k < 8; ++k) {
             a[k].push_back({t0 + k * 5 * ns, width_a(k, state)});
             b[k].push_back({t0 + k * 5 * ns, width_b(k, state)});
         }
     }
 
-    std::vector<std::pair<std::string, Pwl>> columns{{"v(swap)", levels(swap_of(0) ? vdd : 0.0, swap)}};
+    std::vector<std::pair<std::string, Pwl>> columns{{"v(swap)", levels(swap_of(0) ? vdd : 0.0, swap)},
+                                                     {"v(up)", pulses(up)},
+                                                     {"v(dn)", pulses(dn)}};
     for (int k = 0; k < 8; ++k)
         columns.push_back({"v(a" + std::to_string(k) + ")", pulses(a[k])});
     for (int k = 0; k < 8; ++k)
@@ -950,7 +1160,7 @@ std::string write_widths(const std::string& name, std::function<int(int)> swap_o
 
 std::vector<std::string> widths_command(const std::string& file)
 {
-    return {"widths", "--vdd", "1.8", "--cell-ns", "5", "--swap", "v(swap)",
+    return {"widths", "--vdd", "1.8", "--cell-ns", "5", "--swap", "v(swap)", "--up", "v(up)", "--dn", "v(dn)",
             "--a", "v(a0),v(a1),v(a2),v(a3),v(a4),v(a5),v(a6),v(a7)",
             "--b", "v(b0),v(b1),v(b2),v(b3),v(b4),v(b5),v(b6),v(b7)", file};
 }
@@ -958,10 +1168,11 @@ std::vector<std::string> widths_command(const std::string& file)
 void test_widths()
 {
     // wA = 1000 + 10k + 6 swap ps, wB = 1100 + 20k - 8 swap ps, so up - dn = -7 ps at every tap
-    // unless tap k of line A gets an extra width with swap 0, which adds half of it.
+    // unless tap k of line A gets an extra width with swap 0, which adds half of it. up and dn
+    // come from the PFD 7 ps apart, which the figure takes off.
     auto alternate = [](int p) { return p % 2; };
 
-    // 40 ps more at a2: up - dn = 13 ps there
+    // 40 ps more at a2: up - dn = 13 ps there, 20 ps more than at the PFD
     Result early = measure("widths early", widths_command(write_widths(
                                                "widths_early.dat", alternate,
                                                [](int k) { return k == 2 ? 40 * ps : 0.0; })));
@@ -972,19 +1183,36 @@ void test_widths()
     check_figure("widths early", early, "width_b7_ps", 1236, 1e-3);
     check_figure("widths early", early, "width_change_a_ps", 70, 1e-3);
     check_figure("widths early", early, "width_change_b_ps", 140, 1e-3);
-    check_figure("widths early", early, "updn_diff_max_ps", 13, 1e-3);
+    check_figure("widths early", early, "pfd_width_diff_ps", -7, 1e-3);
+    check_figure("widths early", early, "swap_width_diff_ps", 20, 1e-3);
 
-    // 40 ps less at a6: up - dn = -27 ps there
+    // 40 ps less at a6: up - dn = -27 ps there, 20 ps less than at the PFD
     Result late = measure("widths late", widths_command(write_widths(
                                              "widths_late.dat", alternate,
                                              [](int k) { return k == 6 ? -40 * ps : 0.0; })));
     check_figure("widths late", late, "width_a6_ps", 1043, 1e-3);
-    check_figure("widths late", late, "updn_diff_max_ps", 27, 1e-3);
+    check_figure("widths late", late, "swap_width_diff_ps", 20, 1e-3);
 
+    // Swap stuck at 0: up always takes line A and down line B, so the figure is the line
+    // difference, 100 + 10k ps, less the PFD's 7 ps, largest at tap 7
     Result stuck = measure("widths stuck swap", widths_command(write_widths(
                                                    "widths_stuck.dat", [](int) { return 0; },
                                                    [](int) { return 0.0; })));
-    check_fails("widths stuck swap", stuck, "with swap = 1");
+    check_figure("widths stuck swap", stuck, "swap_width_diff_ps", 163, 1e-3);
+
+    // From 210 ns only the last period is left, with swap = 1: up takes B, down takes A, and
+    // the figure is 86 + 10k ps plus the PFD's 7 ps, largest at tap 7. The first up pulse is
+    // 2 ns wider, which must be left out with the rest of the first period.
+    std::vector<std::string> late_only = widths_command(write_widths(
+        "widths_wide_first.dat", alternate, [](int k) { return k == 2 ? 40 * ps : 0.0; }, 3000 * ps));
+    late_only.insert(late_only.end() - 1, {"--from-ns", "210"});
+    Result last = measure("widths from 210 ns", late_only);
+    check_figure("widths from 210 ns", last, "width_a0_ps", 1006, 1e-3);
+    check_figure("widths from 210 ns", last, "swap_width_diff_ps", 163, 1e-3);
+
+    std::vector<std::string> missing = widths_command(scratch + "/widths_early.dat");
+    missing[14] = "v(b0),v(b1),v(b2),v(b3),v(b4),v(b5),v(b6),v(b9)";
+    check_fails("widths missing tap", measure("widths missing tap", missing), "v(b9)");
 }
 
 }  // namespace

@@ -1,0 +1,58 @@
+# model bench, sourced by bench/run
+
+# Pump codes that the logic sets, N and N/2 for every even ratio
+model_pump_codes="8 9 10 11 12 13 14 15 16 18 20 22 24 26 28 30 32"
+
+# Parameter file of this corner, from the block parts' own runs here
+model_parameters() {
+  [ -x "$root/build/model/pllmodel" ] || { echo "bench/run: build/model/pllmodel is missing; run make first" >&2; exit 2; }
+  local part
+  for part in ring pump lines pfd sampler divider lpf; do
+    declare -F "params_$part" > /dev/null ||
+      { echo "bench/run: params_$part is not defined yet, so the model has no $part parameters" >&2; exit 1; }
+  done
+  : > "$params"
+  param corner "${SIGNOFF_CORNER:?}"
+  param vdd "$vdd"
+  param temp "${SIGNOFF_TEMP:?}"
+
+  # The parts run side by side, each into a file of its own, and join in a fixed order. Each is a
+  # job, so a model or spur run takes up to seven cores while its parts run.
+  local workers=() failed=0 index=0
+  for part in ring pump lines pfd sampler divider lpf; do
+    (
+      params=$dir/model.params.$part
+      : > "$params"
+      if [ $part = pump ]; then params_pump $model_pump_codes; else "params_$part"; fi
+    ) > "params_$part.out" 2>&1 &
+    workers+=($!)
+  done
+  for part in ring pump lines pfd sampler divider lpf; do
+    if ! wait "${workers[$index]}"; then
+      failed=1
+      cat "params_$part.out" >&2
+    fi
+    index=$((index + 1))
+  done
+  [ $failed = 0 ] || exit 1
+  for part in ring pump lines pfd sampler divider lpf; do
+    cat "model.params.$part" >> "$params"
+  done
+}
+
+# Runs one mode of the model and passes on its figures
+model_run() {
+  local name=$1; shift
+  if ! "$root/build/model/pllmodel" "$@" > "$name.txt" 2> "$name.err"; then
+    echo "bench/run: pllmodel $1 failed; see $dir/$name.err" >&2
+    cat "$name.err" >&2
+    exit 1
+  fi
+  cat "$name.txt"
+}
+
+bench_model() {
+  model_parameters
+  model_run gain gain --params "$params"
+  model_run cold cold --params "$params" --ratio 32
+}

@@ -1,0 +1,49 @@
+# sampler bench and the sampler part of the model's parameters, sourced by bench/run
+
+# Tap source of the sampler deck, one trial a skew, from the tap well after the edge to well before,
+# in steps of STEP_PS near the edge
+# usage: sampler_trials STEP_PS
+sampler_trials() {
+  awk -v vdd="$vdd" -v fine="$1" 'BEGIN {
+    n = 0
+    split("-400 -200 -120", early, " ")
+    for (i = 1; i <= 3; i++) skew[++n] = early[i]
+    for (s = -80; s <= 80; s += fine) skew[++n] = s
+    split("120 200 400", late, " ")
+    for (i = 1; i <= 3; i++) skew[++n] = late[i]
+
+    # The ramp stands in for the starved stage ahead of the tap buffer. lead_ps is about the
+    # delay from the start of the ramp to the tap crossing vdd/2, less the reference driver.
+    lead_ps = 340
+    printf "vs5 s5 0 pwl(0 %s", vdd
+    for (k = 1; k <= n; k++) {
+      fall = 10000 * k - lead_ps - skew[k]
+      printf "\n+ %.4fn %s %.4fn 0 %.4fn 0 %.4fn %s", fall / 1000, vdd, (fall + 500) / 1000, \
+        (10000 * k + 2000) / 1000, (10000 * k + 2500) / 1000, vdd
+    }
+    printf ")\n.control\nlet trials = %d\nlet t_stop = %.4fn\n.endc\n", n, 10 * n + 5
+  }'
+}
+
+# usage: sampler_run STEP_PS
+sampler_run() {
+  sampler_trials "$1" > sampler_trials.spice
+  deck sampler "$dir/sampler_trials.spice" "$root/bench/sampler.cir"
+  simulate sampler
+}
+
+bench_sampler() {
+  sampler_run 2
+  forward sampler offset_ps window_ps
+}
+
+# The model needs the offset and window to well within a trim step at tap 8 (some 300 ps), so
+# 8 ps steps serve here.
+params_sampler() {
+  sampler_run 8
+  local offset window
+  offset=$(forward sampler offset_ps | awk '{print $3 * 1e-12}')
+  window=$(forward sampler window_ps | awk '{print $3 * 1e-12}')
+  param sampler_offset "$offset"
+  param sampler_window "$window"
+}

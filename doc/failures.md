@@ -15,6 +15,21 @@ and moved most of the ring current into a fixed source beside the follower, whic
 figure to 0.59 to 0.98 per volt over the corners (ring bench in the clean-clone CI run, schematic).
 It is still 0.98 at tt -40 C and 0.59 at ff 125 C, outside the 0.6 to 0.95 target.
 
+**Bands flat over the lower half of the control range.** The fixed share of the ring current came
+from a vdd-referred PMOS mirror and alone set the ring supply until the follower turned on, so every
+band was flat from vctl 0.5 V to about 1.0 V (band 0 near 257 MHz at tt -40 C) and lock points sat on
+the knee (band 14 at tt -40 C: K_vco/f 0.21 per volt at 0.95 V, 800 MHz near 1.05 V). The range rows
+counted the flat part. Three attempts were run by hand with the ring's real loads. The follower alone
+gave 1.8 to 1.9 per volt at 1.1 V. A PMOS level shift on the follower gate gave 0.98 to 1.17 per volt
+but its shift fell from 0.38 V at -40 C to 0.06 V at 125 C. The kept fix refers every current of the
+block to vctl: a native NMOS with an 18 kOhm resistor makes about 50 uA at vctl 1.1 V, and the ring
+share (`xmfix`) and the tail bias are copies of it. On the way the reference ran out of headroom at ss
+-40 C (K_vco/f 0.52 at 1.2 V) until its diode was widened, 0.35 um mirrors let the share grow at ff
+(0.44 per volt at ff 125 C), and band 15 reached only 633 MHz at ss -40 C until the ring devices went
+from m = 16 to 13. The ring bench now gives 0.63 to 0.95 per volt at every ratio's lock point at every
+corner and temperature end. The follower now carries only 5 to 120 uA at lock, so the ring is close
+to current-fed, and noise of the reference current is mirrored about 19 times into the ring.
+
 **Reference current moved with corner.** A reference on a standard PMOS diode left only 0.5 V
 across its resistor, so its current swung widely. An lvt diode leaves more headroom.
 
@@ -59,6 +74,70 @@ This one is still open.
 **Bench skew.** In the first slotline bench the slots' load on ref delayed it against div, and up
 came out 44 ps narrower than dn. The bench now drives ref to slots separately and loads div equally.
 
+**Sampler offset.** A StrongARM latch decides 40 to 110 ps after its clock, and that delay moves
+far more over the corners than an inverter's, so the first sampler read -113 ps at tt. Larger
+devices gave -56, -91 and -24 ps (tt, ss, ff), two inverters on the tap +17, -5.9 and +31.6 ps,
+and undriven drains -38, -59 and -14 ps. One inverter on the minus input, whose delay follows the
+latch's decision time, brought it to -3.95, -1.55 and +4.9 ps (sampler bench).
+
+**The slot-line bench never finished.** With the whole pump as the taps' load the bench ran about
+1 CPU second a simulated nanosecond and was stopped after 15 minutes. The pump's own select cells
+now load the taps, and the delay runs use KLU and 100 ps steps (within 0.17% of 20 ps on the cell
+delay). The widths run keeps 50 ps, because 100 ps moved swap_width_diff from 1.9 to 4.7 ps.
+
+**Up narrower than down in the bench.** The first run with the bias block gave 15.4 ps of up/down
+width difference after the swap at tt. The slot bias takes about 100 ns to settle after the
+operating point, and ref carries the slots' and sampler's gates, so up left the PFD 75 ps narrower
+than dn when both came from equal sources. The bench now times from the third period and puts a copy
+of that gate load on div (1.3 to 2.9 ps at the three corners).
+
+**Measure windows.** At ss with code 0, taps 6 to 8 were picked from the next period because the
+window came from a guessed cell delay, and at ff the first, narrow up pulse entered the width
+figure (196.8 ps instead of 2.9 ps). Each tap's edge is now the first after the edge found at the
+tap before, and the widths skip the first pulses.
+
+**A redirected let.** `let earlier = timed > 1` in a control block wrote its result to a file named
+`1`, because ngspice takes `>` as redirection there, so the model got single-pulse widths. The deck
+uses `gt`.
+
+## Charge pump
+
+**Unit arrays matched like one unit.** The kit draws one threshold sample for each instance and
+scales it by `mult`, so a 128-unit array written with `m` alone mismatched like a single unit (12.7
+against 9.3 uA on two draws). Every array now carries `mult` beside `m` (10.9 against 10.7 uA).
+
+**Register states lost at the operating point.** At ff the DC solution fell back to gmin stepping,
+which drops node sets, and the code registers came up in states that no clock had written. The pump
+bench now writes its codes through the registers on real `refq` edges inside one transient.
+
+**Readings taken before the bias settled.** The DAC's bias node (tens of pF of gates) has a tail
+of about 2 us, so the first currents read 1.62% of mismatch where the settled pump gave 1.06%. The
+bench waits 8, 6 and 5 us (tt, ss, ff) and reads the firing charge on a 100 ps time grid, because a
+free time step moved a firing's charge by up to 4%.
+
+**Dummy branch out of headroom.** The dummy buffer could sink only its 20 uA standing current, so
+with down on and the up current steered into the dummy it rose to 1.72 V at vctl 1.3 V (code 32,
+tt), and at ss it reached only 1.15 V. Its output devices are three times wider.
+
+**Up delivered more charge than down in the loop.** With the up and down paths drawn alike the pump
+matched within 1 to 2.7% statically, but in the loop up gave 13 to 20 fC more than down per firing
+at code 32, so the settling runs held 132 ps (tt), 136 ps (ss) and 189 ps (ff) of static error and
+every count run failed its charge check. The pump bench, which fires up and down apart, showed only
+1 to 4 fC. A bench that fires both together, as the loop does, reproduced it (+12.2, +19.0 and
++10.1 fC). Large pull devices kicked the steering gates past the rails, opposite ways for up and
+down, so every firing stepped vcn down and vcp up by about 12 mV with over 100 ns of recovery, and
+the down DAC's drain (about 1 pF) refilled only through its switch, so down lost about 100 ps of
+current at each edge. Short pull devices, a pfet up pass, a transmission-gate down pass and 16 pF on
+vcn and vcp brought it to +4 to +7 fC at code 32 and +2 to +3 fC at code 16 (tt, ss, ff), with
+1.15% static mismatch at tt. Ruled out on the way: raising vcn, four times the decoupling alone, an
+80 uA standing sink in the dummy, weaker or longer off devices (+13 to +26 fC) and a long pfet up
+pass (-31.5 fC).
+
+**A kick when the pump came on.** Releasing `off` mid-period put -53 fC on the filter at the first
+count-run period. The release is retimed to the falling `refq`, with group B gated by group A's
+run, which brought it to -0.2 fC. A code change also kicked the DAC bias until the leg switches were
+moved to the drain side.
+
 ## Dividers
 
 **Swapped flop outputs.** The first counter draft had the true and complement outputs of its
@@ -101,3 +180,80 @@ ngspice rejects a time step after the co-simulated logic has already advanced, I
 back, so the logic's event stands up to one rejected step early (12 ps at most in that run). The
 loop bench now counts these events, prints `cosim_reversals` and `cosim_reversal_max_ps`, and fails
 when one exceeds 50 ps.
+
+## Calibration logic
+
+**A band that could still lock raised band_fail.** A window of 32 periods counts a band that runs x
+div periods in it as floor(x) or ceil(x), so a count only bounds the band within one count either
+side. The first band search failed at a count of 28, which a band 9.4% off can give, and the ss case
+of band 15 near 710 MHz at vhold (about 28.4 counts) would have failed with a lockable span. It now
+fails only at 5 counts or more from 32.
+
+**Counting began before vctl had settled.** From a cold start Cz charges through R and the hold path
+with a time constant near 0.9 us, and the model's cold start showed vctl still 48.5 mV below vhold
+when the first window opened 1 us after hold. Band search now waits 100 periods (4 us), and the model
+gives 1.9 mV at the first window (test parameter set). The logic testbench had modelled hold with a
+5-period time constant, which hid it. It now uses 23 periods.
+
+**Testbench crash in Icarus.** vvp stopped at start-up (`IX_GETV_S`) on unpacked arrays inside
+automatic tasks. Packed vectors avoid it.
+
+**Reset synchroniser of the div domain.** Verilator read the two-bit synchroniser as both
+synchronous and asynchronous. It is now two named flops.
+
+**Lock detector sum.** The first two-bit sum of the last four `wide` samples wrapped to 0 at four
+hits. It was widened to three bits before any run.
+
+## Loop model
+
+**Start-up hang.** Verilator starts every flop at 0, so before the first reference edge the logic
+drove m = 0 and the model's divider threshold never advanced (52 s for a 9 us cold start). The model
+now clocks the reset synchroniser before asserting reset and refuses m = 0.
+
+**Divider edges.** After a falling edge of div the next fall was placed a whole N later instead of
+N/2. It was found by reading the code, before any figure was taken.
+
+**Step response started off.** The step mode started 2.28 ns off instead of 2 ns, because pulses
+already inside the lines fired after the pump was released. The step now clears the PFD and the
+lines first.
+
+**Spur run without lock.** The spur mode waited for 100 ps of phase error, which the loop with PPM
+off does not reach (about 100 ps off in a mixed tt set). It now waits for the lock detector and
+20 us more.
+
+**Mismatch samples refused.** With mismatch the trim's top bit departs from the lower bits, and
+code 32 of line B lay 2.2 to 2.7% off the rails' form in three of the fifteen spur samples, so the
+model stopped on a check meant for garbled files. The model interpolates between measured codes
+anyway, so the check now refuses only departures over 5%.
+
+## Loop bench
+
+**Co-simulation hang.** ngspice's Icarus bridge hangs at time zero when a `d_cosim` instance has
+more than 32 output bits (19 in and 32 out run, 19 in and 33 out hang), and a second instance in one
+deck crashes it. The wrapper of `pll_logic` gives 32 bits, without M and the failure flags, and the
+loop bench checks the image's vector widths before it starts.
+
+**Count run started short.** The count run started 0.23 to 0.26 ns from the divider instead of
+0.5 ns, because the reference's 200 ps ramp and its two driver inverters take that long to reach the
+PFD. The source now starts 0.75 ns ahead, and `measure count` checks the start within 0.1 ns.
+
+**The old correction check passed a bad pump.** The count run's charge check (net charge into the
+filter in each period, 0.5 to 2 times I_cp times the error) failed every count run of the
+redesigned pump, where the old rule, a 20% shrink of the error, would have passed one of them.
+
+**PFD width lost on mismatch samples.** The PFD run that gives the model `t_rst` timed the first
+pulse after the first edges. In four of the fifteen spur samples the PFD came out of the operating
+point with up or dn already high, so that pulse had no rising edge and the bench stopped. The run
+now lasts 55 ns and times the second pair of edges, after the first reset has cleared the state.
+
+**The loop started last.** `signoff` queues its runs in the order of the rows, those of the locked
+limits first, so the loop's three corners waited behind the ring, spur and model runs whatever
+the order of the benches in `pll.toml`. In the full run of this tree the loop started about 30
+minutes in and ended the run.
+
+**Count runs showed the pump's offset.** With the repaired pump every count run gave about 4.5 to
+5 fC a period more net charge than I_cp times the error (tt, ss and ff). At ss, at 119 ps of error
+that is 2.3 times the expected charge, beyond the check's bound of 2, and the settling runs ended
+their 4 us with 153 ps (tt) and 219 ps (ss) of slow tail still left. The loop drifts toward an
+equilibrium near -110 ps (tt) and -140 ps (ss), where the error's charge cancels the offset. Not
+fixed yet.
