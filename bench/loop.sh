@@ -75,7 +75,7 @@ bench_loop() {
   : > "$params"
   params_start=$SECONDS
   params_lpf
-  params_pump 32
+  params_pump
   echo "params_wall_min = $(awk -v s=$((SECONDS - params_start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
   read -r cz cp < <(awk '$1 == "filter_cz" {cz = $2} $1 == "filter_cp" {cp = $2} END {print cz, cp}' "$params")
   [ -n "$cz" ] && [ -n "$cp" ] || { echo "bench/run: params_lpf gave no filter_cz or filter_cp" >&2; exit 1; }

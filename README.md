@@ -9,53 +9,88 @@ Position Modulation and its Application to PLLs for Spur Reduction", sections 2.
 
 ```
  ref ─┬─► pfd ─ up, dn ─► slots (swap crossbar, lines A and B, 8 taps each) ─ a[7:0], b[7:0] ─► cp ─► lpf ─ vctl
-      │    ▲                                                                   ▲ s, swap, ppm, pr, code
-      │    └── div ◄─ counter (÷M) ◄─ div2 ◄─ clk ◄─ vco (follower, ring, 4-bit bank)   │
-      │                                            └─► cmlbuf ─► outp, outn            │
-      └─► logic (lfsr15, modulator) ───────────────────────────────────────────────────┘
+      │    ▲                      │ tap8, tap3 ─► sampler ─ q8, q3                  ▲ s, swap, ppm, pr, code, off, hold
+      │    └── div ◄─ counter (÷M) ◄─ div2 ◄─ clk ◄─ vco (4-bit bank, currents set by vctl)   │
+      │                                            └─► cmlbuf ─► outp, outn                  │
+      └─► pll_logic (regs, band_search, slot_trim, lock_detect, sequencer, lfsr15, modulator) ┘
           bias: pump, slot and CML reference currents
 ```
 
 The circuits are hand-written ngspice subcircuits on the SKY130 devices, one block a file in
-`analog/`, with `analog/pll.spice` as the top level. The logic is SystemVerilog in `rtl/`, and it runs
-inside the transistor loop through ngspice's `d_cosim` with Icarus. The measurement code is C++17 in
-`model/`. `doc/design_review.rst` keeps the review findings with the test or run that covers each one,
-and `doc/failures.md` the faults met during bring-up.
+`analog/`, with `analog/pll.spice` as the top level. The logic is SystemVerilog in `rtl/` with the top
+`pll_logic`. It finds the oscillator band, trims the two slot lines, detects lock and then turns PPM
+and PR on. The same RTL runs inside the transistor loop through ngspice's `d_cosim` with Icarus, and
+Verilated inside the C++ loop model in `model/`, which takes every figure from the block benches of
+the same corner. `doc/datasheet.md` gives the pins, registers and start-up, `doc/design_review.rst`
+keeps the review findings with the test or run that covers each one, and `doc/failures.md` the
+faults met during bring-up.
 
 ## Results
 
-Every figure comes from the schematic (transistors with junction areas and estimated wire loads),
-none from an extracted layout, and each names the bench of `signoff/pll.toml` that made it. Range
-rows hold at the three corners at -40 C and 125 C, the loop rows at each corner. The figures are
-from `.ci/run` in a clean clone of this tree, made before the last two changes to how the loop bench
-judges its runs. In that run the ss loop stopped on a co-simulation message now bounded by the bench
-(`doc/failures.md`), and the count run's correction was judged by vctl alone, so the loop figures
-were computed again by the final `measure` from that run's own waveforms.
+The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
+devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
+each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. The
+loop rows come from `signoff sim signoff/pll.toml loop` at the three corners on this tree
+(2026-12-21), and every other row from the clean-clone `.ci/run` of the commit before it, whose block
+benches, model and logic are the same (`doc/ci_time.md`). "Listed" rows are in `signoff/pending`
+with their reasons.
 
-| row | limit | worst figure | where | bench (source) |
-|---|---|---|---|---|
-| range_low | at most 400 MHz | 368 MHz | ff 1.89 V 125 C | ring (schematic) |
-| range_high | at least 800 MHz | 865 MHz | ss 1.71 V -40 C | ring (schematic) |
-| band_overlap | at least 10 % | 42.7 % | ss 1.71 V -40 C | ring (schematic) |
-| divider_top_short, divider_top_long | 32 cycles a div period | 32 in every period, up to 1785 MHz | every corner | ring (schematic) |
-| lock_typical | 1 | 1 | tt | loop, both runs (schematic) |
-| lock_corners | 1 at every corner | 1 at tt, ss and ff | tt, ss 1.71 V 125 C, ff 1.89 V -40 C | loop, both runs (schematic) |
-| phase_error | at most 100 ps | 8.3 ps (tt), 27.3 ps (ss), 21.2 ps (ff) | each corner | loop, settling run (schematic) |
-| power | at most 28 mW | 5.33 mW | tt | loop, count run (schematic) |
-| spur, spur_reduction, jitter, phase_margin, bandwidth, lock_time, model_agreement | | not built | | model (pending) |
-| logic_bench, reset_test, flow rows | | not built | | logic (pending) |
+| row | limit | worst figure | where | bench (source) | status |
+|---|---|---|---|---|---|
+| range_low | at most 400 MHz | 338.5 MHz | ff 125 C | ring (schematic) | met |
+| range_high | at least 800 MHz | 864.2 MHz | ss -40 C | ring (schematic) | met |
+| band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
+| divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
+| kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.948 | ss -40 C, tt -40 C | ring (schematic) | met |
+| spur | at most -35 dBc | -62.3 dBc in 12 samples, none in 3 | ss sample 2 | spur (model) | listed |
+| spur_reduction | at least 10 dB | 14.1 dB in 12 samples, none in 3 | tt sample 1 | spur (model) | listed |
+| static_phase_error | at most 100 ps | 404 ps | tt sample 5 | spur (model) | listed |
+| phase_margin | at least 45 deg | 52.4 deg | ff | model (model) | met |
+| bandwidth_low | at least 0.4 MHz | 0.741 MHz | ss | model (model) | met |
+| bandwidth_high | at most 2 MHz | 1.557 MHz | ff | model (model) | met |
+| lock_time | at most 30 us | 13.6 us at tt, none at ss and ff | ss, ff | model (model) | listed |
+| hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
+| jitter | at most 15 ps | not built | | model | listed |
+| lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
+| lock_corners | 1 at every corner | 0 | ss (count run) | loop, both runs (schematic) | listed |
+| phase_error | at most 100 ps | 65.3 ps (47.4 at tt, 13.6 at ss) | ff | loop, settling run (schematic) | met |
+| settle_tail | at most 10 ps | 219 ps (153 at tt, 12.5 at ff) | ss | loop, settling run (schematic) | listed |
+| power | at most 28 mW | 4.92 mW | tt | loop, count run (schematic) | met |
+| model_agreement | at most 20 % | not built into the loop bench | | loop | listed |
+| pump_match | at most 2 % | 2.14 % | ff sample 3 | pump (schematic) | listed |
+| trim_step | at most 2.5 % | 1.98 % | tt | slotline (schematic) | met |
+| swap_width_diff | at most 10 ps | 2.87 ps | ss | slotline (schematic) | met |
+| sampler_offset | -20 to 20 ps | 4.9 ps | ff | sampler (schematic) | met |
+| sampler_window | at most 20 ps | 4.3 ps | ss | sampler (schematic) | met |
+| cml_swing | at least 400 mV | 840 mV | ss 125 C | divider (schematic) | met |
+| cml_power | at most 6 mW | 2.06 mW | ff -40 C | divider (schematic) | met |
+| logic_bench | 0 failures | 0 | | logic (RTL and model) | met |
+| reset_test | 0 unknown outputs | 0 | | reset (RTL in Icarus) | met |
+| flow rows | | not built | | flow | listed |
 
-The loop bench uses the specification's two-run form, because the whole loop of about 1400
-transistors runs about 2 s a simulated nanosecond and 5 us would take hours. The settling run keeps
-the bias, PFD, slot lines, pump, filter and logic on transistors and replaces the oscillator and
-dividers with a phase model fitted to the transistor oscillator at the same corner (`measure tune`).
-It starts 2 ns off and runs 5 us, and its last 40 periods give `locked`, the static phase error and
-the pump firings. The count run has every block on transistors for fourteen periods, started at the
-fitted lock voltage 0.5 ns off, and shows 32 clock cycles in every divider period and a correction of
-the right sign. It also gives the macro's power. `loop.locked` is 1 only when both runs pass.
+The static phase errors above are the means of the settling runs' last 40 periods. Before PPM and PR
+turn on, the settling runs sit near -155 ps (tt) and -173 ps (ss), where the pump's offset of about
+5 fC a period, which the count runs show, puts a loop with one full firing a period. Once they turn on,
+the error drifts back toward zero and has not settled by the hold (51 ps and 102 ps of drift over
+it, 153 ps and 219 ps of fitted tail still to come), so the hold's mean is not yet the static error.
+That offset is the main open fault of the design (`signoff/pending`).
 
-The lock transient below is the settling run at tt of that CI run, and the tuning curves are the
-ring bench at tt and -40 C.
+Transistor figures come from the schematic (transistors with junction areas and estimated wire
+loads); nothing is extracted yet. Model figures come from the C++ model, whose parameters the same
+run's block benches measured at that corner.
+
+The loop bench uses the specification's two-run form, because the whole loop on transistors takes
+several CPU seconds a simulated nanosecond. The settling run keeps the bias, PFD, slot lines, pump,
+filter, sampler and logic on transistors and replaces the oscillator and dividers with a phase model
+fitted to the transistor oscillator at the same corner (`measure tune`). It starts 0.5 ns off at the
+fitted lock voltage, runs 4 us, fits the slow tail left when its last 40 periods begin, and takes the
+static phase error from those periods. The count run has every block on transistors for 12.5
+periods started 0.5 ns off. It counts 32 clock cycles in every divider period and judges the pump's
+net charge into the filter in each of the last ten against I_cp times the phase error.
+`loop.locked` is 1 only when both runs pass.
+
+The lock transient below is the settling run at tt of the loop run above, and the tuning curves
+are the ring bench at tt and -40 C of the clean-clone run.
 
 ![Lock transient](doc/lock_transient.png)
 
@@ -66,31 +101,30 @@ and every part of the specification not built yet, is listed in `signoff/pending
 
 ## Getting started
 
-The machine needs ngspice 45 with XSPICE `d_cosim` and Icarus' `ivlng`, Icarus Verilog, Yosys, the
-SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. Two
-commands set up a fresh machine and run the main job and the tests:
+The machine needs ngspice 45 with XSPICE `d_cosim` and Icarus' `ivlng`, Icarus Verilog, Verilator,
+Yosys, a C++17 compiler, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the
+project's sign-off tool. Two commands set up a fresh machine and run the main job and the tests:
 
 ```
 make lock     # the closed loop on transistors at tt, with doc/lock_transient.png
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make unit` runs the measurement-code tests and the logic testbench alone. `make ring` and
-`make slotline` run those benches at tt, and `make plots` redraws the plots from the last runs.
-`.ci/run` installs the packages, builds everything and calls `make test`. In the clean-clone run on
-an 8-core machine the ring bench and the tt and ss loops were done within 55 minutes and the ff loop after
-about 90, so the whole run takes about 90 minutes and misses the 30-minute aim. Most of it is the loop bench's settling run, about 25 minutes a corner
-alone and 40 to 60 minutes under the full load of `signoff run`, the longest at ff.
+`make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone.
+`make ring` and `make slotline` run those benches at tt, and `make plots` redraws the plots from the
+last runs. `.ci/run` installs the packages, builds everything and calls `make test`.
+`doc/ci_time.md` gives each bench's minutes in a whole run.
 
 ## Layout
 
 | folder | contents |
 |---|---|
-| `analog/` | leaf blocks (`bias pfd slots cp lpf vco div2 counter cmlbuf`) and the top `pll.spice` |
-| `rtl/` | `lfsr15`, `modulator` and the `d_cosim` wrapper `cosim_top` |
-| `bench/` | the command bench `bench/run` and its ngspice decks |
-| `model/` | measurement code (`measure`) and its unit tests |
-| `tb/` | the logic testbench |
-| `signoff/` | `pll.toml`, the locked limits `pll.limits.toml` and `pending` |
-| `doc/` | design review, failure notes, datasheet and plots |
+| `analog/` | leaf blocks (`bias pfd slots sampler cp lpf vco div2 counter cmlbuf`) and the top `pll.spice` |
+| `rtl/` | `pll_logic` and its parts, and the `d_cosim` wrappers `cosim_top` and `cosim_modulator` |
+| `bench/` | the command bench `bench/run`, one file of steps a bench, and the ngspice decks |
+| `measure/` | waveform measurement (`measure`) and its unit tests |
+| `model/` | the C++ loop model (`pllmodel`), the logic bench (`logicbench`) and their tests |
+| `tb/` | the logic testbenches and the Icarus reset test |
+| `signoff/` | `pll.toml`, the locked limits and `pending` |
+| `doc/` | datasheet, design review, failure notes, CI time and plots |
 | `tests/` | test inputs (`cases/`) and planted faults (`faults/`) |

@@ -1,28 +1,65 @@
 # ossa-spread datasheet
 
 ossa-spread multiplies a 25 MHz reference by an even ratio N = 16 to 32 and drives a differential
-CML clock of 400 to 800 MHz. The pump fires twice a reference period at half current, both firings
-placed together in one of four slots 5 ns apart by a 15-bit LFSR (4-PPM with 2-PR), which spreads
-the reference ripple away from the reference harmonics. The figures of this sheet come from the
-schematic (ngspice, SKY130, junction areas and `cw*` wire-load estimates); nothing is extracted yet.
+CML clock of 400 to 800 MHz in 50 MHz steps. The charge pump fires twice a reference period at half
+current, 20 ns apart, and both firings move together into one of four slots 5 ns apart chosen by a
+15-bit LFSR (4-PPM with 2-PR). Lines A and B swap every period in Manchester-coded pairs, so their
+difference averages out. The calibration logic finds the oscillator band, trims the slot lines,
+detects lock and turns the modulation on once the loop is locked.
+
+The jitter budget by source (ring from its impulse sensitivity and `.noise`, pump and resistor, slot
+lines, regulator, PPM and swap) is not built yet, so no random-jitter figure is given. The transient
+runs behind this sheet are noiseless, and no jitter can be read from them.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | `ref` | in | 25 MHz reference, 1.8 V CMOS |
+| `rst_n` | in | asynchronous reset of the logic, active low, released on the reference |
+| `we`, `addr[3:0]`, `wdata[7:0]` | in | register write port, taken on the rising reference edge |
+| `rdata[7:0]` | out | register read-back, combinational from `addr` |
+| `locked`, `band_fail`, `trim_fail` | out | status |
 | `outp`, `outn` | out | CML clock, each side loaded by up to 200 fF |
-| `clk` | out | ring clock at 1.8 V CMOS, for the dividers |
-| `div` | out | divided clock at the PFD |
-| `vctl` | analog | control voltage (filter node) |
-| `band[3:0]` | in | oscillator band, band 15 fastest |
-| `m[4:0]` | in | counter ratio M = N/2, 8 to 16 |
-| `ta[5:0]`, `tb[5:0]` | in | trims of slot lines A and B |
-| `trim_a`, `trim_b` | in | feed ref into a line for its trim |
-| `s[1:0]`, `swap`, `ppm`, `pr`, `code[5:0]` | in | modulator outputs: slot, line swap, enables, pump code |
-| `off`, `hold`, `vhold` | in | pump off, hold vctl at vhold |
-| `tap8`, `refq`, `wide` | out | line output for the sampler, ref delayed T/4, wide-pulse flag |
+| `vctl` | analog | control voltage, the filter node (test access only) |
 | `vdd`, `vss` | supply | 1.8 V +-5 % |
+
+Inside the IP the logic drives the analog macro through `band[3:0]`, `m[4:0]`, `ta[5:0]`, `tb[5:0]`,
+`trim_a`, `trim_b`, `s[1:0]`, `swap`, `ppm`, `pr`, `code[5:0]`, `off` and `hold`, and reads `div`,
+`wide`, `q8` and `q3`. The logic's outputs change on the rising reference edge, and the pump retimes
+them on `refq`, the reference delayed by a quarter period.
+
+## Registers
+
+| addr | name | bits | reset |
+|---|---|---|---|
+| 0 | ratio | [5:0] N, even, 16 to 32 | 32 |
+| 1 | control | [0] enable, [1] ppm_en, [2] pr_en, [3] force_band, [4] force_trim, [7] restart (write 1, reads 0) | 0x06 |
+| 2 | band_force | [3:0] band used while force_band is set | 0 |
+| 3 | trim_a_force | [5:0] line A trim used while force_trim is set | 32 |
+| 4 | trim_b_force | [5:0] line B trim used while force_trim is set | 32 |
+| 5 | status | [0] locked, [1] band_fail, [2] trim_fail, [3] ratio_refused, [7:4] state (0 idle, 1 calibrate, 2 acquire, 3 locked, 4 lost) | 0 |
+| 6 | band | band in use | 8 |
+| 7, 8 | trim_a, trim_b | trims in use | 32 |
+| 9 | count | band-search count of the band kept (32 is on target) | 0 |
+| 10 to 15 | unused | writes change nothing, reads give 0 | |
+
+An odd ratio or one outside 16 to 32 is refused: the running ratio stays and ratio_refused is set
+until the next accepted ratio. Writing a new ratio while enabled restarts calibration.
+
+## Start-up
+
+After reset the IP is idle, with the pump off. Setting enable starts calibration. The pump is held
+off and `hold` drives vctl to 1.1 V. Band search waits 4 us for vctl to settle, counts divider edges
+over 32 reference periods for each band of a binary search and one step either side, and keeps the
+band whose count is nearest 32. It raises band_fail only when that count is 5 or more from 32, so a
+band more than 12% off. Beside it, the slot trim runs a successive approximation on each line from
+the sampler's reading of tap 8 and tap 3 (4 periods a step), and raises trim_fail when a line ends
+at a rail code still pointing past it, or reads too long at tap 3. Then hold is released and the loop
+acquires with one full-current firing a period. After 32 periods without a wide PFD pulse the
+detector reports lock and PPM and PR turn on as ppm_en and pr_en allow. A wide pulse in 2 periods
+of 4 drops lock and the modulation; a loss that lasts 64 periods restarts calibration. After
+trim_fail the modulation stays off until restart.
 
 ## Operating conditions
 
@@ -37,15 +74,43 @@ schematic (ngspice, SKY130, junction areas and `cw*` wire-load estimates); nothi
 
 | quantity | value |
 |---|---|
-| pump LSB | about 1.3 uA, code N (PR off) or N/2 (PR on) |
+| pump LSB | about 1.3 uA, code N with PR off, N/2 with PR on |
 | filter | R = 10 kOhm res_high_po, Cz = 80 pF and Cp = 1 pF cap_mim_m3_1 |
-| lock point | vctl near 1.1 V, ring supply near 1.0 V |
-| slot pitch | 5.00 ns a cell after trim, 8 cells a line |
-| reset widening | T_x = 2.5 ns in the PFD, removed again in the pump |
+| oscillator | three-stage ring, 4-bit bank, currents referred to vctl, lock point 1.0 to 1.2 V |
+| slot pitch | 5.00 ns a cell target, 8 cells a line, 6-bit trim |
+| reset widening | T_x of about 2.6 ns at tt, removed again in the pump |
 
-## Jitter budget
+## Performance
 
-The jitter budget by source (ring from its impulse sensitivity and `.noise`, pump and resistor,
-slot lines, regulator, PPM and swap) is built from the C++ loop model, which is not built yet. No
-random-jitter figure is given until then. Note that the transient runs of this sheet are noiseless,
-so no jitter can be read from them.
+Each figure is the worst over the corners that the row runs at (tt; ss at 1.71 V and 125 C; ff at
+1.89 V and -40 C; the ring and divider rows also at -40 C and 125 C of each), from the sign-off run
+named in the README. Transistor figures are from the schematic, and model figures from the C++ model
+fed by the same run's block benches. Nothing is extracted yet.
+
+| quantity | figure | corner | source |
+|---|---|---|---|
+| frequency reached by some band | 338.5 MHz or lower to 864 MHz or higher | every corner, -40 C and 125 C | ring bench, schematic |
+| K_vco/f at the lock point of the band that band search picks | 0.63 to 0.95 per volt | every ratio, corner and temperature end | ring bench, schematic |
+| oscillator supply pushing at 800 MHz | 112 to 297 MHz/V | every corner and temperature end | ring bench, schematic |
+| phase margin, least over N | 52.4 deg | ff | model |
+| unity-gain bandwidth | 0.74 to 1.56 MHz | ss to ff | model |
+| cold start to 100 ps at 800 MHz | 13.6 us at tt; not reached at ss and ff | | model |
+| reference spur at 800 MHz, PPM and PR on | -62.3 dBc or lower | 12 of 15 samples | model |
+| spur reduction by PPM and PR | 14.1 dB or more | 12 of 15 samples | model |
+| static phase error, transistor loop at N = 32 | 47.4, 13.6 and 65.3 ps (hold means, still drifting at tt and ss) | tt, ss, ff | loop bench, schematic |
+| CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
+
+Rows still missed, with their reasons, are in `signoff/pending`. The ones that a user would notice
+first are these. The pump gives about 2 to 5 fC more charge a period with up than with down
+(pump bench and count runs), so the model settles 80 to 190 ps from zero phase error at the three
+corners, and the transistor loop at ss fails its count run's charge check. The slot trim aims at one period from the reference to tap 8, so its
+cells come out about 3 % short of 5.00 ns, and two of the five ss mismatch samples end in trim_fail,
+where the IP still locks with PPM and PR off.
+
+## Power
+
+| block | tt | source |
+|---|---|---|
+| whole macro at 800 MHz | 4.92 mW | loop bench, count run (acquiring, near lock) |
+| oscillator, band nearest 800 MHz at vhold | 2.03 mW (-40 C) to 2.56 mW (125 C) | ring bench |
+| CML output buffer at 800 MHz | 1.69 mW (-40 C) to 1.46 mW (125 C) | divider bench |

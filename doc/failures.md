@@ -128,8 +128,9 @@ every count run failed its charge check. The pump bench, which fires up and down
 down, so every firing stepped vcn down and vcp up by about 12 mV with over 100 ns of recovery, and
 the down DAC's drain (about 1 pF) refilled only through its switch, so down lost about 100 ps of
 current at each edge. Short pull devices, a pfet up pass, a transmission-gate down pass and 16 pF on
-vcn and vcp brought it to +4 to +7 fC at code 32 and +2 to +3 fC at code 16 (tt, ss, ff), with
-1.15% static mismatch at tt. Ruled out on the way: raising vcn, four times the decoupling alone, an
+vcn and vcp brought it to +3.9 to +6.6 fC at code 32 and +2.0 to +2.9 fC at code 16 (tt, ss, ff,
+hand bench with junction areas), with 1.15% static mismatch at tt. The loop runs of the full
+sign-off run still show about 5 fC a period (loop bench below). Ruled out on the way: raising vcn, four times the decoupling alone, an
 80 uA standing sink in the dummy, weaker or longer off devices (+13 to +26 fC) and a long pfet up
 pass (-31.5 fC).
 
@@ -254,6 +255,13 @@ minutes in and ended the run.
 **Count runs showed the pump's offset.** With the repaired pump every count run gave about 4.5 to
 5 fC a period more net charge than I_cp times the error (tt, ss and ff). At ss, at 119 ps of error
 that is 2.3 times the expected charge, beyond the check's bound of 2, and the settling runs ended
-their 4 us with 153 ps (tt) and 219 ps (ss) of slow tail still left. The loop drifts toward an
-equilibrium near -110 ps (tt) and -140 ps (ss), where the error's charge cancels the offset. Not
-fixed yet.
+their 4 us with 153 ps (tt) and 219 ps (ss) of slow tail still left. Before PPM and PR turn on
+the settling runs sit near -155 ps (tt) and -173 ps (ss), where the error's charge cancels the
+offset, and after they turn on the error drifts back toward zero too slowly for the hold. Not fixed
+yet.
+
+**A pump run of one code.** To save time the loop bench once asked the pump bench for code 32
+alone. With a single code the deck's read-back of the code registers could not evaluate its
+measure window (`bit_low ... cannot evaluate right hand side of from=`), so every loop run of a
+clean-clone CI run stopped on `ERROR pump: bench failed`. The loop bench takes every code again,
+as in the runs that had passed.
