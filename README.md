@@ -31,8 +31,8 @@ The table gives the worst figure of each row over the corners that it runs at: t
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. The
 loop rows come from `signoff sim signoff/pll.toml loop` at the three corners on this tree
-(2026-12-21), and every other row from the clean-clone `.ci/run` of the commit before it, whose block
-benches, model and logic are the same (`doc/ci_time.md`). "Listed" rows are in `signoff/pending`
+(2026-12-21), and every other row from the clean-clone `.ci/run` of commit a1d7a7a, whose block
+benches, model and logic are those of this tree (`doc/ci_time.md`). "Listed" rows are in `signoff/pending`
 with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |

@@ -62,3 +62,6 @@ rerun the model and slotline benches at three corners after everything else (abo
 `signoff/pending`). From the two runs above a whole run should take about 31 minutes before the ff
 loop starts and about 70 minutes for it, so about 105 minutes with the build and the logic fault.
 That is the figure in `signoff/pending` (`ci_time`), and it has not been measured as one run.
+
+A whole `.ci/run` of commit 725d0d8 in a fresh clone with an empty HOME was started, but it could
+not finish in the time left, so no measured whole-run figure stands for this tree yet.
