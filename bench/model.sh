@@ -1,8 +1,5 @@
 # model bench, sourced by bench/run
 
-# Pump codes that the logic sets, N and N/2 for every even ratio
-model_pump_codes="8 9 10 11 12 13 14 15 16 18 20 22 24 26 28 30 32"
-
 # Parameter file of this corner, from the block parts' own runs here
 model_parameters() {
   [ -x "$root/build/model/pllmodel" ] || { echo "bench/run: build/model/pllmodel is missing; run make first" >&2; exit 2; }
@@ -23,7 +20,7 @@ model_parameters() {
     (
       params=$dir/model.params.$part
       : > "$params"
-      if [ $part = pump ]; then params_pump $model_pump_codes; else "params_$part"; fi
+      "params_$part"
     ) > "params_$part.out" 2>&1 &
     workers+=($!)
   done

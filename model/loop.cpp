@@ -211,11 +211,15 @@ void Loop::apply(const LogicOut& out)
     band_ = out.band;
     if (!blocks_.has_band(band_))
         throw ParameterError("ring band " + std::to_string(band_) + " is needed but not given");
-    if (out.off || out.hold || gated_) {
-        for (int index : active_)
-            firings_[index].on = false;
-        active_.clear();
-    }
+    if (gated_)
+        stop_firings();
+}
+
+void Loop::stop_firings()
+{
+    for (int index : active_)
+        firings_[index].on = false;
+    active_.clear();
 }
 
 // PFD and slot lines
@@ -366,11 +370,17 @@ void Loop::handle(const Event& event)
         break;
     case EventKind::refq_fall:
         note(event.kind);
+    {
+        // The pump takes off and hold here too, so a release waits for this edge
+        const bool run = !out_.off && !out_.hold;
         line_swap_ = out_.swap;
-        group_a_ = {out_.s, out_.swap, out_.ppm, out_.pr, out_.code};
+        group_a_ = {out_.s, out_.swap, out_.ppm, out_.pr && run, out_.code, run};
+        if (!run)
+            stop_firings();
         wide_register_ = wide_latch_;
         wide_latch_ = false;
         break;
+    }
     case EventKind::refq_rise:
         note(event.kind);
         group_b_ = group_a_;
@@ -415,7 +425,7 @@ void Loop::handle(const Event& event)
             break;
         const GroupRegisters& group = firing.tap < 4 ? group_a_ : group_b_;
         const int wanted = (group.ppm ? group.s : 0) + (firing.tap < 4 ? 0 : 4);
-        if (firing.tap != wanted || (firing.tap >= 4 && !group.pr)) {
+        if (firing.tap != wanted || !group_a_.run || (firing.tap >= 4 && !group.pr)) {
             firing.done = true;
             break;
         }
@@ -427,7 +437,7 @@ void Loop::handle(const Event& event)
     }
     case EventKind::steer_on: {
         Firing& firing = firings_[event.index];
-        if (firing.done || (!std::isnan(firing.fall) && firing.fall <= time_) || out_.off || out_.hold || gated_) {
+        if (firing.done || (!std::isnan(firing.fall) && firing.fall <= time_) || !group_a_.run || gated_) {
             firing.done = true;
             break;
         }

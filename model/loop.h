@@ -48,6 +48,7 @@ struct GroupRegisters {
     bool ppm = false;
     bool pr = false;
     int code = 32;
+    bool run = false;
 };
 
 class Loop {
@@ -140,6 +141,7 @@ private:
     FilterState filter_at(const FilterState& state, double dt) const;
     double pump_current() const;
     void apply(const LogicOut& out);
+    void stop_firings();
     void pfd_edge(bool up);
     void start_pulse(bool up);
     void sample_lines();

@@ -219,7 +219,6 @@ void step(const Blocks& blocks, const Options& options)
     settings.band = options.integer("band");
     settings.trim_a = options.integer("trim-a");
     settings.trim_b = options.integer("trim-b");
-    settings.vctl = options.number("vctl");
     settings.step = options.number("step-ns") * 1e-9;
     settings.periods = options.integer("periods");
     if (settings.band < 0 || settings.band > 15 || settings.trim_a < 0 || settings.trim_a > 63 ||
@@ -227,8 +226,29 @@ void step(const Blocks& blocks, const Options& options)
         throw std::runtime_error("--band must be 0 to 15 and the trims 0 to 63");
     if (settings.periods < 1)
         throw std::runtime_error("--periods must be at least 1");
+    // "lock" starts the ring at the control voltage where this model's band gives N times f_ref, so
+    // that a step compared with a transistor run carries no frequency error of the ring fit
+    if (options.text("vctl") == "lock") {
+        const auto vctl = blocks.ring(settings.band).solve(settings.ratio * f_ref);
+        if (!vctl)
+            throw std::runtime_error("band " + std::to_string(settings.band) + " does not reach " +
+                                     std::to_string(settings.ratio) + " times f_ref");
+        settings.vctl = *vctl;
+    } else {
+        settings.vctl = options.number("vctl");
+    }
 
-    const auto records = step_response(blocks, make_rtl_logic(), settings);
+    auto records = step_response(blocks, make_rtl_logic(), settings);
+    const auto ppm_on = std::find_if(records.begin(), records.end(), [](const StepRecord& r) { return r.ppm; });
+    if (ppm_on != records.end())
+        print("step_ppm_period", double(ppm_on - records.begin()));
+
+    // PPM and PR turning on move the pump's offsets, which is a second event after the step
+    if (options.integer("stop-at-ppm", 0)) {
+        if (ppm_on == records.begin())
+            throw std::runtime_error("PPM is on from the first period, so there is no step response before it");
+        records.erase(ppm_on, records.end());
+    }
     std::ofstream trace(options.text("trace"));
     trace << "period,t_ref_us,error_ns,vctl_v\n";
     double worst = 0;
@@ -250,8 +270,8 @@ void usage()
     std::cerr << "usage: pllmodel gain --params FILE\n"
                  "       pllmodel cold --params FILE [--ratio N]\n"
                  "       pllmodel spur --params FILE\n"
-                 "       pllmodel step --params FILE --band B --trim-a A --trim-b B --vctl V --step-ns S\n"
-                 "                     --periods P --trace FILE [--ratio N]\n";
+                 "       pllmodel step --params FILE --band B --trim-a A --trim-b B --vctl V|lock --step-ns S\n"
+                 "                     --periods P --trace FILE [--ratio N] [--stop-at-ppm 1]\n";
 }
 
 }  // namespace
@@ -276,7 +296,7 @@ int main(int argc, char** argv)
         } else if (mode == "step") {
             const Options options(argc, argv, 2,
                                   {"params", "band", "trim-a", "trim-b", "vctl", "step-ns", "periods", "trace",
-                                   "ratio"});
+                                   "ratio", "stop-at-ppm"});
             step(Blocks(read_params(options.text("params"), one_band(options.integer("band")))), options);
         } else {
             usage();

@@ -149,11 +149,14 @@ std::vector<StepRecord> step_response(const Blocks& blocks, std::unique_ptr<Logi
     loop.write(reg::control, control | reg::enable);
 
     loop.restart_phase(loop.edge_time(0) + settings.step);
+    std::vector<bool> ppm;
+    loop.on_edge = [&](int) { ppm.push_back(loop.out().ppm); };
     loop.run_periods(settings.periods + 1);
 
     std::vector<StepRecord> records;
     for (int index = 0; index < settings.periods; ++index)
-        records.push_back({loop.edge_time(index), loop.errors().at(index), loop.vctl_at_edges().at(index)});
+        records.push_back({loop.edge_time(index), loop.errors().at(index), loop.vctl_at_edges().at(index),
+                           ppm.at(index)});
     return records;
 }
 

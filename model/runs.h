@@ -75,6 +75,7 @@ struct StepRecord {
     double t_ref;
     double error;
     double vctl;
+    bool ppm;
 };
 
 // The logic preset as the transistor settling run presets it, then div late by the step at the

@@ -638,6 +638,32 @@ void test_binary()
         check_near("step trace ends locked", errors.back(), 0, 0.05);
     }
 
+    // The same step stopped where the lock detector turns PPM on, which the full trace shows
+    const int stopped = run("step --params " + cases +
+                                "/model_tt.params --band 14 --trim-a 31 --trim-b 32 --vctl lock --step-ns 2"
+                                " --periods 100 --stop-at-ppm 1 --trace " + trace,
+                            output);
+    check("pllmodel step stops at PPM", stopped == 0, output);
+    const auto ppm_line = output.find("step_ppm_period = ");
+    check("step names the PPM period", ppm_line != std::string::npos, output);
+    size_t kept = 0;
+    std::ifstream stopped_rows(trace);
+    for (std::string line; std::getline(stopped_rows, line);)
+        ++kept;
+    std::remove(trace.c_str());
+    if (ppm_line != std::string::npos) {
+        const int ppm_period = std::stoi(output.substr(ppm_line + 18));
+        check("PPM turns on after the lock count", ppm_period > 32 && ppm_period < 100, std::to_string(ppm_period));
+        check("stopped trace ends before PPM", kept == size_t(ppm_period) + 1,
+              std::to_string(kept) + " lines for period " + std::to_string(ppm_period));
+    }
+    const int no_band = run("step --params " + cases +
+                                "/model_tt.params --band 0 --trim-a 31 --trim-b 32 --vctl lock --step-ns 2"
+                                " --periods 100 --trace " + trace,
+                            output);
+    check("lock start refuses a band that cannot reach N f_ref", no_band != 0 && output.find("does not reach") != std::string::npos,
+          output);
+
     const int garbled = run("gain --params " + cases + "/model_garbled.params", output);
     check("pllmodel refuses a garbled file", garbled != 0 && output.find("filter_cp") != std::string::npos, output);
 }

@@ -227,6 +227,14 @@ code 32 of line B lay 2.2 to 2.7% off the rails' form in three of the fifteen sp
 model stopped on a check meant for garbled files. The model interpolates between measured codes
 anyway, so the check now refuses only departures over 5%.
 
+**Pump released a period early.** Compared with the tt settling run from the same 0.364 ns step, the
+model corrected one period sooner and its error grew by 0.1 ns a period before that. The model let
+`off` and `hold` act at the logic's edge, where the pump takes them on the falling `refq`, and it
+started at the fitted oscillator's 800 MHz voltage, where its own band 14 gives 798.6 MHz. The model
+now registers the pump's run with group A, and the step mode can start at its own lock voltage. The
+largest difference over the 36 periods before PPM turns on fell from 0.59 ns to 0.062 ns (17% of
+the step; tt block parameters of the model bench, settling run of the loop bench).
+
 ## Loop bench
 
 **Co-simulation hang.** ngspice's Icarus bridge hangs at time zero when a `d_cosim` instance has
