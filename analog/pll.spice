@@ -11,9 +11,9 @@ xbias ibp ibs ibc vdd vss bias
 xpfd ref div up dn vdd vss pfd
 
 xslots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
-+ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 refq wide vdd vss slots
++ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 tap0 refq wide vdd vss slots
 
-xsampler tap8 tap3 ref q8 q3 vdd vss sampler
+xsampler tap8 tap3 tap0 q8 q3 vdd vss sampler
 
 xcp a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 refq s0 s1 swap ppm pr
 + code0 code1 code2 code3 code4 code5 off ibp vctl vhold hold vdd vss cp
@@ -45,6 +45,7 @@ cw22 b6 vss 5f
 cw23 b7 vss 5f
 cw24 tap8 vss 5f
 cw25 tap3 vss 5f
+cw26 tap0 vss 5f
 .ends pll_core
 
 * The whole macro: the core with the oscillator, dividers and output buffer

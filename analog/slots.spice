@@ -145,7 +145,7 @@ cw1 vbp vss 5f
 cw2 vbn vss 5f
 .ends slots_trim
 
-.subckt slots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 refq wide vdd vss
+.subckt slots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 tap0 refq wide vdd vss
 * bias and trims
 xmibs ibs ibs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
 xtrima ibs ta0 ta1 ta2 ta3 ta4 ta5 vbp_a vbn_a vdd vss slots_trim
@@ -179,14 +179,22 @@ xinb dn sel_db up sel_ub ref trim_b in_b vdd vss slots_aoi222
 xla in_a a0 a1 a2 a3 a4 a5 a6 a7 a8 vbp_a vbn_a vdd vss slots_line
 xlb in_b b0 b1 b2 b3 b4 b5 b6 b7 b8 vbp_b vbn_b vdd vss slots_line
 
-* tap8 and tap3 of the line under trim
-* The select on a3 and b3 loads those two taps a little more than the others. The line bench
+* tap8, tap3 and tap0 of the line under trim
+* The selects on taps 0 and 3 load them a little more than the others. The line bench
 * measures every tap, so the model carries the few picoseconds that this adds.
 xtbb trim_b trim_b_n vdd vss slots_inv
 xt8m a8 trim_b_n b8 trim_b tap8_b vdd vss slots_aoi22
-xt8 tap8_b tap8 vdd vss slots_inv
+xt8 tap8_b tap8 vdd vss slots_invx4
 xt3m a3 trim_b_n b3 trim_b tap3_b vdd vss slots_aoi22
-xt3 tap3_b tap3 vdd vss slots_inv
+xt3 tap3_b tap3 vdd vss slots_invx4
+
+* The sampler is clocked by tap 0 of the same line, so tap 8 is judged against the next period's
+* tap 0 and the line's entry drops out of the trim. The clock select is the data selects' cell,
+* enabled only while a line is under trim to keep the sampler still in lock.
+xtab trim_a trim_a_n vdd vss slots_inv
+xtae trim_a_n trim_b en_a vdd vss slots_nor2
+xt0m a0 en_a b0 trim_b tap0_b vdd vss slots_aoi22
+xt0 tap0_b tap0 vdd vss slots_invx4
 
 * wide detector
 * We time the phase error itself (up XOR dn) against two line stages, so

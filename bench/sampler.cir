@@ -1,32 +1,31 @@
-* sampler: offset and metastable window against the reference edge, both taps
+* sampler: offset and metastable window against its clock edge, both taps
 
-* The tap sources and the trial count come from sampler_trials.spice, written by bench/sampler.sh.
-* Trial k has a clearing edge at 10k - 5 ns, which reads a low tap, and the test edge at 10k ns.
+* The tap sources, the ramp lead and the trial count come from sampler_trials.spice, written by
+* bench/sampler.sh. Trial k has a clearing edge at 10k - 5 ns, which reads a low tap, and the test
+* edge at 10k ns.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* reference through its driver, with the PFD and slot-line gates that ref also drives
-vref ref_src 0 pulse(0 {vdd} 4.9n 200p 200p 2.3n 5n)
-xref1n ref_mid ref_src vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref1p ref_mid ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref2n ref ref_mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xref2p ref ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefload_n ref_load ref vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xrefload_p ref_load ref vdd vdd sky130_fd_pr__pfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58
-cw1 ref 0 20f
+* The clock comes as in trim mode: a starved ramp every 5 ns, the tap buffer of tap 0, its select,
+* enabled, and the clock driver
+vc5 c5 0 pulse({vdd} 0 {5n-lead} 500p 500p 2n 5n)
+xtap0 c5 tap0_buf vdd vss slots_tap
+xsel0 tap0_buf vdd vss vss tap0_b vdd vss slots_aoi22
+xout0 tap0_b clk vdd vss slots_invx4
+cw1 clk 0 5f
 
-* taps as the slot line drives them: a starved ramp, the tap buffer, the trim select and its inverter
+* taps as the slot line drives them: a starved ramp, the tap buffer, the trim select and its driver
 xtap8 s5 tap8_buf vdd vss slots_tap
 xsel8 tap8_buf vdd vss vss tap8_b vdd vss slots_aoi22
-xout8 tap8_b d8 vdd vss slots_inv
+xout8 tap8_b d8 vdd vss slots_invx4
 xtap3 s5 tap3_buf vdd vss slots_tap
 xsel3 tap3_buf vdd vss vss tap3_b vdd vss slots_aoi22
-xout3 tap3_b d3 vdd vss slots_inv
+xout3 tap3_b d3 vdd vss slots_invx4
 cw2 d8 0 5f
 cw3 d3 0 5f
 
-xsampler d8 d3 ref q8 q3 vdd vss sampler
+xsampler d8 d3 clk q8 q3 vdd vss sampler
 
 * logic inputs
 cq8 q8 0 5f
@@ -57,7 +56,7 @@ while k < trials
   let trial = k + 1
   set edge = "$&edge"
   set trial = "$&trial"
-  meas tran t_clk when v(ref)=$half rise=$edge
+  meas tran t_clk when v(clk)=$half rise=$edge
   meas tran t_d8 when v(d8)=$half rise=$trial
   meas tran t_d3 when v(d3)=$half rise=$trial
   if t_clk < 0 | t_d8 < 0 | t_d3 < 0

@@ -1,7 +1,7 @@
 # sampler bench and the sampler part of the model's parameters, sourced by bench/run
 
-# Tap source of the sampler deck, one trial a skew, from the tap well after the edge to well before,
-# in steps of STEP_PS near the edge
+# Tap source of the sampler deck, one trial a skew, from the tap well after the clock edge to well
+# before, in steps of STEP_PS near the edge
 # usage: sampler_trials STEP_PS
 sampler_trials() {
   awk -v vdd="$vdd" -v fine="$1" 'BEGIN {
@@ -12,9 +12,10 @@ sampler_trials() {
     split("120 200 400", late, " ")
     for (i = 1; i <= 3; i++) skew[++n] = late[i]
 
-    # The ramp stands in for the starved stage ahead of the tap buffer. lead_ps is about the
-    # delay from the start of the ramp to the tap crossing vdd/2, less the reference driver.
+    # The ramp stands in for the starved stage ahead of the tap buffer. The clock ramp starts
+    # lead_ps ahead of its edge too, so the skew of a trial is near the one asked for.
     lead_ps = 340
+    printf ".param lead=%dp\n", lead_ps
     printf "vs5 s5 0 pwl(0 %s", vdd
     for (k = 1; k <= n; k++) {
       fall = 10000 * k - lead_ps - skew[k]

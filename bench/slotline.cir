@@ -11,8 +11,8 @@ vss vss 0 0
 xbias ibp ibs ibc vdd vss bias
 xpfd ref div up dn vdd vss pfd
 xslots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
-+ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 refq wide vdd vss slots
-xsampler tap8 tap3 ref q8 q3 vdd vss sampler
++ a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 tap0 refq wide vdd vss slots
+xsampler tap8 tap3 tap0 q8 q3 vdd vss sampler
 
 * pump inputs
 * The taps drive the pump's own select cells, with group A on tap 0 and group B on tap 4
@@ -24,11 +24,11 @@ xsel_b_high b4 b5 b6 b7 vss vdd vss vdd sel_b_high vdd vss cp_select
 xibp_load ibp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15
 xrefq_load refq refq_b vdd vss cp_inv
 
-* div carries a copy of the gate load that the slot lines and the sampler put on ref. up and dn
-* then leave the PFD alike, as the loop holds them at lock, and the widths show the lines alone.
-xdiv_load_n div_load div vss vss sky130_fd_pr__nfet_01v8 w=14.65 l=0.15 ad=4.2485 as=4.2485 pd=29.88 ps=29.88
-xdiv_load_p div_load div vdd vdd sky130_fd_pr__pfet_01v8 w=8.98 l=0.15 ad=2.6042 as=2.6042 pd=18.54 ps=18.54
-cdiv_load div vss 12f
+* div carries a copy of the gate load that the slot lines put on ref. up and dn then leave the
+* PFD alike, as the loop holds them at lock, and the widths show the lines alone.
+xdiv_load_n div_load div vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xdiv_load_p div_load div vdd vdd sky130_fd_pr__pfet_01v8 w=7.3 l=0.15 ad=2.117 as=2.117 pd=15.18 ps=15.18
+cdiv_load div vss 10f
 
 * CML buffer's bias input
 xibc_load ibc ibc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,6 +57,7 @@ cw22 b6 vss 5f
 cw23 b7 vss 5f
 cw24 tap8 vss 5f
 cw25 tap3 vss 5f
+cw26 tap0 vss 5f
 
 .subckt slotline_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

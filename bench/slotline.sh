@@ -35,7 +35,7 @@ slotline_stop() {
 # the period before, as in trim mode. The short form times taps 0 to 4 alone.
 # usage: slotline_delay NAME TA TB TIMED KNOWN_CODE KNOWN_CELL [short]
 slotline_delay() {
-  local last=8 ports=1 count=21 slow
+  local last=8 ports=1 count=22 slow
   if [ "${7:-}" = short ]; then last=4; ports=0; count=10; fi
   slow=$(( $2 < $3 ? $2 : $3 ))
   slotline_codes "$1.codes.spice" "$2" "$3" 1 1 \
@@ -157,8 +157,9 @@ bench_slotline() {
 }
 
 # Lines A and B at the codes given (0, 32 and 63 otherwise), one run a code: taps 0 to 7 and the
-# width at tap 8 from the third lock pulse, then tap 8 from the reference two periods later in trim
-# mode at the sampler input. The model fits the delays between codes by the slot current's form.
+# width at tap 8 from the third lock pulse, then tap 8 and the sampler's clock from the reference
+# two periods later in trim mode, at the sampler's pins. The model fits the delays between codes
+# by the slot current's form.
 params_lines() {
   local codes=("$@") code line tap known_code=63 known_cell=5e-9 trim_from nearest refq
   [ ${#codes[@]} -gt 0 ] || codes=(0 32 63)
@@ -178,16 +179,19 @@ params_lines() {
           { echo "bench/run: lines$code timed no tap $line$tap" >&2; exit 1; }
       done
 
-      # Line B shows at the sampler in trim mode, and line A takes the same select delay
+      # Line B shows at the sampler in trim mode, and line A takes the same select delays. The
+      # sampler's clock is tap 0 of the line under trim through its own select.
       awk -v line=$line -v code="$code" '
         $1 == "lock" && $2 == "xslots." line "8" { width = $4 }
         $1 == "trim" { delay[$2] = $3 }
         END {
           if (width == "" || !("tap8" in delay) || !(("xslots." line "8") in delay) || !("xslots.b8" in delay)) exit 1
+          if (!("tap0" in delay) || !((line "0") in delay) || !("b0" in delay)) exit 1
           d = delay["xslots." line "8"] + delay["tap8"] - delay["xslots.b8"]
           printf "line %s %d 8 %.6g %.6g\n", toupper(line), code, d, width
+          printf "sampler_clock %s %d %.6g\n", toupper(line), code, delay[line "0"] + delay["tap0"] - delay["b0"]
         }' "lines$code.log" >> "$params" ||
-        { echo "bench/run: no tap 8 of line $line at code $code" >&2; exit 1; }
+        { echo "bench/run: no tap 8 or sampler clock of line $line at code $code" >&2; exit 1; }
     done
     known_cell=$(awk '$1 == "lock" && $2 == "xslots.a8" { printf "%.6g", ($3 - a0) / 8 } $1 == "lock" && $2 == "a0" { a0 = $3 }' "lines$code.log")
     [ -n "$known_cell" ] || { echo "bench/run: no cell delay at code $code" >&2; exit 1; }

@@ -37,15 +37,17 @@ foreach line a b
   end
 end
 
-* tap8 and tap3 at the sampler, where they show line B, and refq
+* tap8, tap3 and the sampler's clock tap0, where they show line B, and refq
 if ports = 1
   let t_tap8 = -1
   let t_tap3 = -1
+  let t_tap0 = -1
   let t_refq = -1
   meas tran t_tap8 when v(tap8)=$half rise=1 td=$&t_b8
   meas tran t_tap3 when v(tap3)=$half rise=1 td=$&t_b3
+  meas tran t_tap0 when v(tap0)=$half rise=1 td=$&t_b0
   meas tran t_refq when v(refq)=$half rise=1 td=$&t_ref
-  if t_tap8 < 0 | t_tap3 < 0 | t_refq < 0
+  if t_tap8 < 0 | t_tap3 < 0 | t_tap0 < 0 | t_refq < 0
     echo ERROR: the delay run found no rising edge at the sampler or on refq
     quit 1
   end
@@ -53,6 +55,8 @@ if ports = 1
   echo "timed tap8 $&delay"
   let delay = t_tap3 - t_ref
   echo "timed tap3 $&delay"
+  let delay = t_tap0 - t_ref
+  echo "timed tap0 $&delay"
   let delay = t_refq - t_ref
   echo "timed refq $&delay"
 end

@@ -63,7 +63,7 @@ foreach line a b
 end
 
 * reference edge in trim mode through both lines, each tap from the edge found at the tap before,
-* and at the sampler, where line B shows
+* and at the sampler's tap 8 and clock, where line B shows
 let t_ref = -1
 meas tran t_ref when v(ref)=$half rise=$&trim_edge
 if t_ref < 0
@@ -83,18 +83,27 @@ foreach line a b
       echo ERROR: the lines run found no rising edge on $node in trim mode
       quit 1
     end
+    if $tap = 0
+      let delay = t_tap - t_ref
+      echo "trim $node $&delay"
+      let t_first = t_tap
+    end
     let t_from = t_tap
   end
   let delay = t_tap - t_ref
   echo "trim $node $&delay"
 end
 let t_tap8 = -1
+let t_tap0 = -1
 meas tran t_tap8 when v(tap8)=$half rise=1 td=$&t_from
-if t_tap8 < 0
+meas tran t_tap0 when v(tap0)=$half rise=1 td=$&t_first
+if t_tap8 < 0 | t_tap0 < 0
   echo ERROR: the lines run found no rising edge at the sampler in trim mode
   quit 1
 end
 let delay = t_tap8 - t_ref
 echo "trim tap8 $&delay"
+let delay = t_tap0 - t_ref
+echo "trim tap0 $&delay"
 quit 0
 .endc

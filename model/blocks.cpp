@@ -147,6 +147,22 @@ Tap Blocks::tap(int line, int code, int index) const
     return {a.delay + u * (b.delay - a.delay), a.width + u * (b.width - a.width)};
 }
 
+double Blocks::sampler_clock(int line, int code) const
+{
+    const auto& codes = params_.sampler_clock.at(line);
+    if (codes.empty())
+        throw ParameterError(std::string("sampler_clock of line ") + (line == 0 ? "A" : "B") + " is needed but missing");
+    code = std::clamp(code, 0, code_max);
+    auto after = codes.lower_bound(code);
+    if (after == codes.end())
+        return std::prev(after)->second;
+    if (after->first == code || after == codes.begin())
+        return after->second;
+    auto before = std::prev(after);
+    const double u = trim_position(code, before->first, after->first);
+    return before->second + u * (after->second - before->second);
+}
+
 int Blocks::nearest_band(double frequency) const
 {
     int best = -1;
@@ -167,7 +183,7 @@ int Blocks::trimmed_code(int line) const
 {
     int best = 0;
     for (int code = 0; code <= code_max; ++code)
-        if (tap(line, code, 8).delay >= t_ref - params_.sampler_offset)
+        if (tap(line, code, 8).delay - sampler_clock(line, code) >= t_ref - params_.sampler_offset)
             best = code;
     return best;
 }

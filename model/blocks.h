@@ -76,10 +76,14 @@ public:
     // Delay and width of a tap of line 0 (A) or 1 (B), linear in 1 / (40 + code) between measured codes
     Tap tap(int line, int code, int index) const;
 
+    // Sampler clock of a line under trim, from the reference edge, interpolated as the taps are
+    double sampler_clock(int line, int code) const;
+
     // Band nearest a frequency at vhold, as band search picks it
     int nearest_band(double frequency) const;
 
-    // Highest code at which a line's tap8 still reads long, where successive approximation ends
+    // Highest code at which a line's tap 8 still reads long against its own tap 0 one period later,
+    // where successive approximation ends
     int trimmed_code(int line) const;
 
 private:

@@ -58,6 +58,8 @@ Params scaled_lines(Params params, int line, double factor)
     for (auto& [code, taps] : params.line[line])
         for (auto& tap : taps)
             tap.delay *= factor;
+    for (auto& [code, delay] : params.sampler_clock[line])
+        delay *= factor;
     return params;
 }
 

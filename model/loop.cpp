@@ -281,7 +281,8 @@ void Loop::sample_lines()
     }
     const int line = out_.trim_a ? 0 : 1;
     const int code = line == 0 ? out_.ta : out_.tb;
-    const double at = time_ - params_.sampler_offset;
+    // The sampler is clocked by tap 0 of the same line, through a select like the taps' own
+    const double at = time_ + blocks_.sampler_clock(line, code) - params_.sampler_offset;
 
     // Inside the metastable window the flip-flop resolves either way
     auto sample = [&](int tap) {
@@ -335,7 +336,7 @@ void Loop::handle(const Event& event)
             writes_.pop_front();
         }
 
-        // The sampler takes this edge with the line as it stood before the logic moves it
+        // The sampler takes tap 0 of this edge with the line as it stood before the logic moves it
         edges_.push_back(time_);
         if (edges_.size() > 8)
             edges_.erase(edges_.begin());

@@ -204,6 +204,15 @@ Params parse_params(std::istream& input, const std::string& source, const Needs&
                 taps.fill({-1, -1});
             }
             taps[tap] = {delay, width};
+        } else if (name == "sampler_clock") {
+            line.count(3);
+            const std::string& which = line.fields[0];
+            if (which != "A" && which != "B")
+                line.fail("line '" + which + "' is neither A nor B");
+            const int code = line.integer_at(1, 0, code_max);
+            const double delay = line.number_at(2, 0, 40e-9);
+            unique(which + " " + line.fields[1]);
+            params.sampler_clock[which == "A" ? 0 : 1][code] = delay;
         } else if (name == "refq_delay") {
             params.refq_delay = single(1e-10, 40e-9);
         } else if (name == "t_rst") {
@@ -299,6 +308,14 @@ Params parse_params(std::istream& input, const std::string& source, const Needs&
                      << departure * 100 << " %";
                 missing(source, text.str());
             }
+        }
+
+        // The trim reads the sampler clock at every code that the line has
+        if (needs.calibration) {
+            for (const auto& [code, taps] : codes)
+                if (params.sampler_clock[which].count(code) == 0)
+                    missing(source, "sampler_clock " + label.substr(5) + " code " + std::to_string(code) +
+                                        " is missing");
         }
     }
     if (params.t_rst <= params.t_x)

@@ -55,6 +55,8 @@ struct Params {
     double refq_delay = 0;
     double t_rst = 0;
 
+    // Sampler clock in trim mode, from the reference to the sampler pin, by line and trim code
+    std::array<std::map<int, double>, 2> sampler_clock;
     double sampler_offset = 0;
     double sampler_window = 0;
     double div_delay = 0;

@@ -155,6 +155,11 @@ void test_reader()
     check("a code 3 % off the trim form is read", parse_params(near_form, "case", every_band()).line[1].size() == 9);
     check_refused("missing tap", edited([](auto& l) { return starts(l, "line B 8 5 ") ? "" : l; }),
                   "line B code 8 tap 5 is missing");
+    check_refused("missing sampler clock", edited([](auto& l) { return starts(l, "sampler_clock B 40 ") ? "" : l; }),
+                  "sampler_clock B code 40 is missing");
+    check_refused("sampler clock of line C",
+                  edited([](auto& l) { return starts(l, "sampler_clock A 0 ") ? "sampler_clock C 0 2.5e-10" : l; }),
+                  "line 'C' is neither A nor B");
     check_refused("line C", edited([](auto& l) { return starts(l, "line A 0 0 ") ? "line C 0 0 1e-9 3e-9" : l; }),
                   "line 'C' is neither A nor B");
     std::istringstream odd_code(edited([](auto& l) { return starts(l, "pump_i 17 ") || starts(l, "pump_q 17 ") ? "" : l; }));
@@ -226,8 +231,28 @@ void test_blocks()
           std::to_string(sparse.trimmed_code(0)));
     check("nearest band to 800 MHz", blocks.nearest_band(800e6) == 14, std::to_string(blocks.nearest_band(800e6)));
     check("nearest band to 400 MHz", blocks.nearest_band(400e6) == 0, std::to_string(blocks.nearest_band(400e6)));
+    // Tap 8 less the sampler clock crosses 40 ns between codes 31 and 32 on both lines
     check("trimmed code of line A", blocks.trimmed_code(0) == 31, std::to_string(blocks.trimmed_code(0)));
-    check("trimmed code of line B", blocks.trimmed_code(1) == 32, std::to_string(blocks.trimmed_code(1)));
+    check("trimmed code of line B", blocks.trimmed_code(1) == 31, std::to_string(blocks.trimmed_code(1)));
+    check_near("sampler clock between codes", blocks.sampler_clock(1, 36), 0.25e-9, 1e-18);
+
+    // An entry 1.3 ns longer delays tap 0, tap 8 and the clock alike and leaves the trim where it was
+    Params late_entry = good_params();
+    for (auto& [code, taps] : late_entry.line[0])
+        for (auto& tap : taps)
+            tap.delay += 1.3e-9;
+    for (auto& [code, delay] : late_entry.sampler_clock[0])
+        delay += 1.3e-9;
+    const Blocks entry(late_entry);
+    check("a late entry trims line A to the same code", entry.trimmed_code(0) == 31,
+          std::to_string(entry.trimmed_code(0)));
+
+    // A clock 0.6 ns later than tap 8's path asks 40.585 ns of the cells, 40 x 71 / (40 + code), so 29
+    Params late_clock = good_params();
+    for (auto& [code, delay] : late_clock.sampler_clock[0])
+        delay += 0.6e-9;
+    const Blocks clock(late_clock);
+    check("a late sampler clock trims line A to 29", clock.trimmed_code(0) == 29, std::to_string(clock.trimmed_code(0)));
 }
 
 // Filter against its analytic step response
@@ -331,8 +356,8 @@ void test_loop_gain()
     // Taps of the trimmed lines, the divider and half a period of sampling
     double line = 0;
     for (int k = 0; k < 8; ++k)
-        line += (blocks.tap(0, 31, k).delay + blocks.tap(0, 31, k).width + blocks.tap(1, 32, k).delay +
-                 blocks.tap(1, 32, k).width) / 16;
+        line += (blocks.tap(0, 31, k).delay + blocks.tap(0, 31, k).width + blocks.tap(1, 31, k).delay +
+                 blocks.tap(1, 31, k).width) / 16;
     check_near("mean line delay", line, 21.3e-9, 0.2e-9);
     const double wc = 2 * M_PI * n32.margin.crossover;
     const double rc = 10e3 * 80e-12;
@@ -563,7 +588,7 @@ void test_sampler()
         return std::make_pair(last.q8, last.q3);
     };
 
-    // Line A crosses one period between codes 31 (40.3 ns) and 32 (39.7 ns)
+    // Line A crosses one period after its own tap 0 between codes 31 (40.0 ns) and 32 (39.4 ns)
     const Params params = good_params();
     check("long line reads q8 = 0", !sample(params, 24).first);
     check("code 31 reads q8 = 0", !sample(params, 31).first);
@@ -571,10 +596,20 @@ void test_sampler()
     check("short line reads q8 = 1", sample(params, 48).first);
     check("one-period line reads q3 = 0", !sample(params, 32).second);
 
-    // The offset moves the decision: 0.3 ns before the edge turns code 32 to 0
+    // The offset moves the decision: 0.6 ns before the clock turns code 32 to 0
     Params late = params;
-    late.sampler_offset = 0.35e-9;
+    late.sampler_offset = 0.6e-9;
     check("offset turns code 32 to q8 = 0", !sample(late, 32).first);
+
+    // An entry 1.3 ns longer moves the clock with the taps, so the decision stays between 31 and 32
+    Params entry = params;
+    for (auto& [code, taps] : entry.line[0])
+        for (auto& tap : taps)
+            tap.delay += 1.3e-9;
+    for (auto& [code, delay] : entry.sampler_clock[0])
+        delay += 1.3e-9;
+    check("late entry, code 31 reads q8 = 0", !sample(entry, 31).first);
+    check("late entry, code 32 reads q8 = 1", sample(entry, 32).first);
 
     // A line near two periods reads short on tap 8 and long on tap 3
     Params slow = params;

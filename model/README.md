@@ -29,9 +29,11 @@ edge. The selected tap steers the pump from its rising edge plus `t_x` to its fa
 current is `pump_i` at the code and at vctl when the firing starts. When the firing ends, its charge
 error from `pump_q` (measured charge less the static current times the lock width) is dropped on Cp.
 
-During trim, the line under trim carries the reference. The sampler reads the level of tap 8 and
-tap 3 at the reference edge, shifted by `sampler_offset`, so a line near two periods reads short on
-tap 8 and long on tap 3 exactly as the circuit does. Inside `sampler_window` the result is drawn from
+During trim, the line under trim carries the reference, and its own tap 0 clocks the sampler. The
+sampler reads the level of tap 8 and tap 3 at the reference edge plus `sampler_clock` at that line
+and code, less `sampler_offset`. Tap 8 is thus judged against the next period's tap 0, so the trim
+aims tap 8 less tap 0 at one period and the line's entry drops out. A line near two periods reads
+short on tap 8 and long on tap 3 exactly as the circuit does. Inside `sampler_window` the result is drawn from
 a fixed-seed generator. The `wide` register takes the latch on each falling `refq`, and the latch is
 set by a PFD pulse that leads the other input by more than the detector's threshold.
 
@@ -108,7 +110,8 @@ One parameter a line, `name value ...` in SI units, with `#` comments.
 | `line LINE CODE TAP DELAY WIDTH` | delay from the line's input to the tap's rising edge, and the lock pulse's width there, for lines A and B, taps 0 to 8, at least three codes including 0 and 63; tap 8 of every code must lie within 5 % of d0 + k / (40 + code) through the two rails (mismatch of the trim's top bit gives up to 2.7 %) |
 | `refq_delay S` | ref to refq |
 | `t_rst S` | PFD pulse width with ref and div coincident (T_x included) |
-| `sampler_offset S`, `sampler_window S` | sampler decision point before the edge, and its metastable window |
+| `sampler_clock LINE CODE DELAY` | reference to the sampler's clock in trim mode, tap 0 of that line through its select, at every code that the line has |
+| `sampler_offset S`, `sampler_window S` | sampler decision point before its clock edge, and its metastable window |
 | `div_delay S` | clk to div |
 
 `tests/cases/model_tt.params` is a hand-written set for the unit tests and the logic bench. It is
