@@ -151,7 +151,8 @@ double Blocks::sampler_clock(int line, int code) const
 {
     const auto& codes = params_.sampler_clock.at(line);
     if (codes.empty())
-        throw ParameterError(std::string("sampler_clock of line ") + (line == 0 ? "A" : "B") + " is needed but missing");
+        throw ParameterError(std::string("sampler_clock of line ") + (line == 0 ? "A" : "B") +
+                             " is needed but missing");
     code = std::clamp(code, 0, code_max);
     auto after = codes.lower_bound(code);
     if (after == codes.end())

@@ -252,7 +252,8 @@ void test_blocks()
     for (auto& [code, delay] : late_clock.sampler_clock[0])
         delay += 0.6e-9;
     const Blocks clock(late_clock);
-    check("a late sampler clock trims line A to 29", clock.trimmed_code(0) == 29, std::to_string(clock.trimmed_code(0)));
+    check("a late sampler clock trims line A to 29", clock.trimmed_code(0) == 29,
+          std::to_string(clock.trimmed_code(0)));
 }
 
 // Filter against its analytic step response

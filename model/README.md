@@ -33,8 +33,8 @@ During trim, the line under trim carries the reference, and its own tap 0 clocks
 sampler reads the level of tap 8 and tap 3 at the reference edge plus `sampler_clock` at that line
 and code, less `sampler_offset`. Tap 8 is thus judged against the next period's tap 0, so the trim
 aims tap 8 less tap 0 at one period and the line's entry drops out. A line near two periods reads
-short on tap 8 and long on tap 3 exactly as the circuit does. Inside `sampler_window` the result is drawn from
-a fixed-seed generator. The `wide` register takes the latch on each falling `refq`, and the latch is
+short on tap 8 and long on tap 3 exactly as the circuit does. Inside `sampler_window` the result is
+drawn from a fixed-seed generator. The `wide` register takes the latch on each falling `refq`, and the latch is
 set by a PFD pulse that leads the other input by more than the detector's threshold.
 
 A few figures are not measured by any bench and are constants of the model:
