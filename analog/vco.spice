@@ -8,8 +8,8 @@
 * each band flat over the lower half of the control range.
 xmvi pref vctl nvi vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ native, so it still conducts at the bottom of the control range, length off the 0.6 um bin edge
 xrvi nvi vss vss sky130_fd_pr__res_high_po w=0.35 l=18  $ about 18 kOhm
-xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8  $ wide and lvt, so xmvi keeps its drain headroom up to vctl 1.3 V at ss 1.71 V -40 C
-xmptail vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ 1.6 x reference into the tail diode
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ wide and lvt, so xmvi keeps its drain headroom up to vctl 1.3 V at ss 1.71 V -40 C
+xmptail vbn pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ 1.6 x reference into the tail diode
 xmnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one sixteenth of a ring tail
 
 * regulator
@@ -19,20 +19,20 @@ xmnbias vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * between two model bins. Without ngbehavior=hsa ngspice takes the shorter bin there and the
 * follower carries several times the current that the sign-off runs see.
 xmfol vdd vctl vring vss sky130_fd_pr__nfet_03v3_nvt w=42 l=0.55 ad=12.18 as=12.18 pd=84.58 ps=84.58  $ native, so vring can reach vctl
-xmfix vring pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=150  $ 19 x reference, about 0.9 mA at vctl 1.1 V
+xmfix vring pref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=150 mult=150  $ 19 x reference, about 0.9 mA at vctl 1.1 V
 xcdec vring vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ about 1.8 pF against the ring's supply ripple
 cw1 vring vss 10f
 
 * ring
-xmp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ lvt at its shortest, a standard pfet barely conducts at 1 V
-xmn1 n2 n1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ twice minimum length against flicker noise
-xmt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ starves the falling edge with a copy of the reference, its depth sets K_vco/f
-xmp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ as stage 1
-xmn2 n3 n2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ as stage 1
-xmt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ as stage 1
-xmp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ as stage 1
-xmn3 n1 n3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13  $ as stage 1
-xmt3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ as stage 1
+xmp1 n2 n1 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ lvt at its shortest, a standard pfet barely conducts at 1 V
+xmn1 n2 n1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ twice minimum length against flicker noise
+xmt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ starves the falling edge with a copy of the reference, its depth sets K_vco/f
+xmp2 n3 n2 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ as stage 1
+xmn2 n3 n2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ as stage 1
+xmt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ as stage 1
+xmp3 n1 n3 vring vring sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ as stage 1
+xmn3 n1 n3 t3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13  $ as stage 1
+xmt3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ as stage 1
 cw2 n1 vss 5f
 cw3 n2 vss 5f
 cw4 n3 vss 5f

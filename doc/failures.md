@@ -100,6 +100,25 @@ tap before, and the widths skip the first pulses.
 `1`, because ngspice takes `>` as redirection there, so the model got single-pulse widths. The deck
 uses `gt`.
 
+**Trim aimed through the entry.** The sampler took tap 8 on the reference edge itself, so the trim
+set ref to tap 8, with the input select, the entry and the output select (about 1.3 ns), to one
+period. The cells came out 4.82 to 4.85 ns, and at ss mismatch samples 1, 4 and 5 needed a code
+past 63 (spur bench, trim_fail). The sampler is now clocked by tap 0 of the line under trim,
+through the same select cell as tap 8 and tap 3 and an x4 driver, and only during trim. The model
+takes the clock's delay from the lines run (`sampler_clock`). With this alone samples 1 and 5
+trimmed (59/59 and 56/52) and sample 4 still failed.
+
+**Slot bias arrays matched like one unit.** The mirror diode, the base sinks and the binary sinks
+of the trim carried `m` without `mult`, so the kit drew each array's mismatch as one 1 by 2 um
+device. At ss sample 4 both lines took 40.28 and 40.40 ns from tap 0 to tap 8 even at code 63, and
+the lines differed by 3.7% at code 32. With `mult` beside `m` the same sample gives 36.94 and
+38.15 ns at code 63 and trims to 60/62, and all five ss and tt spur samples trim (spur bench). The
+bias block's output mirrors and the ring's devices had the same slip and now carry `mult` too.
+
+**A quote in an awk comment.** An apostrophe in a comment inside the sampler bench's single-quoted
+awk program closed the shell quote, so the bench stopped on a syntax error. Comments inside awk
+programs must not use apostrophes.
+
 ## Charge pump
 
 **Unit arrays matched like one unit.** The kit draws one threshold sample for each instance and
