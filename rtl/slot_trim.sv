@@ -1,6 +1,7 @@
 // Successive-approximation trim of slot lines A and B
 //
-// The line under trim takes ref, and the sampler reads its tap 8 and tap 3 on each reference edge.
+// The line under trim takes ref, and the sampler reads its tap 8 and tap 3 when the next reference
+// edge reaches the line's tap 0, so the entry into the line drops out of the comparison.
 // We decide one bit of the code every 4 periods, MSB first, on ta and then on tb, and look at each
 // line once more at its final code. The trim fails when a line ends on a rail code with the sampler
 // still pointing past it, or when tap 3 says the line is too long at its final code.
@@ -34,8 +35,8 @@ module slot_trim (
     logic       too_long;
     logic       line_fails;
 
-    // q8 and q3 come from the sampler's own flip-flops, clocked by ref, and have had a whole
-    // period to resolve, so we read them without another stage.
+    // q8 and q3 come from the sampler's own flip-flops, clocked by the line's tap 0 about 2 ns
+    // after ref, and have had most of a period to resolve, so we read them without another stage.
     assign too_long = !q8 || q3;
 
     // A larger code means more current and a shorter line, so a line that is too long keeps its bit.
