@@ -71,11 +71,11 @@ bench_loop() {
   loop_timed vcofit &
   fit_job=$!
 
-  # filter and pump at this corner, for the count run's charge
+  # filter and pump at this corner, for the count run's charge, which needs I_cp at code 32 only
   : > "$params"
   params_start=$SECONDS
   params_lpf
-  params_pump
+  params_pump 32
   echo "params_wall_min = $(awk -v s=$((SECONDS - params_start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
   read -r cz cp < <(awk '$1 == "filter_cz" {cz = $2} $1 == "filter_cp" {cp = $2} END {print cz, cp}' "$params")
   [ -n "$cz" ] && [ -n "$cp" ] || { echo "bench/run: params_lpf gave no filter_cz or filter_cp" >&2; exit 1; }

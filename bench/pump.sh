@@ -118,8 +118,11 @@ pump_schedule() {
       }
       print ".control"
       printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
+      # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one
+      # code gets a spare element
+      slots = count > 1 ? count : 2
       printf "let up_at = vector(%d)\nlet dn_at = vector(%d)\n", 5 * count, 5 * count
-      printf "let check_from = vector(%d)\nlet check_to = vector(%d)\n", count, count
+      printf "let check_from = vector(%d)\nlet check_to = vector(%d)\n", slots, slots
       printf "let fire_at = vector(4)\nlet hold_at = vector(2)\n%s", marks
       print ".endc"
     }' > pump_schedule.cir
