@@ -64,36 +64,26 @@ bench_loop() {
   loop_preset "$band" "$trim_a" "$trim_b" > preset.vec
   echo ".param band_code=$band" > codes.spice
 
+  # Every block part of the model at this corner, side by side with the runs below: the filter
+  # and pump give the count run's charge, and all of them the model's step for the comparison
+  (
+    start=$SECONDS
+    model_parameters
+    echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
+  ) > params.out 2>&1 &
+  params_job=$!
+
   # The whole loop on transistors runs about 3 s a nanosecond, so a settled response would take
   # hours. Two runs stand in: a settling run with a phase model of the oscillator and dividers
   # fitted here, and ten periods on transistors alone started near lock.
   deck vcofit "$root/bench/vcofit.cir" "$dir/codes.spice"
-  loop_timed vcofit &
-  fit_job=$!
-
-  # filter and pump at this corner, for the count run's charge, which needs I_cp at code 32 only
-  : > "$params"
-  params_start=$SECONDS
-  params_lpf
-  params_pump 32
-  echo "params_wall_min = $(awk -v s=$((SECONDS - params_start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
-  read -r cz cp < <(awk '$1 == "filter_cz" {cz = $2} $1 == "filter_cp" {cp = $2} END {print cz, cp}' "$params")
-  [ -n "$cz" ] && [ -n "$cp" ] || { echo "bench/run: params_lpf gave no filter_cz or filter_cp" >&2; exit 1; }
-
-  wait $fit_job || exit 1
+  loop_timed vcofit
   "$measure" tune --vdd "$vdd" --steps 0.9,0.95,1.0,1.05,1.1,1.15,1.2,1.25,1.3 --step-ns 50 --window-ns 30 \
     --clk 'v(clk)' --vctl 'v(vctl)' --fnom 800e6 --node vco_phase --control vctl --spice vco_fit.spice vcofit.dat \
     > tune.txt
   cat tune.txt
   vnom=$(awk '$1 == "tune_vnom_v" {print $3}' tune.txt)
   [ -n "$vnom" ] || { echo "bench/run: measure tune gave no tune_vnom_v" >&2; exit 1; }
-
-  # pump current at code N = 32, from the point nearest the lock voltage
-  icp=$(awk -v v="$vnom" '$1 == "pump_i" && $2 == 32 {
-      d = $3 - v; if (d < 0) d = -d
-      if (best == "" || d < best) {best = d; i = ($4 + $5) / 2}
-    } END {if (i != "") print i}' "$params")
-  [ -n "$icp" ] || { echo "bench/run: params_pump gave no pump_i at code 32" >&2; exit 1; }
 
   deck settle "$root/analog/pll.spice" "$root/bench/stimulus.cir" "$root/bench/logic.cir" "$root/bench/settle.cir"
   echo ".param vpre=$vnom" > preset.spice
@@ -120,6 +110,17 @@ bench_loop() {
     "$dir/preset.spice" "$dir/times.spice" "$root/bench/count_run.cir"
   loop_timed count
   wait $settle_job || exit 1
+  wait $params_job || { cat params.out >&2; exit 1; }
+
+  read -r cz cp < <(awk '$1 == "filter_cz" {cz = $2} $1 == "filter_cp" {cp = $2} END {print cz, cp}' "$params")
+  [ -n "$cz" ] && [ -n "$cp" ] || { echo "bench/run: params_lpf gave no filter_cz or filter_cp" >&2; exit 1; }
+
+  # pump current at code N = 32, from the point nearest the lock voltage
+  icp=$(awk -v v="$vnom" '$1 == "pump_i" && $2 == 32 {
+      d = $3 - v; if (d < 0) d = -d
+      if (best == "" || d < best) {best = d; i = ($4 + $5) / 2}
+    } END {if (i != "") print i}' "$params")
+  [ -n "$icp" ] || { echo "bench/run: params_pump gave no pump_i at code 32" >&2; exit 1; }
 
   # The tail is fitted from 1.6 us, after the lock detector has turned PPM and PR on, because
   # the switch moves the pump's offsets and so the static error.
@@ -131,6 +132,15 @@ bench_loop() {
   "$measure" count --vdd "$vdd" --fref 25e6 --n 32 --periods 10 --ref 'v(ref)' --div 'v(div)' --clk 'v(clk)' \
     --supply 'i(vvdd)' --vctl 'v(vctl)' --vz 'v(xpll.xcore.xlpf.vz)' --cz "$cz" --cp "$cp" --icp "$icp" \
     --start-ns 0.5 --trace count_trace.csv count.dat > count.txt
+
+  # The model from the same band, trims and step, each oscillator at its own 800 MHz point, up to
+  # the period where PPM turns on
+  read -r t_first step_ns < <(awk -F, 'NR == 2 {print $1, $2}' loop_trace.csv)
+  [ -n "$step_ns" ] || { echo "bench/run: loop_trace.csv holds no first period" >&2; exit 1; }
+  model_run step step --params "$params" --band "$band" --trim-a "$trim_a" --trim-b "$trim_b" --vctl lock \
+    --step-ns "$step_ns" --periods 100 --stop-at-ppm 1 --trace model_step.csv
+  "$measure" agree --transistor loop_trace.csv --model model_step.csv --step-ns "$step_ns" --from-us "$t_first" \
+    --fref 25e6
 
   reversals settle.log phase.log count.log
   cat vcofit.minutes params.minutes settle.minutes phase.minutes count.minutes
