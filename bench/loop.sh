@@ -64,11 +64,11 @@ bench_loop() {
   loop_preset "$band" "$trim_a" "$trim_b" > preset.vec
   echo ".param band_code=$band" > codes.spice
 
-  # Every block part of the model at this corner, side by side with the runs below: the filter
-  # and pump give the count run's charge, and all of them the model's step for the comparison
+  # Every block part of the model at this corner, one after another beside the runs below: the
+  # filter and pump give the count run's charge, and all of them the model's step for the comparison
   (
     start=$SECONDS
-    model_parameters
+    model_parameters serial
     echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
   ) > params.out 2>&1 &
   params_job=$!

@@ -1,7 +1,9 @@
 # model bench, sourced by bench/run
 
-# Parameter file of this corner, from the block parts' own runs here
+# Parameter file of this corner, from the block parts' own runs here. The parts run side by side,
+# or one after another with "serial" where the caller runs long simulations of its own beside them.
 model_parameters() {
+  local mode=${1:-parallel}
   [ -x "$root/build/model/pllmodel" ] || { echo "bench/run: build/model/pllmodel is missing; run make first" >&2; exit 2; }
   local part
   for part in ring pump lines pfd sampler divider lpf; do
@@ -23,6 +25,7 @@ model_parameters() {
       "params_$part"
     ) > "params_$part.out" 2>&1 &
     workers+=($!)
+    if [ "$mode" = serial ]; then wait $! || true; fi
   done
   for part in ring pump lines pfd sampler divider lpf; do
     if ! wait "${workers[$index]}"; then
