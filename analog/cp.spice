@@ -129,11 +129,22 @@ xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xoff gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and weak, releases the gate while the other switch takes over
 .ends cp_drive_up
 
+* The two down drivers differ in their release. The nfet switch needs most of its gate swing to turn
+* off, so a slow release keeps it conducting for a nanosecond or more. The dummy switch is let go at
+* once, because while it conducted at the start of a firing it took several fC of the down current
+* away from vctl. The vctl switch keeps a slow release, whose tail evens out the up switch's sharper
+* start.
 .subckt cp_drive_dn on on_n gate vcn vdd vss
 xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ nfet half with its gate at vdd, keeps its drive all the way up to vcn
 xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as xon, so the two gate kicks cancel
-xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, releases the gate while the other switch takes over
+xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, its tail sets the net charge of a firing (+1.6 fC at l 1.8, -1.5 fC at l 2.5, code 32, tt)
 .ends cp_drive_dn
+
+.subckt cp_drive_dn_dummy on on_n gate vcn vdd vss
+xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as in cp_drive_dn
+xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as in cp_drive_dn
+xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ short and strong, the dummy lets go within about 0.2 ns
+.ends cp_drive_dn_dummy
 
 .subckt cp a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 refq s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off ibp vctl vhold hold vdd vss
 
@@ -207,7 +218,7 @@ xmd fa_dn fb_dn stop dn_on dn_on_n vdd vss cp_merge  $ merge cell
 xdu_v up_on up_on_n gate_up_vctl vcp vdd vss cp_drive_up  $ up driver to vctl switch
 xdu_d up_on_n up_on gate_up_dummy vcp vdd vss cp_drive_up  $ up driver to dummy switch
 xdd_v dn_on dn_on_n gate_dn_vctl vcn vdd vss cp_drive_dn  $ down driver to vctl switch
-xdd_d dn_on_n dn_on gate_dn_dummy vcn vdd vss cp_drive_dn  $ down driver to dummy switch
+xdd_d dn_on_n dn_on gate_dn_dummy vcn vdd vss cp_drive_dn_dummy  $ down driver to dummy switch
 cw3 gate_up_vctl vss 3f
 cw4 gate_up_dummy vss 3f
 cw5 gate_dn_vctl vss 3f
@@ -287,10 +298,14 @@ xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF against the ra
 
 * cascode biases
 * vcn is fed from the vcp diode, not from vbp, because vbp needs vcn to exist.
-xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18  $ 6 uA
-xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3  $ sets pdac near vdd - 0.3 V through the steering switch
-xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2  $ two thirds of the vcp diode, 4 uA
-xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3  $ long, sets ndac near 0.2 V (0.17 V at tt, 0.20 V at ss, code 32)
+* Every firing draws about 100 fC from vcn to charge the down steering gates, some 2.5 uA at one
+* firing a period. With 4 uA in the vcn diode, vcn sagged about 85 mV under firing, ndac fell to
+* about 0.11 V, the down DAC left saturation and down delivered some 3 uA less than up during a
+* firing at code 32 (tt). Both diodes therefore carry four times that current.
+xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72 mult=72  $ 24 uA
+xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12  $ sets pdac near vdd - 0.3 V through the steering switch
+xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ two thirds of the vcp diode, 16 uA
+xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12  $ long, sets ndac near 0.15 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
 * of vcn or vcp moves ndac or pdac with it, and part of that DAC drain charge then goes to vctl.
 xc_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90  $ about 16 pF, keeps the step near 1 mV a firing
