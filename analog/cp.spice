@@ -133,11 +133,12 @@ xoff gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 p
 * off, so a slow release keeps it conducting for a nanosecond or more. The dummy switch is let go at
 * once, because while it conducted at the start of a firing it took several fC of the down current
 * away from vctl. The vctl switch keeps a slow release, whose tail evens out the up switch's sharper
-* start.
+* start. That tail lengthens at the slow corner, so the net charge of a code 32 firing of up and down
+* together runs from about +3.8 fC (ff) to -3.3 fC (ss).
 .subckt cp_drive_dn on on_n gate vcn vdd vss
 xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ nfet half with its gate at vdd, keeps its drive all the way up to vcn
 xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as xon, so the two gate kicks cancel
-xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, its tail sets the net charge of a firing (+1.6 fC at l 1.8, -1.5 fC at l 2.5, code 32, tt)
+xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, its tail moves the net charge of a firing (code 32: +1.6 fC at tt, -1.5 fC with l 2.5)
 .ends cp_drive_dn
 
 .subckt cp_drive_dn_dummy on on_n gate vcn vdd vss
