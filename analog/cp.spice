@@ -272,29 +272,29 @@ cw8 pdac vss 3f
 
 * steering switches
 * Both pairs have the same gate area, so their drivers see the same load.
-xst_dv vctl gate_dn_vctl ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ cascode at full code, 0.1 V of saturation at vctl 0.5 V
-xst_dd dummy gate_dn_dummy ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ as xst_dv
-xst_uv vctl gate_up_vctl pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ lvt for headroom at vctl 1.3 V, gate area of xst_dv
-xst_ud dummy gate_up_dummy pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ as xst_uv
+xst_dv vctl gate_dn_vctl ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ cascode at full code, 0.1 V of saturation at vctl 0.5 V
+xst_dd dummy gate_dn_dummy ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_dv
+xst_uv vctl gate_up_vctl pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ lvt for headroom at vctl 1.3 V, gate area of xst_dv
+xst_ud dummy gate_up_dummy pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_uv
 
 * mirror references
 * ibp sinks into 15 units. The up side takes a copy of 60 units through an nfet mirror and a pfet
 * diode of 60 units, four times the reference, because their mismatch is the up path's alone.
-xrn_sw rn_mid vdd rn_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  $ copy of a code switch, as in a 16-unit leg
+xrn_sw rn_mid vdd rn_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ copy of a code switch, as in a 16-unit leg
 xrn_cs rn_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 15 units take the 5 uA of ibp
 xrn_st ibp vcn rn_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steering switch at the same current density
-xrc_sw rc_mid vdd rc_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ copy of a code switch, as in a 64-unit leg
+xrc_sw rc_mid vdd rc_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrc_cs rc_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 60 units, 20 uA
-xrc_st vbp vcn rc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ steering switch at the same current density
-xrp_sw rp_mid vss rp_leg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  $ copy of a code switch, as in a 64-unit leg
+xrc_st vbp vcn rc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
+xrp_sw rp_mid vss rp_leg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrp_cs rp_leg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=60 mult=60  $ 60 units, 20 uA
-xrp_st vbp vcp rp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ steering switch at the same current density
+xrp_st vbp vcp rp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
 
 * ramp bias for the narrowing
 * Kept apart from vbp, because every ramp start kicks its gate node and would modulate the pump.
 xrt_src vbt ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18  $ 6 uA, sets T_x = 2.6 ns
-xrt_sw rt_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ copy of the ramp switch drop
-xrt_cs vbt vbt rt_top vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15  $ diode, sets the ramp current with xrsrc
+xrt_sw rt_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ copy of the ramp switch drop
+xrt_cs vbt vbt rt_top vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15 mult=15  $ diode, sets the ramp current with xrsrc
 xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF against the ramp kicks
 
 * cascode biases
@@ -304,9 +304,9 @@ xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF against the ra
 * about 0.11 V, the down DAC left saturation and down delivered some 3 uA less than up during a
 * firing at code 32 (tt). Both diodes therefore carry four times that current.
 xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72 mult=72  $ 24 uA
-xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12  $ sets pdac near vdd - 0.3 V through the steering switch
-xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ two thirds of the vcp diode, 16 uA
-xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12  $ long, sets ndac near 0.15 V under firing (code 32, tt)
+xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ sets pdac near vdd - 0.3 V through the steering switch
+xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8  $ two thirds of the vcp diode, 16 uA
+xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.15 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
 * of vcn or vcp moves ndac or pdac with it, and part of that DAC drain charge then goes to vctl.
 xc_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90  $ about 16 pF, keeps the step near 1 mV a firing
@@ -324,7 +324,7 @@ xba_in ba_o1 buf_in ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as
 xba_l1 ba_d1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 xba_l2 ba_o1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
 xba_t ba_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 5 uA tail
-xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3  $ sources the standing sink, a full down current and the hold current with dummy at 1.3 V at ss
+xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3  $ sources the standing sink, a full down current and the hold current with dummy at 1.3 V at ss
 xba_s dummy ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 20 uA standing sink, so the output stage never starves
 xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF, compensation
 xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, absorbs the steering kicks

@@ -153,6 +153,30 @@ sign-off run still show about 5 fC a period (loop bench below). Ruled out on the
 80 uA standing sink in the dummy, weaker or longer off devices (+13 to +26 fC) and a long pfet up
 pass (-31.5 fC).
 
+**Cascode bias sagged under firing.** Each firing drew about 100 fC from vcn to charge the down
+steering gates, against 4 uA in the vcn diode, so vcn fell from 0.913 to 0.827 V, the down DAC left
+saturation and up ran about 3 uA ahead during every firing (tt, code 32, hand bench firing up and
+down together at lock width from the real PFD and bias). The sag also followed the firing rate with
+a time constant of about 1 us, which fits the slow drift of the settling runs after PPM and PR turn
+on. The cascode bias diodes now carry four times the current at the same density (about 54 uW),
+which took the net charge of a firing from about +9.6 to +4.9 fC.
+
+**The down dummy stole down current.** At the start of each firing the down dummy switch kept
+conducting for about 1.5 ns, about 4.2 fC that never reached vctl. It now has a driver of its own
+whose release device is short and strong, which brought tt at code 32 to +1.6 fC. Faster releases
+on both down drivers or a stronger down pull-on made it worse (+3.7 to +7.7 fC).
+
+**Open: the down switch's turn-off tail.** The nfet down pass needs most of its gate swing to turn
+off, so with its slow release it conducts for 1 to 3 ns after the dummy takes over, and that tail
+changes with corner. Its release device stays at l = 1.8 um: at 2.2 um tt came to about 0 but ss
+to -6.4 fC. With the two repairs above the net charge of one firing at code 32 is +1.3 to +2.4 fC
+(tt), -2.7 to -3.4 fC (ss) and +2.9 to +3.8 fC (ff) over vctl 0.6 to 1.2 V, and at code 16 +0.2 to
++0.5, -1.9 to -2.7 and +1.2 to +1.5 fC (hand bench, reltol 1e-4, schematic). The pump bench fires
+up and down apart and so cannot show this figure, and the model reads its charges from there.
+
+**More arrays matched like one unit.** The steering cascodes, the replica switches and the bias
+diodes of the pump still had `m` without `mult`; they now carry both.
+
 **A kick when the pump came on.** Releasing `off` mid-period put -53 fC on the filter at the first
 count-run period. The release is retimed to the falling `refq`, with group B gated by group A's
 run, which brought it to -0.2 fC. A code change also kicked the DAC bias until the leg switches were
