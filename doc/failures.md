@@ -315,4 +315,19 @@ yet.
 alone. With a single code the deck's read-back of the code registers could not evaluate its
 measure window (`bit_low ... cannot evaluate right hand side of from=`), so every loop run of a
 clean-clone CI run stopped on `ERROR pump: bench failed`. The loop bench takes every code again,
-as in the runs that had passed.
+as in the runs that had passed. The cause was ngspice itself: it takes a vector of length one as a
+scalar and refuses to index it, so a run of one code now gets a spare element in its read-back
+vectors. The loop bench still runs every code, because the model's step needs them all.
+
+**Settling run not converged in time step.** The settling run uses `xtrtol = 7` and a 100 ps
+largest step to keep its cost down. Hand runs at ff against `xtrtol = 1`, or a 25 ps largest step,
+which agree with each other within about 10 ps, show that it is not converged: the phase error
+jumps by 30 to 40 ps from period to period, the acquisition plateau sits near -100 ps instead of
+-145 ps, and the same 160 ps input error puts about 25% less charge on the filter (vctl peak 16.6
+against 21.1 mV). At tt the plateau is near -155 ps against -190 ps. `xtrtol = 1` costs about 25%
+more iterations, which the CI time cannot take today (`signoff/pending`, `settle_timestep`). Ruled
+out for speed on the way, at ff over 0.4 us: `bypass = 1` (the first divider edge 42 ps late), a
+1 ns or 200 ps largest step, `abstol = 1e-10`, gear integration, `vntol = 1e-4` and
+`rshunt = 1e12`. Each time point costs about 7.4 ms for 7680 equations and about 2650 transistors,
+80% of it device evaluation, with 12 to 14 iterations a point around the edges; neither the
+co-simulated logic nor the behavioural divider adds to it.
