@@ -214,8 +214,14 @@ and are numbered R12 to R20.
      - row at risk
      - Up and down paths drawn alike (drivers, gate loads, mirrors of four times the reference),
        6 um long unit sources, and ``mult`` beside ``m`` so that an array's mismatch is modelled.
-     - Pump bench row ``pump_match`` with five samples at every corner; the model's static phase
-       error at every ratio with each sample (row ``static_phase_error``).
+       Fired together as in the loop, up still gave more charge than down, so the cascode bias
+       now carries four times the current (it sagged by 85 mV under firing) and the down dummy
+       has a driver of its own (it took about 4 fC from each firing). The down switch's turn-off
+       tail is still open (``doc/failures.md``).
+     - Row ``pump_match`` with five samples at every corner, from the spur bench's pump part,
+       which is the pump bench's run at every code with the sample's mismatch; the model's static
+       phase error at every ratio with each sample (row ``static_phase_error``); the count run's
+       charge check in the loop bench.
    * - R17
      - Running the spur, model and loop benches again on the extracted pump would double CI.
      - project cannot land

@@ -9,7 +9,7 @@ Position Modulation and its Application to PLLs for Spur Reduction", sections 2.
 
 ```
  ref ─┬─► pfd ─ up, dn ─► slots (swap crossbar, lines A and B, 8 taps each) ─ a[7:0], b[7:0] ─► cp ─► lpf ─ vctl
-      │    ▲                      │ tap8, tap3 ─► sampler ─ q8, q3                  ▲ s, swap, ppm, pr, code, off, hold
+      │    ▲                      │ tap8, tap3 (clock tap0) ─► sampler ─ q8, q3     ▲ s, swap, ppm, pr, code, off, hold
       │    └── div ◄─ counter (÷M) ◄─ div2 ◄─ clk ◄─ vco (4-bit bank, currents set by vctl)   │
       │                                            └─► cmlbuf ─► outp, outn                  │
       └─► pll_logic (regs, band_search, slot_trim, lock_detect, sequencer, lfsr15, modulator) ┘

@@ -54,7 +54,9 @@ off and `hold` drives vctl to 1.1 V. Band search waits 4 us for vctl to settle, 
 over 32 reference periods for each band of a binary search and one step either side, and keeps the
 band whose count is nearest 32. It raises band_fail only when that count is 5 or more from 32, so a
 band more than 12% off. Beside it, the slot trim runs a successive approximation on each line from
-the sampler's reading of tap 8 and tap 3 (4 periods a step), and raises trim_fail when a line ends
+the sampler's reading of tap 8 and tap 3 (4 periods a step). The sampler is clocked by the same
+line's tap 0 as the next reference edge passes it, so the trim sets 8 cells, without the line's
+entry, to one period. The trim raises trim_fail when a line ends
 at a rail code still pointing past it, or reads too long at tap 3. Then hold is released and the loop
 acquires with one full-current firing a period. After 32 periods without a wide PFD pulse the
 detector reports lock and PPM and PR turn on as ppm_en and pr_en allow. A wide pulse in 2 periods
