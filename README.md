@@ -29,10 +29,9 @@ faults met during bring-up.
 
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
-each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. The
-loop rows come from `signoff sim signoff/pll.toml loop` at the three corners on this tree
-(2026-12-21), and every other row from the clean-clone `.ci/run` of commit a1d7a7a, whose block
-benches, model and logic are those of this tree (`doc/ci_time.md`). "Listed" rows are in `signoff/pending`
+each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
+figure comes from the clean-clone `.ci/run` of commit 7710e3f (2026-12-21, `doc/ci_time.md`), whose
+benches, circuits, model and logic are those of this tree. "Listed" rows are in `signoff/pending`
 with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
@@ -42,38 +41,40 @@ with their reasons.
 | band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
 | kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.948 | ss -40 C, tt -40 C | ring (schematic) | met |
-| spur | at most -35 dBc | -62.3 dBc in 12 samples, none in 3 | ss sample 2 | spur (model) | listed |
-| spur_reduction | at least 10 dB | 14.1 dB in 12 samples, none in 3 | tt sample 1 | spur (model) | listed |
-| static_phase_error | at most 100 ps | 404 ps | tt sample 5 | spur (model) | listed |
-| phase_margin | at least 45 deg | 52.4 deg | ff | model (model) | met |
+| spur | at most -35 dBc | -68.7 dBc in 13 samples, none in 2 | ff sample 2 | spur (model) | listed |
+| spur_reduction | at least 10 dB | 10.5 dB in 13 samples, none in 2 | ff sample 1 | spur (model) | listed |
+| static_phase_error | at most 100 ps | 522 ps in 13 samples | ss sample 2 | spur (model) | listed |
+| pump_match | at most 2 % | 68.6 % (1.89 % in the other 13 samples) | ff sample 4 | spur, pump part (schematic) | listed |
+| phase_margin | at least 45 deg | 52.0 deg | ff | model (model) | met |
 | bandwidth_low | at least 0.4 MHz | 0.741 MHz | ss | model (model) | met |
 | bandwidth_high | at most 2 MHz | 1.557 MHz | ff | model (model) | met |
-| lock_time | at most 30 us | 13.6 us at tt, none at ss and ff | ss, ff | model (model) | listed |
+| lock_time | at most 30 us | 12.3 us at tt and ff, none at ss | ss | model (model) | listed |
 | hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
 | jitter | at most 15 ps | not built | | model | listed |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
-| lock_corners | 1 at every corner | 0 | ss (count run) | loop, both runs (schematic) | listed |
-| phase_error | at most 100 ps | 65.3 ps (47.4 at tt, 13.6 at ss) | ff | loop, settling run (schematic) | met |
-| settle_tail | at most 10 ps | 219 ps (153 at tt, 12.5 at ff) | ss | loop, settling run (schematic) | listed |
-| power | at most 28 mW | 4.92 mW | tt | loop, count run (schematic) | met |
-| model_agreement | at most 20 % | not built into the loop bench | | loop | listed |
-| pump_match | at most 2 % | 2.14 % | ff sample 3 | pump (schematic) | listed |
-| trim_step | at most 2.5 % | 1.98 % | tt | slotline (schematic) | met |
-| swap_width_diff | at most 10 ps | 2.87 ps | ss | slotline (schematic) | met |
-| sampler_offset | -20 to 20 ps | 4.9 ps | ff | sampler (schematic) | met |
-| sampler_window | at most 20 ps | 4.3 ps | ss | sampler (schematic) | met |
+| lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
+| phase_error | at most 100 ps | 135 ps (12.6 at tt, 39.2 at ff) | ss | loop, settling run (schematic) | listed |
+| settle_tail | at most 10 ps | 50.9 ps (0.007 at tt, 0.69 at ss) | ff | loop, settling run (schematic) | listed |
+| power | at most 28 mW | 4.98 mW | tt | loop, count run (schematic) | met |
+| model_agreement | at most 20 % | 37.4 % (36.6 at ss, 30.4 at ff) | tt | loop, model against settling run | listed |
+| trim_step | at most 2.5 % | 1.96 % | tt | slotline (schematic) | met |
+| swap_width_diff | at most 10 ps | 5.15 ps | ff | slotline (schematic) | met |
+| sampler_offset | -20 to 20 ps | -5.1 ps | ss | sampler (schematic) | met |
+| sampler_window | at most 20 ps | 2.0 ps | ss | sampler (schematic) | met |
 | cml_swing | at least 400 mV | 840 mV | ss 125 C | divider (schematic) | met |
 | cml_power | at most 6 mW | 2.06 mW | ff -40 C | divider (schematic) | met |
 | logic_bench | 0 failures | 0 | | logic (RTL and model) | met |
 | reset_test | 0 unknown outputs | 0 | | reset (RTL in Icarus) | met |
 | flow rows | | not built | | flow | listed |
 
-The static phase errors above are the means of the settling runs' last 40 periods. Before PPM and PR
-turn on, the settling runs sit near -155 ps (tt) and -173 ps (ss), where the pump's offset of about
-5 fC a period, which the count runs show, puts a loop with one full firing a period. Once they turn on,
-the error drifts back toward zero and has not settled by the hold (51 ps and 102 ps of drift over
-it, 153 ps and 219 ps of fitted tail still to come), so the hold's mean is not yet the static error.
-That offset is the main open fault of the design (`signoff/pending`).
+The static phase errors of the loop are the means of the settling runs' last 40 periods. The pump
+still gives unequal charge with up and down fired together as in lock, about +2 fC at tt and ff and
+-3 fC at ss at code 32, from the down switch's turn-off tail, which is the main open fault of the
+design. The model takes its firing charges from the pump bench, which fires up and down apart and
+so misses that offset, which is why the model and the settling run disagree by 30 to 37 % of the
+step. In one ff mismatch sample the pump's code register lost a bit during the pump bench, and in
+another the slot-line part found no edge at the sampler's tap8 pin, so those two spur samples give
+no figure.
 
 Transistor figures come from the schematic (transistors with junction areas and estimated wire
 loads); nothing is extracted yet. Model figures come from the C++ model, whose parameters the same
@@ -87,10 +88,12 @@ fitted lock voltage, runs 4 us, fits the slow tail left when its last 40 periods
 static phase error from those periods. The count run has every block on transistors for 12.5
 periods started 0.5 ns off. It counts 32 clock cycles in every divider period and judges the pump's
 net charge into the filter in each of the last ten against I_cp times the phase error.
-`loop.locked` is 1 only when both runs pass.
+`loop.locked` is 1 only when both runs pass. The loop bench also runs the model's step response from
+the same band, trims and first error, each oscillator at its own 800 MHz point, and compares it
+with the settling run period by period until PPM turns on (`model_error_pct`).
 
-The lock transient below is the settling run at tt of the loop run above, and the tuning curves
-are the ring bench at tt and -40 C of the clean-clone run.
+The lock transient below is the settling run at tt of the clean-clone run above, and the tuning
+curves are the ring bench at tt and -40 C of the same run.
 
 ![Lock transient](doc/lock_transient.png)
 

@@ -1,67 +1,53 @@
 # CI time
 
-A whole `signoff run signoff/pll.toml` of this tree takes about 105 minutes on the 8-core machine,
+A whole `signoff run signoff/pll.toml` of this tree takes about 110 minutes on the 8-core machine,
 against the 60 minutes that CI aims at. Nearly all of it is simulation, and the loop bench at ff is
 the critical path. `signoff` queues its runs in the order of the rows, those of the locked limits
-first, so the ring, spur and model runs take every worker for the first 30 minutes and the loop's
-three corners start only then. A run of the ff loop lasts about 70 minutes under that load.
+first, so the ring, spur and model runs take every worker for the first 40 to 50 minutes and the
+loop's three corners start only then. The ff loop's settling run alone takes about 60 CPU minutes.
 
-Every figure below is wall time under the load of a whole run, in which eight single-threaded
-simulations share the machine. One simulation alone runs about twice as fast: the ring part of a
-spur sample took 206 s in the whole run and 93 s alone.
+Every figure below is wall time under the load of a whole run, in which eight or more
+single-threaded simulations share the machine. A model or spur run starts its seven block parts
+side by side, so the machine is loaded beyond its eight cores while the spur runs last.
 
-## Whole sign-off run of the work tree
+## Clean-clone CI of commit 7710e3f
 
-This run had the count run at 14.5 periods, the model's block parts one after another, and all three
-planted faults. The spec check took 6332 s and the faults 1394 s.
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-21 05:29. Build and unit tests took
+about 3 minutes and the spec check 6709 s (112 minutes). During its first 35 minutes a loop run at tt
+and a slotline run of the stuck-swap fault ran beside it by hand, and during its loop phase a model
+run of the quarter-Cz fault (about 140 CPU minutes in all), so a run on an idle machine should be
+about 12 minutes shorter. This commit still planted the quarter-Cz fault, which has since been taken
+out of `pll.toml` for time.
 
 | bench | runs | wall minutes a run | started (minute) | last ended (minute) |
 |---|---|---|---|---|
-| ring | 6 | 3.5 to 4.4 | 0 | 4 |
-| spur | 15 | 9.5 to 18.1 | 0 | 34 |
-| model | 3 | 12.1 to 21.1 | 16 | 46 |
-| loop | 3 | 53.3 to 73.2 | 29 | 106 |
-| logic, reset | 2 | under 0.1 | 33 | 33 |
-| pump | 15 | 5.5 to 7.7 | 33 | 58 |
-| slotline | 3 | 6.2 to 10.5 | 53 | 68 |
-| sampler | 3 | 1.1 to 1.2 | 58 | 61 |
-| divider | 6 | 1.3 to 2.0 | 60 | 63 |
+| ring | 6 | 5.1 to 8.3 | 0 | 8 |
+| spur | 15 | 14.8 to 22.1 | 0 | 46 |
+| model | 3 | 8.9 to 13.8 | 26 | 48 |
+| loop | 3 | 48.0 to 68.0 | 39 | 112 |
+| logic, reset | 2 | under 0.1 | 44 | 44 |
+| slotline | 3 | 9.5 to 15.4 | 44 | 61 |
+| sampler | 3 | 1.3 to 1.6 | 46 | 49 |
+| divider | 6 | 1.9 to 2.5 | 49 | 56 |
 
-Inside the loop bench the settling run is the long part. Its CPU minutes are ngspice's own count.
+Inside the loop bench the settling run is the long part. CPU minutes are ngspice's own count, and
+the parameter parts run one after another beside the settling run.
 
 | loop part | tt | ss | ff |
 |---|---|---|---|
-| oscillator fit | 4.8 | 5.8 | 5.9 |
-| filter and pump parameters (wall) | 4.8 | 5.5 | 6.9 |
-| settling run, 4 us | 51.3 | 47.3 | 66.2 |
-| divider-phase run | 3.4 | 3.6 | 4.5 |
-| count run, 14.5 periods | 37.6 | 33.9 | 41.7 |
+| oscillator fit | 6.2 | 5.9 | 8.2 |
+| model's block parts, one after another (wall) | 19.6 | 18.6 | 22.2 |
+| settling run, 4 us | 43.6 | 41.9 | 59.6 |
+| divider-phase run | 4.1 | 3.2 | 4.7 |
+| count run, 12.5 periods | 27.2 | 24.5 | 28.9 |
 
-## Clean-clone CI of the first commit
+## What was tried
 
-`.ci/run` in a fresh clone with an empty HOME took 3692 s. Build and unit tests took about
-2 minutes, the spec check 2926 s and the faults 663 s, with the model's block parts side by side.
-Every loop run stopped within two minutes on a pump run of one code (`doc/failures.md`), so this
-run shows the other benches without the loop's load.
-
-| bench | runs | wall minutes a run | started (minute) | last ended (minute) |
-|---|---|---|---|---|
-| ring | 6 | 4.7 to 6.9 | 0 | 7 |
-| spur | 15 | 10.7 to 16.2 | 0 | 34 |
-| model | 3 | 8.1 to 11.6 | 18 | 37 |
-| pump | 15 | 3.4 to 4.8 | 34 | 44 |
-| slotline | 3 | 4.5 to 6.8 | 40 | 49 |
-| sampler | 3 | 0.6 | 43 | 43 |
-| divider | 6 | 0.7 to 0.9 | 43 | 45 |
-
-## What the committed tree runs
-
-The loop bench is back to every pump code, the count run is 12.5 periods and the model's parts run
-side by side. Only the logic fault is planted in `pll.toml`, because the two circuit faults would
-rerun the model and slotline benches at three corners after everything else (about 9 more minutes,
-`signoff/pending`). From the two runs above a whole run should take about 31 minutes before the ff
-loop starts and about 70 minutes for it, so about 105 minutes with the build and the logic fault.
-That is the figure in `signoff/pending` (`ci_time`), and it has not been measured as one run.
-
-A whole `.ci/run` of commit 725d0d8 in a fresh clone with an empty HOME was started, but it could
-not finish in the time left, so no measured whole-run figure stands for this tree yet.
+- The pump's five mismatch samples a corner come from the spur bench's pump part, which runs every
+  code, instead of fifteen pump runs of their own beside the loop.
+- The settling run's options were tried one at a time at ff over 0.4 us (`doc/failures.md`, loop
+  bench). None saves time without moving the figures, and the run is not converged in time step as
+  it stands (`signoff/pending`, `settle_timestep`).
+- The quarter-Cz and stuck-swap faults are out of `pll.toml`, because each reruns a bench at three
+  corners after everything else (about 7 and 20 minutes). Hand runs of both on this tree catch them
+  (`signoff/pending`).

@@ -94,25 +94,26 @@ fed by the same run's block benches. Nothing is extracted yet.
 | frequency reached by some band | 338.5 MHz or lower to 864 MHz or higher | every corner, -40 C and 125 C | ring bench, schematic |
 | K_vco/f at the lock point of the band that band search picks | 0.63 to 0.95 per volt | every ratio, corner and temperature end | ring bench, schematic |
 | oscillator supply pushing at 800 MHz | 112 to 297 MHz/V | every corner and temperature end | ring bench, schematic |
-| phase margin, least over N | 52.4 deg | ff | model |
+| phase margin, least over N | 52.0 deg | ff | model |
 | unity-gain bandwidth | 0.74 to 1.56 MHz | ss to ff | model |
-| cold start to 100 ps at 800 MHz | 13.6 us at tt; not reached at ss and ff | | model |
-| reference spur at 800 MHz, PPM and PR on | -62.3 dBc or lower | 12 of 15 samples | model |
-| spur reduction by PPM and PR | 14.1 dB or more | 12 of 15 samples | model |
-| static phase error, transistor loop at N = 32 | 47.4, 13.6 and 65.3 ps (hold means, still drifting at tt and ss) | tt, ss, ff | loop bench, schematic |
+| cold start to 100 ps at 800 MHz | 12.3 us at tt and ff; not reached at ss | | model |
+| reference spur at 800 MHz, PPM and PR on | -68.7 dBc or lower | 13 of 15 samples | model |
+| spur reduction by PPM and PR | 10.5 dB or more | 13 of 15 samples | model |
+| static phase error, transistor loop at N = 32 | 12.6, 135 and 39.2 ps (hold means) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The ones that a user would notice
-first are these. The pump gives about 2 to 5 fC more charge a period with up than with down
-(pump bench and count runs), so the model settles 80 to 190 ps from zero phase error at the three
-corners, and the transistor loop at ss fails its count run's charge check. The slot trim aims at one period from the reference to tap 8, so its
-cells come out about 3 % short of 5.00 ns, and two of the five ss mismatch samples end in trim_fail,
-where the IP still locks with PPM and PR off.
+first are these. Fired together as in lock, the pump's up and down charges still differ by up to
+about 3 fC a firing, in opposite directions at ss and ff, from the down switch's turn-off tail, so
+the model settles 82 ps (tt), 304 ps (ss) and 42 ps (ff) from zero phase error at the worst ratio
+on nominal devices, and up to 522 ps with mismatch. In one ff mismatch sample the pump's bit-4 code
+register lost code 15 during its slot, and in another the slot-line bench found no edge at the
+sampler's tap8 pin at code 63, so two of the fifteen spur samples give no figure.
 
 ## Power
 
 | block | tt | source |
 |---|---|---|
-| whole macro at 800 MHz | 4.92 mW | loop bench, count run (acquiring, near lock) |
+| whole macro at 800 MHz | 4.98 mW | loop bench, count run (acquiring, near lock) |
 | oscillator, band nearest 800 MHz at vhold | 2.03 mW (-40 C) to 2.56 mW (125 C) | ring bench |
 | CML output buffer at 800 MHz | 1.69 mW (-40 C) to 1.46 mW (125 C) | divider bench |
