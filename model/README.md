@@ -25,7 +25,8 @@ at its trim code. Between measured codes the delay and width go linearly in 1 / 
 because the slot current is 40 units plus the code, so three codes a line carry the whole range.
 The tap pulse is as wide as the PFD pulse plus the line's width change at that tap. Group A (taps 0 to 3) takes `s`, `swap`, `ppm`, `pr` and
 the code on the falling edge of `refq`, and group B (taps 4 to 7) takes group A's on the rising
-edge. The selected tap steers the pump from its rising edge plus `t_x` to its falling edge. The
+edge. The pump's run (neither `off` nor `hold`) is registered with group A too, so a release of `off`
+lets the pump fire only after the next falling `refq`. The selected tap steers the pump from its rising edge plus `t_x` to its falling edge. The
 current is `pump_i` at the code and at vctl when the firing starts. When the firing ends, its charge
 error from `pump_q` (measured charge less the static current times the lock width) is dropped on Cp.
 
@@ -57,7 +58,7 @@ error.
 | `gain` | | `pm_min_deg`, `ugb_min_mhz`, `ugb_max_mhz`, for every even N `band_nNN`, `vctl_nNN_v`, `kvco_f_nNN_per_v`, `pm_nNN_deg`, `ugb_nNN_mhz`, and the same three extremes as `pm_rc_*`, `ugb_rc_*` and `pm_fallback_*`, `ugb_fallback_*` |
 | `cold` | `--ratio N` (32) | `settled`, `lock_time_us`, `band_search_us`, `trim_us`, `acquire_us`, `lock_detect_us`, `settle_us`, `band`, `count`, `trim_a`, `trim_b`, `band_fail`, `trim_fail`, `hold_error_max_mv` |
 | `spur` | | `spur_on_dbc`, `spur_off_dbc`, `reduction_db`, `phase_error_nNN_ps`, `phase_error_max_ps`, `band`, `trim_a`, `trim_b` |
-| `step` | `--band`, `--trim-a`, `--trim-b`, `--vctl`, `--step-ns`, `--periods`, `--trace`, `--ratio` (32) | `step_first_error_ns`, `step_final_error_ps`, `step_error_max_ns`, and the trace |
+| `step` | `--band`, `--trim-a`, `--trim-b`, `--vctl` (a voltage or `lock`), `--step-ns`, `--periods`, `--trace`, `--ratio` (32), `--stop-at-ppm` | `step_ppm_period`, `step_first_error_ns`, `step_final_error_ps`, `step_error_max_ns`, and the trace |
 
 `gain` linearises the loop at the lock point of the band that band search picks for each ratio (the
 band nearest N x 25 MHz at vhold). K_vco is the local slope of that band's curve where it reaches the
@@ -88,11 +89,14 @@ rather than stopping the run.
 two bare clock pulses and then a burst of writes (ratio, band_force, trim_a_force, trim_b_force, and
 control with `ppm_en | pr_en | force_band | force_trim`) before the reference starts. The first
 reference edge writes control again with `enable` added, and the sequencer leaves IDLE on the
-second, so the pump first fires there. vctl and Cz start at `--vctl`, and div rises `--step-ns`
+second, and the pump takes the release on the falling `refq` after it, so it first fires on the
+third edge. vctl and Cz start at `--vctl`, or with `--vctl lock` where the band's own curve gives N
+times 25 MHz, and div rises `--step-ns`
 after the first reference edge (positive means div is late). The trace holds one row per period
 from that edge on: `period`, `t_ref_us`, `error_ns` (div less ref) and `vctl_v` at the reference
 edge. A step run reads the ring curve of its own band only, over any span of at least three points,
-and needs neither `vhold` nor the sampler.
+and needs neither `vhold` nor the sampler. With `--stop-at-ppm 1` the trace ends at the period where
+the lock detector turns PPM on, which the run prints as `step_ppm_period`.
 
 ## Parameter file
 
