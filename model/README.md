@@ -137,14 +137,15 @@ not a measurement.
 
 ## Figures from the test set
 
-These come from the hand-written `tests/cases/model_tt.params`, not from a corner.
+These come from `pllmodel` on the hand-written `tests/cases/model_tt.params`, not from a corner, with
+the model of this tree.
 
 | figure | value |
 |---|---|
 | phase margin, least over N | 56.9 degrees (N = 32) |
 | unity-gain bandwidth | 0.73 MHz (N = 16) to 1.30 MHz (N = 32) |
 | the same with R and C 10% off | 55.3 degrees, 0.66 to 1.43 MHz |
-| cold-start lock time at N = 32 | 12.44 us |
-| spur at 800 MHz, PPM and PR on and off | -97.2 dBc and -78.5 dBc |
+| cold-start lock time at N = 32 | 12.52 us |
+| spur at 800 MHz, PPM and PR on and off | -110.8 dBc and -78.5 dBc |
 | static phase error, largest over N | 12.3 ps |
 | vctl off vhold in a band-search count window, largest | 1.86 mV |
