@@ -308,8 +308,11 @@ minutes in and ended the run.
 that is 2.3 times the expected charge, beyond the check's bound of 2, and the settling runs ended
 their 4 us with 153 ps (tt) and 219 ps (ss) of slow tail still left. Before PPM and PR turn on
 the settling runs sit near -155 ps (tt) and -173 ps (ss), where the error's charge cancels the
-offset, and after they turn on the error drifts back toward zero too slowly for the hold. Not fixed
-yet.
+offset, and after they turn on the error drifts back toward zero too slowly for the hold. After the
+pump's cascode-bias and down-dummy repairs (charge pump) every count run passes its check (charge
+ratios 0.82 to 1.39) and the tail left at the hold is 0.007 ps (tt), 0.69 ps (ss) and 50.9 ps (ff),
+but the settling run at ss holds 135 ps from the offset of the opposite sign that remains there
+(clean-clone CI of 7710e3f).
 
 **A pump run of one code.** To save time the loop bench once asked the pump bench for code 32
 alone. With a single code the deck's read-back of the code registers could not evaluate its
