@@ -42,8 +42,9 @@ the schematic unless said otherwise.
      - The swap runs in the loop (``swap_pairs_ok`` of the loop bench). The spur bench runs five
        mismatch samples at each corner, with the trims that ``slot_trim`` finds through the model's
        sampler. The planted fault ``tests/faults/swap_stuck.patch`` holds the swap register at 0
-       and failed the slotline bench's ``swap_width_diff`` row in a whole run (19 to 33 ps), but
-       it is not in CI yet (``signoff/pending``). The one-step trim case is not built yet.
+       and failed the slotline bench's ``swap_width_diff`` row in a whole run (19 to 33 ps) and in
+       a hand run at tt of the present slot lines (30.9 ps), but it is not in CI for time
+       (``signoff/pending``). The one-step trim case is not built yet.
    * - R4
      - Selects changed on the reference edge cut the first firing short when div leads.
      - margin lost
