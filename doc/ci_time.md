@@ -1,7 +1,8 @@
 # CI time
 
-A whole `signoff run signoff/pll.toml` of this tree takes about 110 minutes on the 8-core machine,
-against the 60 minutes that CI aims at. Nearly all of it is simulation, and the loop bench at ff is
+The spec check of a whole `signoff run signoff/pll.toml` of this tree took 112 minutes on the 8-core
+machine in the clean-clone run below, with hand runs beside it, and should take about 100 to 105 on
+an idle machine (an estimate), against the 60 minutes that CI aims at. Nearly all of it is simulation, and the loop bench at ff is
 the critical path. `signoff` queues its runs in the order of the rows, those of the locked limits
 first, so the ring, spur and model runs take every worker for the first 40 to 50 minutes and the
 loop's three corners start only then. The ff loop's settling run alone takes about 60 CPU minutes.
