@@ -15,8 +15,9 @@ model_parameters() {
   param vdd "$vdd"
   param temp "${SIGNOFF_TEMP:?}"
 
-  # The parts run side by side, each into a file of its own, and join in a fixed order. Each is a
-  # job, so a model or spur run takes up to seven cores while its parts run.
+  # The parts run as jobs, each into a file of its own, and join in a fixed order. Under signoff every
+  # core already has a run of its own, so the benches run them one after another, and seven at once
+  # only slowed the other runs down.
   local workers=() failed=0 index=0
   for part in ring pump lines pfd sampler divider lpf; do
     (
@@ -52,7 +53,7 @@ model_run() {
 }
 
 bench_model() {
-  model_parameters
+  model_parameters serial
   model_run gain gain --params "$params"
   model_run cold cold --params "$params" --ratio 32
 }

@@ -190,9 +190,9 @@ and are numbered R12 to R20.
        run.
      - project cannot land
      - Settling run from a 0.5 ns step for 4 us, count run of ten periods, divider-phase run
-       stopped at its first edge, and the model's block parts run side by side. The pump's five
-       mismatch samples a corner come from the spur bench's pump part instead of runs of their
-       own. Simulator options for the settling run were tried one by one and none saves time
+       stopped at its first edge, and each bench's model parts run one after another on one
+       core. The pump's five mismatch samples a corner come from the spur bench's pump part
+       instead of runs of their own. Simulator options for the settling run were tried one by one and none saves time
        without moving its figures (``doc/failures.md``). ``signoff`` queues runs in the order of
        the locked rows, so the loop cannot be started first. The whole run is still over the aim
        (``signoff/pending``, ``ci_time``), and two of the three planted faults stay out of CI.

@@ -31,7 +31,8 @@ The table gives the worst figure of each row over the corners that it runs at: t
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
 figure comes from the clean-clone `.ci/run` of commit 7710e3f (2026-12-21, `doc/ci_time.md`), whose
-benches, circuits, model and logic are those of this tree. "Listed" rows are in `signoff/pending`
+circuits, decks, model and logic are those of this tree. Since then the spur and model benches run
+their block parts one after another instead of side by side, which changes no figure. "Listed" rows are in `signoff/pending`
 with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |

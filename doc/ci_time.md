@@ -8,8 +8,9 @@ first, so the ring, spur and model runs take every worker for the first 40 to 50
 loop's three corners start only then. The ff loop's settling run alone takes about 60 CPU minutes.
 
 Every figure below is wall time under the load of a whole run, in which eight or more
-single-threaded simulations share the machine. A model or spur run starts its seven block parts
-side by side, so the machine is loaded beyond its eight cores while the spur runs last.
+single-threaded simulations share the machine. In the run below a model or spur run started its
+seven block parts side by side, so the machine was loaded far beyond its eight cores while the spur
+runs lasted, and every spur run took 15 to 22 minutes.
 
 ## Clean-clone CI of commit 7710e3f
 
@@ -49,6 +50,9 @@ the parameter parts run one after another beside the settling run.
 - The settling run's options were tried one at a time at ff over 0.4 us (`doc/failures.md`, loop
   bench). None saves time without moving the figures, and the run is not converged in time step as
   it stands (`signoff/pending`, `settle_timestep`).
+- Since that run the spur and model benches run their block parts one after another, as the loop
+  bench already did, so that each run takes one core and the first runs end sooner. The figures
+  do not change, because every part is the same deck. This has not been timed as a whole run yet.
 - The quarter-Cz and stuck-swap faults are out of `pll.toml`, because each reruns a bench at three
   corners after everything else (about 7 and 20 minutes). Hand runs of both on this tree catch them
   (`signoff/pending`).
