@@ -68,7 +68,7 @@ bench_loop() {
   # filter and pump give the count run's charge, and all of them the model's step for the comparison
   (
     start=$SECONDS
-    model_parameters serial
+    model_parameters
     echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
   ) > params.out 2>&1 &
   params_job=$!

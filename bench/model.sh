@@ -1,9 +1,7 @@
 # model bench, sourced by bench/run
 
-# Parameter file of this corner, from the block parts' own runs here. The parts run side by side,
-# or one after another with "serial" where the caller runs long simulations of its own beside them.
+# Parameter file of this corner, from the block parts' own runs here
 model_parameters() {
-  local mode=${1:-parallel}
   [ -x "$root/build/model/pllmodel" ] || { echo "bench/run: build/model/pllmodel is missing; run make first" >&2; exit 2; }
   local part
   for part in ring pump lines pfd sampler divider lpf; do
@@ -15,25 +13,20 @@ model_parameters() {
   param vdd "$vdd"
   param temp "${SIGNOFF_TEMP:?}"
 
-  # The parts run as jobs, each into a file of its own, and join in a fixed order. Under signoff every
-  # core already has a run of its own, so the benches run them one after another, and seven at once
-  # only slowed the other runs down.
-  local workers=() failed=0 index=0
+  # The parts run one after another, each in a shell and a file of its own, because under signoff
+  # every core already has a run of its own. Each is a job, so that errexit holds inside it, which a
+  # shell tested by if would drop. A failed part is reported after the others have run.
+  local failed=0
   for part in ring pump lines pfd sampler divider lpf; do
     (
       params=$dir/model.params.$part
       : > "$params"
       "params_$part"
     ) > "params_$part.out" 2>&1 &
-    workers+=($!)
-    if [ "$mode" = serial ]; then wait $! || true; fi
-  done
-  for part in ring pump lines pfd sampler divider lpf; do
-    if ! wait "${workers[$index]}"; then
+    if ! wait $!; then
       failed=1
       cat "params_$part.out" >&2
     fi
-    index=$((index + 1))
   done
   [ $failed = 0 ] || exit 1
   for part in ring pump lines pfd sampler divider lpf; do
@@ -53,7 +46,7 @@ model_run() {
 }
 
 bench_model() {
-  model_parameters serial
+  model_parameters
   model_run gain gain --params "$params"
   model_run cold cold --params "$params" --ratio 32
 }

@@ -3,7 +3,7 @@
 # The pump and lines carry this sample's mismatch, because signoff seeds each sample's runs. The
 # pump part runs every code 8 to 32, so its static mismatch is this sample's pump_match figure.
 bench_spur() {
-  model_parameters serial
+  model_parameters
   forward pump mismatch_pct mismatch_code mismatch_vctl
   model_run spur spur --params "$params"
 }
