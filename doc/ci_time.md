@@ -52,7 +52,10 @@ the parameter parts run one after another beside the settling run.
   it stands (`signoff/pending`, `settle_timestep`).
 - Since that run the spur and model benches run their block parts one after another, as the loop
   bench already did, so that each run takes one core and the first runs end sooner. The figures
-  do not change, because every part is the same deck. This has not been timed as a whole run yet.
+  do not change, because every part is the same deck. A model run at tt this way gave the figures
+of the CI run below exactly and took 12 minutes alone. A whole `.ci/run` of this tree in a fresh
+clone with an empty HOME was started at 07:49 on 2026-12-21, but a whole run takes well over the
+time that was left, so its verdict and bench times are not known, and nothing here comes from it.
 - The quarter-Cz and stuck-swap faults are out of `pll.toml`, because each reruns a bench at three
   corners after everything else (about 7 and 20 minutes). Hand runs of both on this tree catch them
   (`signoff/pending`).

@@ -115,6 +115,10 @@ the lines differed by 3.7% at code 32. With `mult` beside `m` the same sample gi
 38.15 ns at code 63 and trims to 60/62, and all five ss and tt spur samples trim (spur bench). The
 bias block's output mirrors and the ring's devices had the same slip and now carry `mult` too.
 
+**Open: no edge at the sampler's tap8 pin.** In the same run, at ff mismatch sample 5, the lines
+part at code 63 found every tap of both lines in trim mode but no rising edge at the sampler's tap8
+pin after line B's tap 8, so the spur sample gives no figure. The cause is not found yet.
+
 **A quote in an awk comment.** An apostrophe in a comment inside the sampler bench's single-quoted
 awk program closed the shell quote, so the bench stopped on a syntax error. Comments inside awk
 programs must not use apostrophes.
@@ -173,6 +177,11 @@ to -6.4 fC. With the two repairs above the net charge of one firing at code 32 i
 (tt), -2.7 to -3.4 fC (ss) and +2.9 to +3.8 fC (ff) over vctl 0.6 to 1.2 V, and at code 16 +0.2 to
 +0.5, -1.9 to -2.7 and +1.2 to +1.5 fC (hand bench, reltol 1e-4, schematic). The pump bench fires
 up and down apart and so cannot show this figure, and the model reads its charges from there.
+
+**Open: a code register lost its bit.** In the clean-clone CI of 7710e3f, at ff mismatch sample 4
+of the spur bench, the pump's bit-4 code register did not hold code 15 through its slot of the pump
+part (the deck's register check), and down ran at code 31's current (51.2 against 25.1 uA). The
+pump part stops there, so the sample gives no spur figure. The cause is not found yet.
 
 **More arrays matched like one unit.** The steering cascodes, the replica switches and the bias
 diodes of the pump still had `m` without `mult`; they now carry both.
