@@ -2,7 +2,8 @@
 
 * Every TSPC node is dynamic for half a clock cycle and a slow clock lets it leak away
 * ("Design of a Low Jitter Digital PLL with Low Input Frequency", section 3.5). The slowest
-* clock here is 300 MHz, so a node holds for at most 1.7 ns. That case is checked at ff 125 C.
+* clock here is 300 MHz (band 0 at the floor of the control range), so a node holds for at most
+* 1.7 ns, which leaks most at ff 125 C.
 
 .subckt div2 clk q vdd vss
 

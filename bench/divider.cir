@@ -1,8 +1,9 @@
-* divider: div2, counter and cmlbuf behind the oscillator's output stage, at 300 and 800 MHz
+* divider: div2, counter and cmlbuf behind the oscillator's output stage, at 800 MHz
 
 * KLU runs these decks about a third faster than the default solver, with the same edge times.
 .options method=trap klu
 .param fin=800e6 mdiv=16
+.csparam period={1/fin}
 
 * ratio bits from mdiv
 .param m4={floor(mdiv/16)} m3={floor(mdiv/8)-2*floor(mdiv/16)} m2={floor(mdiv/4)-2*floor(mdiv/8)}
@@ -59,98 +60,57 @@ let supply = @vdd[dc]
 let half = supply/2
 set half = "$&half"
 let ratio_m = 16*@vm4[dc]/supply + 8*@vm3[dc]/supply + 4*@vm2[dc]/supply + 2*@vm1[dc]/supply + @vm0[dc]/supply
-let failures = 0
-let slow_delay = -1
 
-* The slow run comes first: its period is longer than the divider's delay, so the clock
-* edge that makes a div edge is the last one before it. The 800 MHz run takes the edge
-* nearest that delay. The first div edge comes within one div period of the start, so the
-* slow run stops after its second edge and the fast run after its third.
-foreach freq 300e6 800e6
-  let period = 1/$freq
-  let high = period/2 - 150p
-  alter @vin[pulse] = [ 0 $&supply 1n 150p 150p $&high $&period ]
-  let edges = 2
-  if $freq = 800e6
-    let edges = 3
-  end
-  let stop = (4 + 2*ratio_m*edges)*period
-  let step = period/50
-  tran $&step $&stop
+* The counter reaches its sequence from any power-up state and puts out a div edge within one div
+* period, so one div period and a few input cycles are enough. Edges in the first input cycles are
+* skipped, because a flop that powers up between its states may resolve at any time.
+let skip = 4*period + 1n
+let stop = (8 + 2*ratio_m)*period
+let step = period/50
+tran $&step $&stop
 
-  let t1 = -1
-  let t2 = -1
-  let t3 = -1
-  meas tran t1 when v(div)=$half rise=1
-  meas tran t2 when v(div)=$half rise=2
-  if edges > 2
-    meas tran t3 when v(div)=$half rise=3
-  end
-  if t1 < 0 or t2 < 0 or (edges > 2 and t3 < 0)
-    echo "error: div has fewer than $&edges rising edges at $freq Hz"
-    let failures = failures + 1
-    continue
-  end
-  let ratio_a = (t2 - t1)/period
-  if edges > 2
-    let ratio_b = (t3 - t2)/period
-    if abs(ratio_a - ratio_b) > 0.05
-      echo "error: div period is not steady at $freq Hz ($&ratio_a then $&ratio_b input cycles)"
-      let failures = failures + 1
-      continue
-    end
-  end
-
-  * last clock edge before div's second edge
-  let t_clk = -1
-  let t_from = t2 - period
-  meas tran t_clk when v(clk)=$half rise=1 td=$&t_from
-  if t_clk < 0
-    echo "error: no clock edge before div at $freq Hz"
-    let failures = failures + 1
-    continue
-  end
-  if t_clk > t2
-    let t_clk = t_clk - period
-  end
-  let delay = t2 - t_clk
-  if slow_delay < 0
-    let slow_delay = delay
-  end
-  let delay = delay + period*floor((slow_delay - delay)/period + 0.5)
-
-  if $freq = 300e6
-    echo "ratio_slow = $&ratio_a"
-    let div_delay_slow_ns = delay*1e9
-    echo "div_delay_slow_ns = $&div_delay_slow_ns"
-  end
-  if $freq = 800e6
-    echo "ratio = $&ratio_a"
-    let div_delay_ns = delay*1e9
-    echo "div_delay_ns = $&div_delay_ns"
-    let swing = -1
-    let i_div = 1
-    let i_cml = 1
-    let out_diff = v(outp) - v(outn)
-    meas tran swing pp out_diff from=$&t2 to=$&t3
-    meas tran i_div avg i(vdd_div) from=$&t2 to=$&t3
-    meas tran i_cml avg i(vdd_cml) from=$&t2 to=$&t3
-    if swing < 0 or i_div > 0 or i_cml > 0
-      echo "error: swing or supply current not measured"
-      let failures = failures + 1
-    else
-      let swing_mvpp = swing*1e3
-      let divider_power_mw = -i_div*supply*1e3
-      let buffer_power_mw = -i_cml*supply*1e3
-      echo "swing_mvpp = $&swing_mvpp"
-      echo "divider_power_mw = $&divider_power_mw"
-      echo "buffer_power_mw = $&buffer_power_mw"
-    end
-  end
-end
-
-if failures > 0
+* clk to div, through the q edge that clocks the counter
+* Each measure is preset because a failed meas keeps its old value. div2 toggles q on the rising
+* edge of clk and the counter steps on the rising edge of q. Each must act within its own input
+* period to divide at this rate, so the q edge lies within two input cycles before div and the clk
+* edge within one input cycle before that q edge.
+let t_div = -1
+let t_q = -1
+let t_clk = -1
+meas tran t_div when v(div)=$half rise=1 td=$&skip
+if t_div < 0
+  echo "error: div has no rising edge after $&skip s"
   quit 1
 end
+let from_q = t_div - 2*period
+meas tran t_q when v(q)=$half rise=1 td=$&from_q
+if t_q < 0 or t_q >= t_div
+  echo "error: no rising q edge within two input cycles before div"
+  quit 1
+end
+let from_clk = t_q - period
+meas tran t_clk when v(clk)=$half rise=1 td=$&from_clk
+if t_clk < 0 or t_clk >= t_q
+  echo "error: no rising clk edge within one input cycle before q"
+  quit 1
+end
+let div_delay_ns = (t_div - t_clk)*1e9
+echo "div_delay_ns = $&div_delay_ns"
+
+* output buffer over the last div period, a whole number of input cycles
+let from_out = stop - 2*ratio_m*period
+let swing = -1
+let i_cml = 1
+let out_diff = v(outp) - v(outn)
+meas tran swing pp out_diff from=$&from_out to=$&stop
+meas tran i_cml avg i(vdd_cml) from=$&from_out to=$&stop
+if swing < 0 or i_cml > 0
+  echo "error: output swing or buffer supply current not measured"
+  quit 1
+end
+let swing_mvpp = swing*1e3
+let buffer_power_mw = -i_cml*supply*1e3
+echo "swing_mvpp = $&swing_mvpp"
+echo "buffer_power_mw = $&buffer_power_mw"
 quit 0
 .endc

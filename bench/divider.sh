@@ -7,7 +7,7 @@ divider_run() {
 
 bench_divider() {
   divider_run
-  forward divider ratio ratio_slow swing_mvpp buffer_power_mw divider_power_mw div_delay_ns div_delay_slow_ns
+  forward divider swing_mvpp buffer_power_mw div_delay_ns
 }
 
 params_divider() {

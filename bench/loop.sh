@@ -1,11 +1,11 @@
 # loop bench, sourced by bench/run
 
-# d_source vectors for the logic: reset, then a burst of clock edges at 4 to 16 ns that writes
-# ratio, band and trims and sets the force bits, then control with enable, which is taken on the
-# first reference edge. The sequencer leaves IDLE on the second, so the pump stays off through
-# the long pulse that the PFD holds from the divider's edges before the first reference edge.
+# d_source vectors for the logic: reset, then a burst of clock edges at 4 to 18 ns that writes
+# ratio, band, trims and lock count and sets the force bits, then control with enable, which is
+# taken on the first reference edge. The sequencer leaves IDLE on the second, so the pump stays off
+# through the long pulse that the PFD holds from the divider's edges before the first reference edge.
 loop_preset() {
-  awk -v band="$1" -v trim_a="$2" -v trim_b="$3" '
+  awk -v band="$1" -v trim_a="$2" -v trim_b="$3" -v lock_count="$4" '
     function bits(value, count,   text, i) {
       text = ""
       for (i = count - 1; i >= 0; i--) text = text " " int(value / 2 ^ i) % 2 "s"
@@ -30,9 +30,11 @@ loop_preset() {
       row(12, 1, 1, 1, 3, trim_a)
       row(13, 0, 1, 1, 4, trim_b)
       row(14, 1, 1, 1, 4, trim_b)
-      row(15, 0, 1, 1, 1, control)
-      row(16, 1, 1, 1, 1, control)
-      row(17, 0, 1, 1, 1, control + 1)
+      row(15, 0, 1, 1, 10, lock_count)
+      row(16, 1, 1, 1, 10, lock_count)
+      row(17, 0, 1, 1, 1, control)
+      row(18, 1, 1, 1, 1, control)
+      row(19, 0, 1, 1, 1, control + 1)
     }'
 }
 
@@ -47,35 +49,59 @@ loop_timed() {
     'BEGIN {printf "%s_cpu_min = %.3g\n%s_wall_min = %.3g\n", name, cpu / 60, name, wall / 60}' > "$name.minutes"
 }
 
-bench_loop() {
-  # Band and trims of each corner, as band search and trim leave them: the ring bench's band for
-  # 800 MHz and the slot-line bench's codes for 5.00 ns cells
-  case ${SIGNOFF_CORNER:?} in
-    tt)           band=14; trim_a=29; trim_b=29 ;;
-    ss_125C_1v71) band=15; trim_a=56; trim_b=56 ;;
-    ff_n40C_1v89) band=12; trim_a=13; trim_b=13 ;;
-    *) echo "bench/run: no preset codes for corner $SIGNOFF_CORNER" >&2; exit 2 ;;
-  esac
-  [ -f "$root/build/rtl/cosim_logic.vvp" ] || { echo "bench/run: build/rtl/cosim_logic.vvp is missing; run make first" >&2; exit 2; }
-  ln -sf "$root/build/rtl/cosim_logic.vvp" cosim_logic.vvp
-  # ivlng hangs on an output vector of more than 32 bits, so the image is checked before any run
-  grep -aq '/INPUT 19 "d_in"' cosim_logic.vvp && grep -aq '/OUTPUT 32 "d_out"' cosim_logic.vvp ||
-    { echo "bench/run: cosim_logic.vvp lacks the 19-bit d_in and 32-bit d_out that bench/logic.cir wires" >&2; exit 1; }
-  loop_preset "$band" "$trim_a" "$trim_b" > preset.vec
-  echo ".param band_code=$band" > codes.spice
+# Integration settings of the settling run. `make settle-check` holds them against the same run at
+# a quarter of the step and xtrtol = 1. A 100 ps step sat 5 to 15 ps above a 25 ps step at ss, and a
+# 50 ps step was up to 20 ps off a 25 ps step at ff.
+settle_xtrtol=1
+settle_step_ps=25
 
-  # Every block part of the model at this corner, one after another beside the runs below: the
-  # filter and pump give the count run's charge, and all of them the model's step for the comparison
+# The lock detector's count in the settling run, so that PPM and PR turn on early in it, and the
+# periods of its hold
+settle_lock_count=8
+settle_hold=20
+
+# Settling run in a folder of its own with its own preset, step and length. The count run keeps
+# the reset count of 32, because a short count would lock and halve the pump's code within its
+# twelve periods.
+loop_settle() {
+  local folder=$1 xtrtol=$2 step_ps=$3
+  mkdir -p "$folder"
   (
-    start=$SECONDS
-    model_parameters
-    echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
-  ) > params.out 2>&1 &
-  params_job=$!
+    cd "$folder"
+    dir=$dir/$folder
+    ln -sf "$root/build/rtl/cosim_logic.vvp" cosim_logic.vvp
+    ln -sf ../vco_fit.spice vco_fit.spice
+    loop_preset "$band" "$trim_a" "$trim_b" "$settle_lock_count" > preset.vec
+    printf '.control\nset xtrtol=%s\nlet settle_step = %se-12\nlet settle_stop = %se-6\n.endc\n' \
+      "$xtrtol" "$step_ps" "$settle_stop_us" > settle_run.spice
+    deck settle "$root/analog/pll.spice" "$root/bench/stimulus.cir" "$root/bench/logic.cir" "$dir/settle_run.spice" \
+      "$root/bench/settle.cir"
+    loop_timed settle
+  )
+}
 
-  # The whole loop on transistors runs about 3 s a nanosecond, so a settled response would take
-  # hours. Two runs stand in: a settling run with a phase model of the oscillator and dividers
-  # fitted here, and ten periods on transistors alone started near lock.
+# Closed-loop figures of a settling run in FOLDER. The switch moves the pump's offsets and so the
+# static error. Its fast transient peaks about four periods later and lasts some six more, and a fit
+# across it takes it for a slow tail, so the tail is fitted from ten periods after the switch.
+loop_settle_figures() {
+  local folder=$1
+  switch_s=$(awk -v half="$(awk -v v="$vdd" 'BEGIN {print v / 2}')" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(ppm)") column = i; next }
+    column && $column > half { print $1; exit }' "$folder/settle.dat")
+  [ -n "$switch_s" ] || { echo "bench/run: PPM never turned on in $folder/settle.dat" >&2; exit 1; }
+  "$measure" loop --vdd "$vdd" --fref 25e6 --n 32 --periods "$settle_hold" \
+    --tail-from-us "$(awk -v t="$switch_s" 'BEGIN {print (t + 10 * 40e-9) * 1e6}')" \
+    --ref 'v(ref)' --div 'v(div)' --clk 'v(div)' --clk-ratio 32 --supply 'i(vvdd)' --vctl 'v(vctl)' \
+    --fa-up 'v(xcore.xcp.fa_up)' --fb-up 'v(xcore.xcp.fb_up)' \
+    --fa-dn 'v(xcore.xcp.fa_dn)' --fb-dn 'v(xcore.xcp.fb_dn)' --swap 'v(swap)' \
+    --trace "$folder/loop_trace.csv" "$folder/settle.dat" > "$folder/settle.txt"
+  # the period in which PPM turned on, counted from the first reference edge
+  awk -F, -v t="$switch_s" 'NR > 1 && $1 * 1e-6 < t {edges++}
+    END {printf "switch_period = %d\nswitch_us = %.4g\n", edges - 1, t * 1e6}' "$folder/loop_trace.csv" >> "$folder/settle.txt"
+}
+
+# Oscillator fit of this corner, which leaves vco_fit.spice and vnom
+loop_fit() {
   deck vcofit "$root/bench/vcofit.cir" "$dir/codes.spice"
   loop_timed vcofit
   "$measure" tune --vdd "$vdd" --steps 0.9,0.95,1.0,1.05,1.1,1.15,1.2,1.25,1.3 --step-ns 50 --window-ns 30 \
@@ -84,10 +110,82 @@ bench_loop() {
   cat tune.txt
   vnom=$(awk '$1 == "tune_vnom_v" {print $3}' tune.txt)
   [ -n "$vnom" ] || { echo "bench/run: measure tune gave no tune_vnom_v" >&2; exit 1; }
+}
 
-  deck settle "$root/analog/pll.spice" "$root/bench/stimulus.cir" "$root/bench/logic.cir" "$root/bench/settle.cir"
+# The settling run beside the same run at a quarter of its step and xtrtol = 1. Both must agree
+# within 5 ps in the hold's mean and within 10 ps in every period's error.
+loop_settle_check() {
+  loop_fit
+  loop_settle settle "$settle_xtrtol" "$settle_step_ps" &
+  local settle_job=$!
+  loop_settle fine 1 "$(awk -v s="$settle_step_ps" 'BEGIN {print s / 4}')"
+  wait $settle_job || exit 1
+  loop_settle_figures settle
+  loop_settle_figures fine
+  cat settle/settle.minutes
+  sed 's/^settle_/fine_/' fine/settle.minutes
+  paste -d, settle/loop_trace.csv fine/loop_trace.csv | awk -F, '
+    NR == 1 { next }
+    {
+      if ($1 - $4 > 1e-4 || $4 - $1 > 1e-4) { print "bench/run: the two runs reference edges differ at " $1 " us" > "/dev/stderr"; exit 1 }
+      d = ($2 - $5) * 1e3; if (d < 0) d = -d
+      if (d > worst) { worst = d; at = $1 }
+      rows++
+    }
+    END {
+      if (rows == 0) { print "bench/run: the settling runs left no periods to compare" > "/dev/stderr"; exit 1 }
+      printf "settle_check_periods = %d\nsettle_check_period_max_ps = %.4g\nsettle_check_period_at_us = %.4g\n", rows, worst, at
+    }' > check.txt
+  awk '$1 == "hold_mean_ps" {print $3}' settle/settle.txt fine/settle.txt | awk '
+    NR == 1 { a = $1 } NR == 2 { b = $1 }
+    END { if (NR != 2) exit 1; d = a - b; if (d < 0) d = -d; printf "settle_check_hold_mean_ps = %.4g\n", d }' >> check.txt ||
+    { echo "bench/run: a settling run printed no hold_mean_ps" >&2; exit 1; }
+  grep -E '^(hold_mean_ps|tail_ps|switch_period) ' settle/settle.txt | sed 's/^/settle_/'
+  grep -E '^(hold_mean_ps|tail_ps|switch_period) ' fine/settle.txt | sed 's/^/fine_/'
+  cat check.txt
+  awk '$1 == "settle_check_period_max_ps" {p = $3} $1 == "settle_check_hold_mean_ps" {h = $3}
+    END {print "settle_converged = " (p < 10 && h < 5 ? 1 : 0)}' check.txt
+}
+
+bench_loop() {
+  # Band and trims of each corner, as band search and trim leave them: the ring bench's band for
+  # 800 MHz and the slot-line bench's codes for 5.00 ns cells. The settling run's length follows
+  # the corner's fitted tail after the switch, so that less than 10 ps of it is left when the hold
+  # starts.
+  case ${SIGNOFF_CORNER:?} in
+    tt)           band=14; trim_a=29; trim_b=29; settle_stop_us=2.6 ;;
+    ss_125C_1v71) band=15; trim_a=56; trim_b=56; settle_stop_us=2.6 ;;
+    ff_n40C_1v89) band=12; trim_a=13; trim_b=13; settle_stop_us=3.0 ;;
+    *) echo "bench/run: no preset codes for corner $SIGNOFF_CORNER" >&2; exit 2 ;;
+  esac
+  [ -f "$root/build/rtl/cosim_logic.vvp" ] || { echo "bench/run: build/rtl/cosim_logic.vvp is missing; run make first" >&2; exit 2; }
+  ln -sf "$root/build/rtl/cosim_logic.vvp" cosim_logic.vvp
+  # ivlng hangs on an output vector of more than 32 bits, so the image is checked before any run
+  grep -aq '/INPUT 19 "d_in"' cosim_logic.vvp && grep -aq '/OUTPUT 32 "d_out"' cosim_logic.vvp ||
+    { echo "bench/run: cosim_logic.vvp lacks the 19-bit d_in and 32-bit d_out that bench/logic.cir wires" >&2; exit 1; }
+  loop_preset "$band" "$trim_a" "$trim_b" 32 > preset.vec
+  echo ".param band_code=$band" > codes.spice
+
+  if [ -n "${LOOP_SETTLE_CHECK:-}" ]; then
+    loop_settle_check
+    return
+  fi
+
+  # The block parts that the model's step and the count run's charge check read, one after another
+  # beside the runs below. The step mode has no calibration, so the sampler part is left out.
+  (
+    start=$SECONDS
+    model_parameters ring pump lines pfd divider lpf
+    echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
+  ) > params.out 2>&1 &
+  params_job=$!
+
+  # The whole loop on transistors runs about 3 s a nanosecond, so a settled response would take
+  # hours. Two runs stand in: a settling run with a phase model of the oscillator and dividers
+  # fitted here, and ten periods on transistors alone started near lock.
+  loop_fit
   echo ".param vpre=$vnom" > preset.spice
-  loop_timed settle &
+  loop_settle settle "$settle_xtrtol" "$settle_step_ps" &
   settle_job=$!
 
   # d_cosim runs its Icarus image once, so the divider phase comes from a run of its own. Both
@@ -122,13 +220,8 @@ bench_loop() {
     } END {if (i != "") print i}' "$params")
   [ -n "$icp" ] || { echo "bench/run: params_pump gave no pump_i at code 32" >&2; exit 1; }
 
-  # The tail is fitted from 1.6 us, after the lock detector has turned PPM and PR on, because
-  # the switch moves the pump's offsets and so the static error.
-  "$measure" loop --vdd "$vdd" --fref 25e6 --n 32 --periods 40 --tail-from-us 1.6 \
-    --ref 'v(ref)' --div 'v(div)' --clk 'v(div)' --clk-ratio 32 --supply 'i(vvdd)' --vctl 'v(vctl)' \
-    --fa-up 'v(xcore.xcp.fa_up)' --fb-up 'v(xcore.xcp.fb_up)' \
-    --fa-dn 'v(xcore.xcp.fa_dn)' --fb-dn 'v(xcore.xcp.fb_dn)' --swap 'v(swap)' \
-    --trace loop_trace.csv settle.dat > settle.txt
+  loop_settle_figures settle
+  ln -sf settle/loop_trace.csv loop_trace.csv
   "$measure" count --vdd "$vdd" --fref 25e6 --n 32 --periods 10 --ref 'v(ref)' --div 'v(div)' --clk 'v(clk)' \
     --supply 'i(vvdd)' --vctl 'v(vctl)' --vz 'v(xpll.xcore.xlpf.vz)' --cz "$cz" --cp "$cp" --icp "$icp" \
     --start-ns 0.5 --trace count_trace.csv count.dat > count.txt
@@ -138,18 +231,18 @@ bench_loop() {
   read -r t_first step_ns < <(awk -F, 'NR == 2 {print $1, $2}' loop_trace.csv)
   [ -n "$step_ns" ] || { echo "bench/run: loop_trace.csv holds no first period" >&2; exit 1; }
   model_run step step --params "$params" --band "$band" --trim-a "$trim_a" --trim-b "$trim_b" --vctl lock \
-    --step-ns "$step_ns" --periods 100 --stop-at-ppm 1 --trace model_step.csv
+    --step-ns "$step_ns" --periods 100 --stop-at-ppm 1 --lock-count "$settle_lock_count" --trace model_step.csv
   "$measure" agree --transistor loop_trace.csv --model model_step.csv --step-ns "$step_ns" --from-us "$t_first" \
     --fref 25e6
 
-  reversals settle.log phase.log count.log
-  cat vcofit.minutes params.minutes settle.minutes phase.minutes count.minutes
+  reversals settle/settle.log phase.log count.log
+  cat vcofit.minutes params.minutes settle/settle.minutes phase.minutes count.minutes
 
   # settling-run figures, the core's power renamed so that only the whole macro's is power_mw
-  sed -e 's/^locked = /settle_locked = /' -e 's/^power_mw = /settle_core_power_mw = /' settle.txt
+  sed -e 's/^locked = /settle_locked = /' -e 's/^power_mw = /settle_core_power_mw = /' settle/settle.txt
   cat count.txt
   echo "icp_ua = $(awk -v i="$icp" 'BEGIN {print i * 1e6}')"
-  settle_locked=$(awk '$1 == "locked" {print $3}' settle.txt)
+  settle_locked=$(awk '$1 == "locked" {print $3}' settle/settle.txt)
   count_ok=$(awk '$1 == "count_ok" {print $3}' count.txt)
   correction_ok=$(awk '$1 == "correction_ok" {print $3}' count.txt)
   if [ "$settle_locked" = 1 ] && [ "$count_ok" = 1 ] && [ "$correction_ok" = 1 ]; then

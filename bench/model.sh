@@ -1,10 +1,11 @@
 # model bench, sourced by bench/run
 
-# Parameter file of this corner, from the block parts' own runs here
+# Parameter file of this corner, from the block parts' own runs here: the parts named, or all seven
 model_parameters() {
   [ -x "$root/build/model/pllmodel" ] || { echo "bench/run: build/model/pllmodel is missing; run make first" >&2; exit 2; }
-  local part
-  for part in ring pump lines pfd sampler divider lpf; do
+  local part parts=("$@")
+  [ ${#parts[@]} -gt 0 ] || parts=(ring pump lines pfd sampler divider lpf)
+  for part in "${parts[@]}"; do
     declare -F "params_$part" > /dev/null ||
       { echo "bench/run: params_$part is not defined yet, so the model has no $part parameters" >&2; exit 1; }
   done
@@ -17,7 +18,7 @@ model_parameters() {
   # every core already has a run of its own. Each is a job, so that errexit holds inside it, which a
   # shell tested by if would drop. A failed part is reported after the others have run.
   local failed=0
-  for part in ring pump lines pfd sampler divider lpf; do
+  for part in "${parts[@]}"; do
     (
       params=$dir/model.params.$part
       : > "$params"
@@ -29,7 +30,7 @@ model_parameters() {
     fi
   done
   [ $failed = 0 ] || exit 1
-  for part in ring pump lines pfd sampler divider lpf; do
+  for part in "${parts[@]}"; do
     cat "model.params.$part" >> "$params"
   done
 }

@@ -2,28 +2,227 @@
 
 pump_codes_all="8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32"
 
+# Codes fired as in lock: 8, 16, 24 and 32 give the per-leg split of the net charge, and 12 is
+# fired only to check the split's prediction.
+pump_codes_fired="8 12 16 24 32"
+
 # Pump run timing, in ns
-# A code change or a step of vctl leaves a tail of about 2 us in the DAC bias vbp, so every level
-# is read after 5 us, when the current is within 0.02 % of the operating point. The step size
-# grows to max_step on the tails, so the long dwells cost little.
+# A code change kicks the DAC biases through the leg switches, and the static current takes some
+# 5 us to come within 0.05 % again. The run spends its time steps on the edges, not on the tails,
+# so the settling times are generous. vctl then sweeps in slow ramps, and each level is read as the
+# mean of the rising and the falling ramp, which cancels the current that the ramp itself draws. A
+# firing needs the bias within about 0.3 %, which it reaches in 3 us.
 pump_lead=20
 pump_settle=8000
-pump_dwell=5000
-pump_tap_settle=6000
-pump_fire_settle=6000
-pump_hold_dwell=4000
-pump_ramp=150
+pump_tap_settle=4000
+pump_sweep=4000
+pump_fire_settle=3000
 pump_max_step=2000
 
-# Stimulus of one pump run: PWL sources, and the times that the measurement reads as vectors.
+# Stimulus of a pump run: PWL sources, and the times that the measurement reads as vectors.
+# pump_schedule static CODE... gives each code a slot, clocked in by a refq pulse with the tap of
+# line A on. vctl sweeps up and down with up on, then the tap of line B takes over and vctl sweeps
+# again with down on. pump_schedule fire CODE... holds vctl at 1.1 V and gives each code one
+# period as in lock: ref and div together at the PFD, up and down to taps 0 and, 20 ns later, to
+# taps 4, with refq rising and falling between the firings.
+pump_schedule() {
+  local mode=$1; shift
+  awk -v mode="$mode" -v codes="$*" -v lead="$pump_lead" -v settle="$pump_settle" \
+      -v tap_settle="$pump_tap_settle" -v sweep_time="$pump_sweep" -v fire_settle="$pump_fire_settle" \
+      -v max_step="$pump_max_step" '
+    function level(name, t, v, rise) {
+      if (v == now[name]) return
+      if (t > last[name]) add(name, t, now[name])
+      add(name, t + rise, v); now[name] = v
+    }
+    function add(name, t, v) { points[name] = points[name] sprintf(" %.10gn %s", t, v); last[name] = t }
+    function logic(name, t, bit) { level(name, t, bit ? "{vdd}" : 0, 0.1) }
+
+    # Group A takes the code on the falling refq. Every edge restarts the time step, so refq rises
+    # with the code bits and falls 1 ns later, when they have reached the registers.
+    function set_code(t, code,   bit) {
+      for (bit = 0; bit < 6; bit++) logic("code" bit, t, int(code / 2 ^ bit) % 2)
+      logic("refq", t, 1); logic("refq", t + 1, 0)
+    }
+    function mark(vector, position, t) { marks = marks sprintf("let %s[%d] = %.10gn\n", vector, position, t) }
+
+    # Up and back down, each level read once on either ramp. The ramps turn 50 mV beyond the end
+    # levels, so that those too are read on both slopes.
+    function sweep(rising, falling, k,   j) {
+      level("vctl", t, 1.35, sweep_time)
+      for (j = 0; j < 5; j++) mark(rising, 5 * (k - 1) + j, t + sweep_time * (0.05 + 0.2 * j) / 0.9)
+      t += sweep_time
+      level("vctl", t, 0.45, sweep_time)
+      for (j = 0; j < 5; j++) mark(falling, 5 * (k - 1) + j, t + sweep_time * (0.85 - 0.2 * j) / 0.9)
+      t += sweep_time
+    }
+
+    # The ref source gets a corner every 200 ps from 2 to 14 ns after its edge, where the pump
+    # fires and its switches let go, at ss too. A PWL corner is a breakpoint, so this bounds the
+    # step where the charge is integrated, which the error control alone does not after a long
+    # flat stretch. Without it the net charge moved by up to 0.17 fC at tt.
+    function pulse(t,   x) {
+      logic("ref", t, 0); logic("ref", t + 1.5, 1)
+      for (x = 2; x < 14.1; x += 0.2) add("ref", t + x, "{vdd}")
+    }
+
+    BEGIN {
+      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire fire_b fire4 hold", names)
+      for (i in names) { now[names[i]] = 0; add(names[i], 0, 0) }
+      now["ref"] = "{vdd}"; add("ref", 0, "{vdd}")
+      now["vctl"] = mode == "fire" ? 1.1 : 0.45; add("vctl", 0, now["vctl"])
+
+      # A first refq pulse loads run and pr into group A, so that group B takes them with the
+      # first code.
+      t = lead
+      logic("refq", t, 1); logic("refq", t + 4, 0)
+      t += 20
+
+      # The operating point can leave the PFD with up or dn already high (mismatch samples), and the
+      # first lock-like firing would then start early. One pulse with the taps gated off clears it.
+      if (mode == "fire") {
+        pulse(t)
+        t += 20
+      }
+
+      count = split(codes, list)
+      for (k = 1; k <= count; k++) {
+        set_code(t, list[k])
+        if (mode == "static") {
+          mark("check_from", k - 1, t + 50)
+          logic("b_hold", t, 0); logic("a_hold", t, 1)
+          t += settle
+          sweep("up_rise", "up_fall", k)
+          logic("a_hold", t, 0); logic("b_hold", t, 1)
+          t += tap_settle
+          sweep("dn_rise", "dn_fall", k)
+          mark("check_to", k - 1, t)
+        } else {
+          t += fire_settle
+          mark("fire_at", k - 1, t)
+          logic("fire", t - 5, 1); logic("fire_b", t - 5, 1)
+          pulse(t)
+          logic("fire", t + 14, 0); logic("fire_b", t + 14, 0)
+          logic("refq", t + 10, 1)
+          logic("fire4", t + 15, 1)
+          pulse(t + 20)
+          logic("fire4", t + 34, 0)
+          logic("refq", t + 30, 0)
+          t += 40
+        }
+      }
+
+      source["code0"] = "vcode0 code0_in"; source["code1"] = "vcode1 code1_in"
+      source["code2"] = "vcode2 code2_in"; source["code3"] = "vcode3 code3_in"
+      source["code4"] = "vcode4 code4_in"; source["code5"] = "vcode5 code5_in"
+      source["refq"] = "vrefq refq_in"; source["a_hold"] = "va_src a_hold"
+      source["b_hold"] = "vb_src b_hold"; source["swap"] = "vswap swap_in"
+      source["fire"] = "vfire fire"; source["fire_b"] = "vfire_b fire_b"
+      source["fire4"] = "vfire4 fire4"; source["hold"] = "vhold_ctl hold_in"
+      source["ref"] = "vref ref_in"; source["vctl"] = "vctl_src vctl"
+      print "* Pump run stimulus, " mode ", codes " codes
+      if (mode == "fire") print "vppm ppm_in 0 {vdd}\nvpr pr_in 0 {vdd}"
+      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl fire_b fire4", order)
+      for (i = 1; i <= (mode == "fire" ? 16 : 14); i++) {
+        name = order[i]
+        printf "%s 0 pwl(", source[name]
+        n = split(points[name], word, " ")
+        for (w = 1; w <= n; w += 2) printf "%s%s %s", (w % 8 == 1 ? "\n+ " : " "), word[w], word[w + 1]
+        print ")"
+      }
+      print ".control"
+      printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
+      # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one
+      # code gets a spare element
+      slots = count > 1 ? count : 2
+      if (mode == "static") {
+        printf "let up_rise = vector(%d)\nlet up_fall = vector(%d)\n", 5 * slots, 5 * slots
+        printf "let dn_rise = vector(%d)\nlet dn_fall = vector(%d)\n", 5 * slots, 5 * slots
+        printf "let check_from = vector(%d)\nlet check_to = vector(%d)\n", slots, slots
+      } else {
+        printf "let fire_at = vector(%d)\n", slots
+      }
+      printf "%s.endc\n", marks
+    }'
+}
+
+# Static currents and the register check at every code 8 to 32, which the pump_match row needs,
+# then the lock-like firings in a run of their own with a tighter error control. The registers
+# take every code on refq edges, so no operating point has to find a register state.
+pump_run() {
+  pump_schedule static $pump_codes_all > pump_schedule.cir
+  deck pump "$root/bench/pump_gates.cir" "$root/bench/pump.cir" "$dir/pump_schedule.cir" "$root/bench/pump_measure.cir"
+  simulate pump
+  pump_schedule fire $pump_codes_fired > pump_fire_schedule.cir
+  deck pump_fire "$root/bench/pump_gates.cir" "$root/bench/pump_lock.cir" "$dir/pump_fire_schedule.cir" \
+    "$root/bench/pump_fire.cir"
+  simulate pump_fire
+}
+
+# Static offset of the pump: the net charge of a lock-like firing over the firing's current at vctl
+# 1.1 V, signed, at the fired code where it is largest
+pump_offset() {
+  awk '
+    FNR == NR && $1 == "pump_i" && $3 == 1.1 { current[$2] = ($4 + $5) / 2 }
+    FNR != NR && $1 ~ /^net_charge_fc_[0-9]+$/ && $2 == "=" {
+      code = substr($1, 15)
+      if (!(code in current)) { print "bench/run: no static current at fired code " code > "/dev/stderr"; failed = 1; exit 1 }
+      offset = $3 * 1e-15 / current[code] * 1e12
+      if (count++ == 0 || (offset < 0 ? -offset : offset) > (worst < 0 ? -worst : worst)) { worst = offset; worst_code = code }
+    }
+    END {
+      if (failed) exit 1
+      if (count == 0) { print "bench/run: pump_fire.spice printed no net charge" > "/dev/stderr"; exit 1 }
+      printf "offset_ps = %.4g\noffset_code = %d\n", worst, worst_code
+    }' pump.log pump_fire.log
+}
+
+# params_pump measures the static currents at every code 8 to 32, which the pump_match row needs,
+# and the net charge of a lock-like firing at every code from the fired ones.
+params_pump() {
+  pump_run
+
+  local lines
+  lines=$(grep -c '^pump_i ' pump.log || true)
+  [ "$lines" -eq 125 ] || { echo "bench/run: pump.spice printed $lines pump_i lines, not 125" >&2; exit 1; }
+  lines=$(grep -c '^pump_q ' pump_fire.log || true)
+  [ "$lines" -eq 25 ] || { echo "bench/run: pump_fire.spice printed $lines pump_q lines, not 25" >&2; exit 1; }
+  grep -c '^t_x ' pump_fire.log | grep -qx 1 || { echo "bench/run: pump_fire.spice printed no single t_x" >&2; exit 1; }
+  pump_offset > pump_offset.log
+
+  local name code level up down net
+  while read -r name code level up down; do
+    param pump_i "$code" "$level" "$up" "$down"
+  done < <(grep '^pump_i ' pump.log)
+  while read -r name code net; do
+    param pump_q "$code" "$net"
+  done < <(grep '^pump_q ' pump_fire.log)
+  param t_x "$(awk '$1 == "t_x" {print $2}' pump_fire.log)"
+}
+
+# The long run steps vctl through five levels at every code 8 to 32 with long dwells and fires up
+# and down apart. It is the deck in which the pump's bit-4 code register was seen to lose code 15
+# at ff_n40C_1v89 in mismatch sample 4 (make pump-sample4).
+
+# Long run timing, in ns
+pump_long_lead=20
+pump_long_settle=8000
+pump_long_dwell=5000
+pump_long_tap_settle=6000
+pump_long_fire_settle=6000
+pump_long_hold_dwell=4000
+pump_long_ramp=150
+pump_long_max_step=2000
+
+# Stimulus of the long run: PWL sources, and the times that the measurement reads as vectors.
 # Each code gets a slot. The code is clocked in by a refq pulse and the tap of line A is turned
 # on, vctl steps up through its five levels with up on, then the tap of line B takes over and
 # vctl steps back down with down on. After the last code come one firing of up and one of down
 # at codes 8, 16, 24 and 32, and then the hold path at two levels around vhold.
-pump_schedule() {
-  awk -v codes="$*" -v lead="$pump_lead" -v settle="$pump_settle" -v dwell="$pump_dwell" \
-      -v tap_settle="$pump_tap_settle" -v fire_settle="$pump_fire_settle" \
-      -v hold_dwell="$pump_hold_dwell" -v ramp="$pump_ramp" -v max_step="$pump_max_step" '
+pump_long_schedule() {
+  awk -v codes="$*" -v lead="$pump_long_lead" -v settle="$pump_long_settle" -v dwell="$pump_long_dwell" \
+      -v tap_settle="$pump_long_tap_settle" -v fire_settle="$pump_long_fire_settle" \
+      -v hold_dwell="$pump_long_hold_dwell" -v ramp="$pump_long_ramp" -v max_step="$pump_long_max_step" '
     function level(name, t, v, rise) {
       if (v == now[name]) return
       add(name, t, now[name]); add(name, t + rise, v); now[name] = v
@@ -125,48 +324,18 @@ pump_schedule() {
       printf "let check_from = vector(%d)\nlet check_to = vector(%d)\n", slots, slots
       printf "let fire_at = vector(4)\nlet hold_at = vector(2)\n%s", marks
       print ".endc"
-    }' > pump_schedule.cir
+    }' > pump_long_schedule.cir
 }
 
-# One transient run. The registers take every code on refq edges, so no operating point has to
-# find a register state.
-pump_run() {
-  pump_schedule "$@"
-  deck pump "$root/bench/pump.cir" "$dir/pump_schedule.cir" "$root/bench/pump_measure.cir"
-  simulate pump
+pump_long_run() {
+  pump_long_schedule "$@"
+  deck pump_long "$root/bench/pump_gates.cir" "$root/bench/pump.cir" "$dir/pump_long_schedule.cir" \
+    "$root/bench/pump_long.cir"
+  simulate pump_long
 }
 
 bench_pump() {
-  pump_run $pump_codes_all
-  forward pump mismatch_pct mismatch_code mismatch_vctl charge_up_fc charge_dn_fc charge_diff_fc \
+  pump_long_run $pump_codes_all
+  forward pump_long mismatch_pct mismatch_code mismatch_vctl charge_up_fc charge_dn_fc charge_diff_fc \
     charge_offset_ps t_x_ns tap_width_ns hold_r_ohm
-}
-
-# params_pump [CODE...] measures the static currents at the codes given, every code 8 to 32 by
-# default. Charges per firing and t_x are written for every code 8 to 32 in any case.
-params_pump() {
-  local codes code
-  codes=$(tr ' ' '\n' <<< "${*:-$pump_codes_all}" | sort -nu | tr '\n' ' ')
-  for code in $codes; do
-    [[ $code =~ ^[0-9]+$ ]] && [ "$code" -ge 8 ] && [ "$code" -le 32 ] \
-      || { echo "bench/run: params_pump takes codes 8 to 32, not $code" >&2; exit 2; }
-  done
-  pump_run $codes
-
-  local count lines
-  count=$(wc -w <<< "$codes")
-  lines=$(grep -c '^pump_i ' pump.log || true)
-  [ "$lines" -eq $((5 * count)) ] || { echo "bench/run: pump.spice printed $lines pump_i lines, not $((5 * count))" >&2; exit 1; }
-  lines=$(grep -c '^pump_q ' pump.log || true)
-  [ "$lines" -eq 25 ] || { echo "bench/run: pump.spice printed $lines pump_q lines, not 25" >&2; exit 1; }
-  grep -c '^t_x ' pump.log | grep -qx 1 || { echo "bench/run: pump.spice printed no single t_x" >&2; exit 1; }
-
-  local name level up down
-  while read -r name code level up down; do
-    param pump_i "$code" "$level" "$up" "$down"
-  done < <(grep '^pump_i ' pump.log)
-  while read -r name code up down; do
-    param pump_q "$code" "$up" "$down"
-  done < <(grep '^pump_q ' pump.log)
-  param t_x "$(awk '$1 == "t_x" {print $2}' pump.log)"
 }

@@ -30,14 +30,17 @@ ring_staircase() {
 
 # Dwell and window in ns for a staircase from 0.9 V (or 0.7 V): the window holds two periods of
 # band 0 at the first step at the corner's slowest temperature, and 6 ns are left to settle.
+# The staircase from 0.7 V runs at the corner's own temperature only, with 10% to spare on the
+# window. Its step into 0.9 V is twice the others, and the ring's control mirror settles with a
+# time constant of 3.5 to 4.5 ns, so 6 to 8 ns are left to settle.
 ring_dwell() {
   case ${SIGNOFF_CORNER:?}:$1 in
     ss*:0.9) echo 21 15 ;;
-    ss*:0.7) echo 24 18 ;;
+    ss*:0.7) echo 22 14 ;;
     ff*:0.9) echo 14 8 ;;
-    ff*:0.7) echo 16 10 ;;
+    ff*:0.7) echo 15 9 ;;
     *:0.9) echo 17 11 ;;
-    *:0.7) echo 19 13 ;;
+    *:0.7) echo 19.5 11.5 ;;
     *) echo "bench/run: no ring dwell for a staircase from $1 V" >&2; return 1 ;;
   esac
 }
@@ -91,9 +94,11 @@ bench_ring() {
   forward push push_mhz_per_v
 }
 
-# Tuning curves of every band for the model, with the ring's real loads
+# Tuning curves of every band for the model, with the ring's real loads. The model reads the
+# curves at vhold in band search and from 0.9 to 1.3 V near each ratio's lock point, and needs
+# every curve to reach down to 0.7 V for the cold start.
 params_ring() {
-  local steps=0.7,0.8,0.9,1.0,1.1,1.2,1.3 timing dwell window
+  local steps=0.7,0.9,1.0,1.1,1.2,1.3 timing dwell window
   timing=$(ring_dwell 0.7)
   read -r dwell window <<< "$timing"
 
@@ -105,5 +110,13 @@ params_ring() {
 
   param vhold "$ring_vhold"
   awk -F, 'NR > 1 { printf "ring %d %.4g %.8g\n", $1, $2, $3 * 1e6 }' ring_params.csv >> "$params"
-  [ "$(grep -c '^ring ' "$params")" -ge 80 ] || { echo "bench/run: fewer ring lines than 16 bands of 5 points" >&2; exit 1; }
+  awk '$1 == "ring" { points[$2]++ }
+    END {
+      for (band = 0; band < 16; band++)
+        if (points[band] < 5) {
+          printf "bench/run: ring band %d has %d points, fewer than 5\n", band, points[band] > "/dev/stderr"
+          short = 1
+        }
+      exit short
+    }' "$params"
 }

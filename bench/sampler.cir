@@ -1,8 +1,8 @@
 * sampler: offset and metastable window against its clock edge, both taps
 
-* The tap sources, the ramp lead and the trial count come from sampler_trials.spice, written by
-* bench/sampler.sh. Trial k has a clearing edge at 10k - 5 ns, which reads a low tap, and the test
-* edge at 10k ns.
+* The tap sources, the ramp lead, the trial count and the span of fine trials come from
+* sampler_trials.spice, written by bench/sampler.sh. Trial k has a clearing edge at 10k - 5 ns,
+* which reads a low tap, and the test edge at 10k ns.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -125,6 +125,10 @@ foreach tap 8 3
   let high = trials - 1
   while read[high - 1] = 1
     let high = high - 1
+  end
+  if low < fine_first | high > fine_last
+    echo ERROR: tap $tap decides outside the fine trials
+    quit 1
   end
   let window$tap = (skew[high] - skew[low])*1e12
   let offset$tap = (skew[high] + skew[low])/2*1e12

@@ -1,14 +1,14 @@
 # sampler bench and the sampler part of the model's parameters, sourced by bench/run
 
 # Tap source of the sampler deck, one trial a skew, from the tap well after the clock edge to well
-# before, in steps of STEP_PS near the edge
-# usage: sampler_trials STEP_PS
+# before, in steps of STEP_PS within SPAN_PS of the edge
+# usage: sampler_trials STEP_PS SPAN_PS
 sampler_trials() {
-  awk -v vdd="$vdd" -v fine="$1" 'BEGIN {
+  awk -v vdd="$vdd" -v fine="$1" -v span="$2" 'BEGIN {
     n = 0
     split("-400 -200 -120", early, " ")
     for (i = 1; i <= 3; i++) skew[++n] = early[i]
-    for (s = -80; s <= 80; s += fine) skew[++n] = s
+    for (s = -span; s <= span; s += fine) skew[++n] = s
     split("120 200 400", late, " ")
     for (i = 1; i <= 3; i++) skew[++n] = late[i]
 
@@ -22,26 +22,28 @@ sampler_trials() {
       printf "\n+ %.4fn %s %.4fn 0 %.4fn 0 %.4fn %s", fall / 1000, vdd, (fall + 500) / 1000, \
         (10000 * k + 2000) / 1000, (10000 * k + 2500) / 1000, vdd
     }
-    printf ")\n.control\nlet trials = %d\nlet t_stop = %.4fn\n.endc\n", n, 10 * n + 5
+    printf ")\n.control\nlet trials = %d\nlet t_stop = %.4fn\n", n, 10 * n + 5
+    printf "let fine_first = 3\nlet fine_last = %d\n.endc\n", n - 4
   }'
 }
 
-# usage: sampler_run STEP_PS
+# usage: sampler_run STEP_PS SPAN_PS
 sampler_run() {
-  sampler_trials "$1" > sampler_trials.spice
+  sampler_trials "$1" "$2" > sampler_trials.spice
   deck sampler "$dir/sampler_trials.spice" "$root/bench/sampler.cir"
   simulate sampler
 }
 
 bench_sampler() {
-  sampler_run 2
+  sampler_run 2 80
   forward sampler offset_ps window_ps
 }
 
 # The model needs the offset and window to well within a trim step at tap 8 (some 300 ps), so
-# 8 ps steps serve here.
+# 8 ps steps serve here. The offset row allows 20 ps, and the deck stops if a tap decides
+# outside the fine trials, so 40 ps either side of the edge is enough.
 params_sampler() {
-  sampler_run 8
+  sampler_run 8 40
   local offset window
   offset=$(forward sampler offset_ps | awk '{print $3 * 1e-12}')
   window=$(forward sampler window_ps | awk '{print $3 * 1e-12}')

@@ -1,8 +1,9 @@
 * Settling run at N = 32: the reference side of the loop on transistors, with the oscillator and
 * dividers replaced by a phase model fitted to the transistor oscillator of this corner (vco_fit.spice,
 * written by measure tune). The divider lags the reference by 0.5 ns at the start. The logic
-* acquires with one firing a period and turns PPM and PR on after 32 periods without wide, near
-* 1.4 us, and the last 40 periods are the hold.
+* acquires with one firing a period and turns PPM and PR on after the preset lock count of periods
+* without wide, and the last 20 periods are the hold. Step, xtrtol and length come from
+* settle_run.spice, which the bench writes for each corner.
 
 .param tref_first=58n t_div_first=58.5n
 
@@ -29,9 +30,8 @@ xdiv_inv2 div_b div vdd 0 stimulus_inverter
 .control
 set num_threads=1
 set numdgt=12
-set xtrtol=7
 option klu
-tran 100p 4u 0 100p
+tran $&settle_step $&settle_stop 0 $&settle_step
 rusage all
 set wr_singlescale
 set wr_vecnames

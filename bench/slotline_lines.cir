@@ -5,6 +5,10 @@
 * falling edge of the period before, as in trim mode, with the slot bias still settled.
 .control
 set num_threads=1
+
+* The run first stops at t_check, once the timed pulse has left both lines and the trim edge has
+* entered them. The timed pulse's delay to tap 8 then gives the stop time for the trim edge.
+stop when time gt $&t_check
 tran $&t_step $&t_stop 0 $&t_step
 let half = v(vdd)[0]/2
 set half = "$&half"
@@ -14,23 +18,32 @@ let trim_edge = timed + 2
 * lock pulse at the PFD output
 let t_ref = -1
 let t_up = -1
+let t_up_end = -1
 let t_dn = -1
+let t_dn_end = -1
 let t_refq = -1
 meas tran t_ref when v(ref)=$half rise=$pulse
 let t_from = t_ref - 2n
 meas tran t_up when v(up)=$half rise=1 td=$&t_from
+meas tran t_up_end when v(up)=$half fall=1 td=$&t_up
 meas tran t_dn when v(dn)=$half rise=1 td=$&t_from
+meas tran t_dn_end when v(dn)=$half fall=1 td=$&t_dn
 meas tran t_refq when v(refq)=$half rise=1 td=$&t_ref
-if t_ref < 0 | t_up < 0 | t_dn < 0 | t_refq < 0
+if t_ref < 0 | t_up < 0 | t_up_end < t_up | t_dn < 0 | t_dn_end < t_dn | t_refq < 0
   echo ERROR: the lines run found no lock pulse at the PFD
   quit 1
 end
 let refq_delay = t_refq - t_ref
 echo "lock refq $&refq_delay"
+let up_width = t_up_end - t_up
+let dn_width = t_dn_end - t_dn
+echo "lock pfd_up $&up_width"
+echo "lock pfd_dn $&dn_width"
 
 * Lock pulse at every tap, from the mean of the up and dn edges. The swap sent the pulse one
 * period earlier from the other PFD output, and the width is the mean of the two.
 let t_in = (t_up + t_dn)/2
+let t_last = t_in
 foreach line a b
   let t_from = t_in
   foreach tap 0 1 2 3 4 5 6 7 8
@@ -60,16 +73,26 @@ foreach line a b
     echo "lock $node $&delay $&width"
     let t_from = t_rise
   end
+  if t_rise > t_last
+    let t_last = t_rise
+  end
 end
 
-* reference edge in trim mode through both lines, each tap from the edge found at the tap before,
-* and at the sampler's tap 8 and clock, where line B shows
+* Stop once the trim edge has had the slower line's lock delay to tap 8, with 2 % and 1 ns to
+* spare for its own select and the tap8 pin. Both add some 0.2 ns to the lock pulse's path.
 let t_ref = -1
 meas tran t_ref when v(ref)=$half rise=$&trim_edge
 if t_ref < 0
   echo ERROR: the lines run found no reference edge in trim mode
   quit 1
 end
+let t_end = t_ref + 1.02 * (t_last - t_in) + 1n
+delete all
+stop when time gt $&t_end
+resume
+
+* reference edge in trim mode through both lines, each tap from the edge found at the tap before,
+* and at the sampler's tap 8 and clock, where line B shows
 foreach line a b
   let t_from = t_ref
   foreach tap 0 1 2 3 4 5 6 7 8

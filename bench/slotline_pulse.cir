@@ -2,13 +2,57 @@
 
 .control
 set num_threads=1
+
+* The run first stops at t_check, once the pulse before the timed one has left both lines. Its
+* fall at tap 8, one period on and with 2 % and 1 ns to spare, is the stop time.
+stop when time gt $&t_check
 tran $&t_step $&t_stop 0 $&t_step
+let half = v(vdd)[0]/2
+set half = "$&half"
+let before = timed - 1
+let t_before = -1
+let t_ref = -1
+meas tran t_before when v(ref)=$half rise=$&before
+meas tran t_ref when v(ref)=$half rise=$&timed
+if t_before < 0 | t_ref < 0
+  echo ERROR: the pulse run found no reference edges
+  quit 1
+end
+let t_out = t_before
+foreach line a b
+  let t_from = t_before
+  foreach tap 0 1 2 3 4 5 6 7 8
+    set node = "$line$tap"
+    if $tap = 8
+      set node = "xslots.$line$tap"
+    end
+    let t_rise = -1
+    meas tran t_rise when v($node)=$half rise=1 td=$&t_from
+    if t_rise < 0
+      echo ERROR: the pulse run found no pulse before the timed one on $node
+      quit 1
+    end
+    let t_from = t_rise
+  end
+  let t_fall = -1
+  meas tran t_fall when v($node)=$half fall=1 td=$&t_rise
+  if t_fall < t_rise
+    echo ERROR: the pulse run found no pulse before the timed one on $node
+    quit 1
+  end
+  if t_fall > t_out
+    let t_out = t_fall
+  end
+end
+let t_end = t_ref + 1.02 * (t_out - t_before) + 1n
+delete all
+stop when time gt $&t_end
+resume
+
 set wr_singlescale
 set wr_vecnames
 wrdata slotline.dat v(xslots.swap_q) v(up) v(dn) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a6) v(a7) v(xslots.a8) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7) v(xslots.b8)
 
-let half = v(vdd)[0]/2
-set half = "$&half"
 set pulse = "$&timed"
 
 * up and dn at the PFD output

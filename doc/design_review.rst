@@ -253,3 +253,96 @@ and are numbered R12 to R20.
      - Budget in CPU minutes under load, benches that measure only what their model run needs,
        faults on short rows.
      - ``doc/ci_time.md``.
+
+After the calibration logic and the model
+-----------------------------------------
+
+The tree with the calibration logic and the loop model was read again, with a short pump bench of
+the reviewers' own and a clean-clone rerun of the regression. Those cases are R21 to R27, and a
+reading of the work planned from them gave R28 to R31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - The dummy's replica buffer only sources, so with down steered to vctl and more than 60 units
+       of up current the dummy leaves vctl (1.63 V against 1.1 V at ss, code 32).
+     - block out of range
+     - A buffer that sinks and sources the full DAC current at every code.
+     - Not built yet (``dummy_error_mv`` in ``signoff/pending``). The pump part's firing run at ff
+       sample 4 shows the buffer swinging 157 to 212 mV around vctl while it takes the up current.
+   * - R22
+     - The up pair hands over make-before-break, the down pair breaks first and releases late, so a
+       lock-like firing nets +3.2, +1.1 and -4.8 fC at code 32 (ff, tt, ss).
+     - row fails (``phase_error`` at ss)
+     - Both pairs hand over alike; the offset is judged as time.
+     - The pump part fires up and down together from the real PFD and prints ``offset_ps``, signed
+       and worst over the fired codes (+26, -150 and +62 ps at tt, ss and ff in hand runs of the
+       pump part). The handover itself and the ``pump_offset`` row are not built yet (listed).
+   * - R23
+     - The model's firing charges came from firings of up and down apart, so the model and the
+       settling run disagreed by 30 to 37% of the step.
+     - row fails (``model_agreement``)
+     - ``pump_q`` is the net charge of a lock-like firing, and the model adds half of it to each
+       firing of a pair.
+     - ``bench/pump_fire.cir`` in the pump part, the model's unit tests on ``pump_q``, and
+       ``model_agreement`` in the loop bench.
+   * - R24
+     - The settling run was not converged in time step (30 to 40 ps jumps, about 25% less charge a
+       firing).
+     - rows judged wrong
+     - The settling run must agree with a run at a quarter of its largest step and ``xtrtol = 1``.
+     - ``make settle-check CORNER=...``, run at ss and ff (``doc/failures.md``, loop bench).
+   * - R25
+     - CI took 84 to 109 minutes, with the loop queued behind the ring and spur runs and the block
+       parts repeated 21 times.
+     - project cannot land
+     - Loop rows first in the locked file, cheaper block parts, benches that measure only what
+       their rows read, faults back on short rows.
+     - ``doc/ci_time.md`` from the clean-clone run.
+   * - R26
+     - Two ff, -40 C spur samples gave no figure: a lost bit-4 pump register (sample 4) and no tap8
+       edge at the sampler in trim mode (sample 5).
+     - block fails with mismatch
+     - Find and fix both causes in the circuits.
+     - ``make pump-sample4`` reproduces the lost bit. The spur bench at ff runs both samples. The
+       circuit fixes are not built yet (listed).
+   * - R27
+     - The README's set-up claim, stale figures in several files, and a generated test file that
+       called itself hand-written.
+     - docs wrong
+     - Figures only in the README and datasheet from a named run; generated files with their
+       generator.
+     - ``tests/cases/model_tt.params`` now comes from ``tests/cases/model_tt.awk`` and says so. The
+       README's set-up targets are not built yet (listed).
+   * - R28
+     - A lock-like firing at every code in use would cost 35 to 50 CPU minutes a block-part run.
+     - project cannot land
+     - Lock-like firings at a few codes, the rest from the per-leg split.
+     - The pump part fires codes 8, 16, 24 and 32 for the split and code 12 as its check, and prints
+       ``split_error_fc`` (0.04 to 0.15 fC in hand runs).
+   * - R29
+     - A converged settling run leaves no room in the loop's budget, and starting with PPM on would
+       drop the mode switch.
+     - project cannot land
+     - The lock detector's count is a register field (8 to 32, 32 after reset), so the settling run
+       switches early; its length follows its fitted tail, with a hold of about 20 periods.
+     - ``lock_count`` at address 10: logic testbench and logic bench cases; the loop bench prints the
+       switch period and each run's CPU minutes.
+   * - R30
+     - The PFD's extra delay is an RC and the pump's narrowing a current ramp, so the firing that
+       reaches vctl runs 1.18 to 3.24 ns over the corners and would fall short of the handover.
+     - row at risk
+     - The PFD's extra delay tracks the pump's narrowing.
+     - Not built yet (``firing_width`` in ``signoff/pending``).
+   * - R31
+     - The deck that showed R26's lost bit would be retired with the cheaper pump part.
+     - fault hidden
+     - Keep it as a make target until a circuit change cures it.
+     - ``make pump-sample4``. The new short register check does not fail at that sample (listed).

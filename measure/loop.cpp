@@ -16,14 +16,21 @@ namespace {
 const double slot_pitch = 5e-9;
 const double repeat_delay = 20e-9;
 
-// Slots in use among the four, counting from the earliest group A firing
+// Slots in use among the four, counting from the earliest group A firing. Each firing is timed from
+// the reference edge whose PFD pulse made it, because the last slots of group B fire after the next
+// reference edge.
 int slots_used(const std::vector<double>& firings, const std::vector<double>& references, double extra_delay,
                double offset, const std::string& name, std::ostream& notes)
 {
     std::set<long> slots;
     int outside = 0;
     for (double t : firings) {
-        const double delay = t - *latest_edge(references, t) - extra_delay;
+        const double* made_by = latest_edge(references, t - extra_delay);
+        if (made_by == nullptr) {
+            ++outside;
+            continue;
+        }
+        const double delay = t - *made_by - extra_delay;
         const long slot = std::lround((delay - offset) / slot_pitch);
         if (slot >= 0 && slot <= 3)
             slots.insert(slot);
@@ -156,6 +163,7 @@ Figures measure_loop(const Options& options, std::ostream& notes)
         throw MeasureError("loop: " + std::to_string(before_hold) + " periods between --tail-from-us and the hold,"
                            " at least 5 needed for the tail fit");
     const Tail tail = fit_tail(fit_times, fit_errors, first);
+    const double tail_start = tail.amplitude * std::exp((first - fit_times.front()) / tail.tau);
 
     // the same drift seen without a fit: the hold's second half against its first
     const int early = periods / 2;
@@ -194,9 +202,9 @@ Figures measure_loop(const Options& options, std::ostream& notes)
         throw MeasureError("loop: no group A up firing in the window, so slots have no reference");
     double offset = period;
     for (double t : a_up)
-        offset = std::min(offset, t - *latest_edge(references, t));
-    const int slots_a = slots_used(a_up, references, 0, offset, options.text("fa-up"), notes);
-    const int slots_b = slots_used(b_up, references, repeat_delay, offset, options.text("fb-up"), notes);
+        offset = std::min(offset, t - *latest_edge(usable, t));
+    const int slots_a = slots_used(a_up, usable, 0, offset, options.text("fa-up"), notes);
+    const int slots_b = slots_used(b_up, usable, repeat_delay, offset, options.text("fb-up"), notes);
 
     // swap alternates within pairs of periods
     std::vector<bool> swapped;
@@ -224,6 +232,7 @@ Figures measure_loop(const Options& options, std::ostream& notes)
 
     return {
         {"phase_error_ps", std::fabs(error_mean) * 1e12},
+        {"hold_mean_ps", error_mean * 1e12},
         {"phase_error_max_ps", error_max * 1e12},
         {"f_out_mhz", f_out * 1e-6},
         {"locked", (phase_locked && frequency_locked) ? 1.0 : 0.0},
@@ -236,6 +245,7 @@ Figures measure_loop(const Options& options, std::ostream& notes)
         {"slots_b", static_cast<double>(slots_b)},
         {"swap_pairs_ok", pairs_ok ? 1.0 : 0.0},
         {"tail_ps", std::fabs(tail.amplitude) * 1e12},
+        {"tail_start_ps", std::fabs(tail_start) * 1e12},
         {"tail_tau_us", tail.tau * 1e6},
         {"tail_fit_rms_ps", tail.rms * 1e12},
         {"hold_drift_ps", drift * 1e12},

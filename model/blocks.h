@@ -18,8 +18,8 @@ constexpr double wide_threshold = 1.5e-9;
 // The pump's hold buffer drives vctl through at most this much, and we take the worst case.
 constexpr double hold_resistance = 1.5e3;
 
-// The pump bench measures pump_q with vctl held here, so the charge error is taken against
-// the static current at this level.
+// The pump bench fires its lock-like periods with vctl held here, so the charge error is taken
+// against the static currents at this level.
 constexpr double pump_q_vctl = 1.1;
 
 // Monotone cubic through measured points, flat outside them
@@ -67,8 +67,8 @@ public:
     // Static currents at a code, linear in vctl between measured points
     PumpCurrent pump_current(int code, double vctl) const;
 
-    // Measured charge of one lock-width firing less I x width, for up and for down
-    PumpCurrent charge_error(int code) const;
+    // Measured net charge of a lock-like firing less (I_up - I_down) x the lock steering width
+    double charge_error(int code) const;
 
     // Width of the steering pulse that a lock pulse gives
     double lock_steering_width() const { return params_.t_rst - params_.t_x; }

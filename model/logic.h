@@ -55,6 +55,7 @@ constexpr int band = 6;
 constexpr int trim_a = 7;
 constexpr int trim_b = 8;
 constexpr int count = 9;
+constexpr int lock_count = 10;
 
 constexpr int enable = 1 << 0;
 constexpr int ppm_en = 1 << 1;

@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <functional>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -211,6 +212,47 @@ void odd_ratio(const Params& params)
     expect("ratio 32 again: ratio_refused cleared", (loop.read(reg::status) & reg::status_ratio_refused) == 0);
 }
 
+// The reset count reads 32, and a count of 8 moves the lock edge 24 periods earlier
+void lock_count(const Params& params)
+{
+    const Blocks blocks(params);
+    {
+        Session session(blocks, make_rtl_logic());
+        session.power_up(32, on);
+        const int read = session.loop().read(reg::lock_count);
+        expect("lock count after reset reads 32", read == 32, std::to_string(read));
+    }
+
+    ColdStart starts[2];
+    const std::optional<int> counts[2] = {std::nullopt, 8};
+    for (int i = 0; i < 2; ++i) {
+        const std::string label = counts[i] ? "lock count " + std::to_string(*counts[i]) : "lock count from reset";
+        Session session(blocks, make_rtl_logic());
+        session.power_up(32, on, counts[i]);
+        starts[i] = session.run_to_lock(limit);
+        expect(label + ": settles within 100 us", starts[i].settled);
+        expect_running(label, session.loop(), 32, true);
+    }
+    const double release = (starts[0].times.hold_release - starts[0].times.enable) -
+                           (starts[1].times.hold_release - starts[1].times.enable);
+    expect("lock count 8: hold released as from reset", std::fabs(release) < 1e-12, text(release * 1e9) + " ns");
+    const double sooner = ((starts[0].times.locked - starts[0].times.enable) -
+                           (starts[1].times.locked - starts[1].times.enable)) / t_ref;
+    expect("lock count 8: locks 24 periods sooner than from reset", std::fabs(sooner - 24) < 1e-6, text(sooner));
+
+    // Out of range counts are clamped to 8 and 32
+    Session session(blocks, make_rtl_logic());
+    session.power_up(32, on);
+    Loop& loop = session.loop();
+    for (const auto& [written, kept] : std::vector<std::pair<int, int>>{{3, 8}, {20, 20}, {40, 32}, {0, 8}, {255, 32}}) {
+        loop.write(reg::lock_count, written);
+        loop.run_periods(2);
+        const int read = loop.read(reg::lock_count);
+        expect("lock count " + std::to_string(written) + " reads " + std::to_string(kept), read == kept,
+               std::to_string(read));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -245,6 +287,7 @@ int main(int argc, char** argv)
                                   {"reference step", [&] { phase_step(params); }},
                                   {"ratio change", [&] { ratio_change(params); }},
                                   {"odd ratio", [&] { odd_ratio(params); }},
+                                  {"lock count", [&] { lock_count(params); }},
                               });
     for (const auto& [name, run] : cases) {
         try {

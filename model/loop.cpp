@@ -458,8 +458,10 @@ void Loop::handle(const Event& event)
             break;
         firing.on = false;
         active_.erase(std::find(active_.begin(), active_.end(), event.index));
-        const PumpCurrent error = blocks_.charge_error(firing.code);
-        const double charge = firing.pump_up ? error.up : -error.down;
+        // The bench gives the net charge of an up and down firing together, so each firing of such
+        // a pair carries half its error. A firing without its partner, as in acquisition, is then
+        // off by half the pump's offset, which is small beside its own charge.
+        const double charge = 0.5 * blocks_.charge_error(firing.code);
         filter_state_ = filter_.inject(filter_state_, charge);
         note(event.kind, firing.line, firing.tap, firing.pump_up, charge);
         break;

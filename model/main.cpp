@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <string>
 
 using namespace pll;
@@ -79,6 +80,17 @@ int check_ratio(int ratio)
     if (ratio < 16 || ratio > 32 || ratio % 2 != 0)
         throw std::runtime_error("--ratio must be even, 16 to 32");
     return ratio;
+}
+
+// Periods without a wide pulse before lock, or the reset value of 32 when not given
+std::optional<int> lock_count(const Options& options)
+{
+    if (options.values.count("lock-count") == 0)
+        return std::nullopt;
+    const int count = options.integer("lock-count");
+    if (count < 8 || count > 32)
+        throw std::runtime_error("--lock-count must be 8 to 32");
+    return count;
 }
 
 // Loop gain at the lock point of every ratio
@@ -158,9 +170,10 @@ void print_start(const ColdStart& start)
 
 // Locked with the modulation that control asks for, then 20 us to settle. The phase error is
 // not held to 100 ps here, because a static error beyond it is a figure to print, not a stop.
-ColdStart lock_from_cold(Session& session, int ratio, int control, const std::string& what)
+ColdStart lock_from_cold(Session& session, int ratio, int control, const std::string& what,
+                         std::optional<int> count)
 {
-    session.power_up(ratio, control);
+    session.power_up(ratio, control, count);
     const ColdStart start = session.run_to_lock(cold_limit, 0);
     if (start.band_fail || start.trim_fail)
         throw std::runtime_error(what + ": calibration failed (band_fail " + std::to_string(start.band_fail) +
@@ -173,14 +186,14 @@ ColdStart lock_from_cold(Session& session, int ratio, int control, const std::st
 }
 
 // A loop that fails to lock is a result here, and its lock time is left out
-void cold(const Blocks& blocks, int ratio)
+void cold(const Blocks& blocks, int ratio, std::optional<int> count)
 {
     Session session(blocks, make_rtl_logic());
-    session.power_up(ratio, reg::enable | reg::ppm_en | reg::pr_en);
+    session.power_up(ratio, reg::enable | reg::ppm_en | reg::pr_en, count);
     print_start(session.run_to_lock(cold_limit));
 }
 
-void spur(const Blocks& blocks)
+void spur(const Blocks& blocks, std::optional<int> count)
 {
     // Spur at 800 MHz with the modulation on, then off
     double on = 0;
@@ -188,7 +201,7 @@ void spur(const Blocks& blocks)
     for (const bool modulation : {true, false}) {
         Session session(blocks, make_rtl_logic());
         const int control = reg::enable | (modulation ? reg::ppm_en | reg::pr_en : 0);
-        const ColdStart start = lock_from_cold(session, 32, control, modulation ? "spur, on" : "spur, off");
+        const ColdStart start = lock_from_cold(session, 32, control, modulation ? "spur, on" : "spur, off", count);
         (modulation ? on : off) = session.spur();
         if (modulation) {
             print("band", start.band);
@@ -204,7 +217,7 @@ void spur(const Blocks& blocks)
     double worst = 0;
     for (int ratio = 16; ratio <= 32; ratio += 2) {
         Session session(blocks, make_rtl_logic());
-        lock_from_cold(session, ratio, reg::enable | reg::ppm_en | reg::pr_en, "N = " + std::to_string(ratio));
+        lock_from_cold(session, ratio, reg::enable | reg::ppm_en | reg::pr_en, "N = " + std::to_string(ratio), count);
         const double error = session.static_error(1024);
         print(ratio_name("phase_error", ratio, "_ps"), error * 1e12);
         worst = std::max(worst, std::fabs(error));
@@ -221,6 +234,7 @@ void step(const Blocks& blocks, const Options& options)
     settings.trim_b = options.integer("trim-b");
     settings.step = options.number("step-ns") * 1e-9;
     settings.periods = options.integer("periods");
+    settings.lock_count = lock_count(options);
     if (settings.band < 0 || settings.band > 15 || settings.trim_a < 0 || settings.trim_a > 63 ||
         settings.trim_b < 0 || settings.trim_b > 63)
         throw std::runtime_error("--band must be 0 to 15 and the trims 0 to 63");
@@ -267,11 +281,13 @@ void step(const Blocks& blocks, const Options& options)
 
 void usage()
 {
-    std::cerr << "usage: pllmodel gain --params FILE\n"
-                 "       pllmodel cold --params FILE [--ratio N]\n"
-                 "       pllmodel spur --params FILE\n"
+    std::cerr << "usage: pllmodel gain --params FILE [--lock-count L]\n"
+                 "       pllmodel cold --params FILE [--ratio N] [--lock-count L]\n"
+                 "       pllmodel spur --params FILE [--lock-count L]\n"
                  "       pllmodel step --params FILE --band B --trim-a A --trim-b B --vctl V|lock --step-ns S\n"
-                 "                     --periods P --trace FILE [--ratio N] [--stop-at-ppm 1]\n";
+                 "                     --periods P --trace FILE [--ratio N] [--stop-at-ppm 1] [--lock-count L]\n"
+                 "--lock-count writes the lock detector's count (8 to 32) before the run. The linear loop of\n"
+                 "gain has no lock detector, so there it is only checked.\n";
 }
 
 }  // namespace
@@ -285,18 +301,20 @@ int main(int argc, char** argv)
     const std::string mode = argv[1];
     try {
         if (mode == "gain") {
-            const Options options(argc, argv, 2, {"params"});
+            const Options options(argc, argv, 2, {"params", "lock-count"});
+            lock_count(options);
             gain(Blocks(read_params(options.text("params"), every_band())));
         } else if (mode == "cold") {
-            const Options options(argc, argv, 2, {"params", "ratio"});
-            cold(Blocks(read_params(options.text("params"), every_band())), check_ratio(options.integer("ratio", 32)));
+            const Options options(argc, argv, 2, {"params", "ratio", "lock-count"});
+            cold(Blocks(read_params(options.text("params"), every_band())), check_ratio(options.integer("ratio", 32)),
+                 lock_count(options));
         } else if (mode == "spur") {
-            const Options options(argc, argv, 2, {"params"});
-            spur(Blocks(read_params(options.text("params"), every_band())));
+            const Options options(argc, argv, 2, {"params", "lock-count"});
+            spur(Blocks(read_params(options.text("params"), every_band())), lock_count(options));
         } else if (mode == "step") {
             const Options options(argc, argv, 2,
                                   {"params", "band", "trim-a", "trim-b", "vctl", "step-ns", "periods", "trace",
-                                   "ratio", "stop-at-ppm"});
+                                   "ratio", "stop-at-ppm", "lock-count"});
             step(Blocks(read_params(options.text("params"), one_band(options.integer("band")))), options);
         } else {
             usage();

@@ -180,12 +180,12 @@ Params parse_params(std::istream& input, const std::string& source, const Needs&
             unique(line.fields[0] + " " + line.fields[1]);
             params.pump_i[code].push_back({vctl, up, down});
         } else if (name == "pump_q") {
-            line.count(3);
+            line.count(2);
             const int code = line.integer_at(0, 1, code_max);
-            const double up = line.number_at(1, 1e-17, 1e-11);
-            const double down = line.number_at(2, 1e-17, 1e-11);
+            // A net charge beyond a whole firing's charge is no measurement
+            const double net = line.number_at(1, -1e-13, 1e-13);
             unique(line.fields[0]);
-            params.pump_q[code] = {up, down};
+            params.pump_q[code] = net;
         } else if (name == "t_x") {
             params.t_x = single(1e-12, 10e-9);
         } else if (name == "line") {

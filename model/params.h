@@ -47,7 +47,8 @@ struct Params {
     double filter_cp = 0;
 
     std::map<int, std::vector<PumpPoint>> pump_i;
-    std::map<int, std::pair<double, double>> pump_q;
+    // Net charge of a lock-like firing (up and down together from the PFD's lock pulse), by code
+    std::map<int, double> pump_q;
     double t_x = 0;
 
     // line[0] is A, line[1] is B, each a map from trim code to its nine taps

@@ -14,7 +14,20 @@ Session::Session(const Blocks& blocks, std::unique_ptr<Logic> logic) : logic_(st
     loop_->set_reset(true);
 }
 
-void Session::power_up(int ratio, int control)
+namespace {
+
+// A build of the logic without the register reads 0 there, so a preset that did not take stops the run
+void expect_lock_count(Loop& loop, int lock_count)
+{
+    const int read = loop.read(reg::lock_count);
+    if (read != lock_count)
+        throw std::runtime_error("lock count " + std::to_string(lock_count) + " written, " + std::to_string(read) +
+                                 " read back");
+}
+
+}  // namespace
+
+void Session::power_up(int ratio, int control, std::optional<int> lock_count)
 {
     control_ = control;
     loop_->run_periods(2);
@@ -23,6 +36,11 @@ void Session::power_up(int ratio, int control)
     loop_->write(reg::ratio, ratio);
     loop_->write(reg::control, control);
     loop_->run_periods(2);
+    // The count goes in on the edge after enable, while calibration has hundreds of periods to
+    // run, so that a run with it starts on the same edge as one without.
+    lock_count_ = lock_count;
+    if (lock_count)
+        loop_->write(reg::lock_count, *lock_count);
     times_ = StartTimes{};
     times_.enable = loop_->last_edge();
 }
@@ -85,6 +103,8 @@ ColdStart Session::run_to_lock(double limit, int confirm_periods)
         }
     }
     loop.on_edge = nullptr;
+    if (lock_count_)
+        expect_lock_count(loop, *lock_count_);
 
     if (last_violation >= 0)
         times_.settled = loop.edge_time(last_violation + 1);
@@ -145,6 +165,12 @@ std::vector<StepRecord> step_response(const Blocks& blocks, std::unique_ptr<Logi
     loop.clock_logic(true, reg::band_force, settings.band);
     loop.clock_logic(true, reg::trim_a_force, settings.trim_a);
     loop.clock_logic(true, reg::trim_b_force, settings.trim_b);
+    // The count takes a clock pulse of its own, as in the transistor preset, and so moves the
+    // LFSR on by one state against a run without it
+    if (settings.lock_count) {
+        loop.clock_logic(true, reg::lock_count, *settings.lock_count);
+        expect_lock_count(loop, *settings.lock_count);
+    }
     loop.clock_logic(true, reg::control, control);
     loop.write(reg::control, control | reg::enable);
 

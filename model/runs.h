@@ -4,6 +4,7 @@
 #include "loop.h"
 
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -40,8 +41,8 @@ public:
 
     Loop& loop() { return *loop_; }
 
-    // Reset, then ratio and control on the following edges
-    void power_up(int ratio, int control);
+    // Reset, then ratio, control and the lock count if given, one a reference edge
+    void power_up(int ratio, int control, std::optional<int> lock_count = std::nullopt);
 
     // Runs until the phase error has stayed within 100 ps for the given periods with the
     // modulation that control allows on, or until the time limit. With no periods given it
@@ -58,6 +59,7 @@ private:
     std::unique_ptr<Logic> logic_;
     std::unique_ptr<Loop> loop_;
     int control_ = 0;
+    std::optional<int> lock_count_;
     StartTimes times_;
 };
 
@@ -69,6 +71,7 @@ struct StepSettings {
     double vctl = 1.1;
     double step = 2e-9;
     int periods = 100;
+    std::optional<int> lock_count;
 };
 
 struct StepRecord {

@@ -48,6 +48,7 @@ module pll_logic (
     logic [5:0] trim_a_force;
     logic [5:0] trim_b_force;
     logic       restart;
+    logic [5:0] lock_count;
     logic [3:0] state;
     logic       start;
     logic       calibrating;
@@ -93,6 +94,7 @@ module pll_logic (
         .trim_a_force (trim_a_force),
         .trim_b_force (trim_b_force),
         .restart      (restart),
+        .lock_count   (lock_count),
         .locked       (locked),
         .band_fail    (band_fail),
         .trim_fail    (trim_fail),
@@ -154,11 +156,12 @@ module pll_logic (
 
     // lock detector
     lock_detect u_lock_detect (
-        .clk    (ref_clk),
-        .rst_n  (reset_n),
-        .run    (tracking),
-        .wide   (wide),
-        .locked (lock_seen)
+        .clk        (ref_clk),
+        .rst_n      (reset_n),
+        .run        (tracking),
+        .wide       (wide),
+        .lock_count (lock_count),
+        .locked     (lock_seen)
     );
 
     // forced or calibrated settings

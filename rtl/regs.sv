@@ -2,7 +2,8 @@
 //
 // Writes land on the rising reference edge while we is high, and rdata is read straight from addr.
 // A ratio that is odd or outside 16 to 32 is refused. The running ratio then stays, and
-// ratio_refused is set until the next accepted ratio write.
+// ratio_refused is set until the next accepted ratio write. A lock count outside 8 to 32 is
+// clamped to the nearer end and reads back as clamped, because the status byte has no bit left.
 
 `timescale 1ns/1ps
 
@@ -24,6 +25,7 @@ module regs (
     output logic [5:0] trim_a_force,
     output logic [5:0] trim_b_force,
     output logic       restart,
+    output logic [5:0] lock_count,
 
     input  logic       locked,
     input  logic       band_fail,
@@ -45,13 +47,22 @@ module regs (
     localparam logic [3:0] ADDR_TA         = 4'd7;
     localparam logic [3:0] ADDR_TB         = 4'd8;
     localparam logic [3:0] ADDR_COUNT      = 4'd9;
+    localparam logic [3:0] ADDR_LOCK_COUNT = 4'd10;
+
+    localparam logic [7:0] LOCK_COUNT_MIN = 8'd8;
+    localparam logic [7:0] LOCK_COUNT_MAX = 8'd32;
 
     logic ratio_write;
     logic ratio_valid;
     logic ratio_refused;
+    logic [5:0] lock_count_clamped;
 
     assign ratio_write = we && addr == ADDR_RATIO;
     assign ratio_valid = !wdata[0] && wdata >= 8'd16 && wdata <= 8'd32;
+
+    assign lock_count_clamped = wdata < LOCK_COUNT_MIN ? 6'(LOCK_COUNT_MIN)
+                              : wdata > LOCK_COUNT_MAX ? 6'(LOCK_COUNT_MAX)
+                              : wdata[5:0];
 
     // writable registers
     always_ff @(posedge clk or negedge rst_n) begin
@@ -66,6 +77,7 @@ module regs (
             band_force    <= 4'd0;
             trim_a_force  <= 6'd32;
             trim_b_force  <= 6'd32;
+            lock_count    <= 6'd32;
         end else if (we) begin
             case (addr)
                 ADDR_RATIO: begin
@@ -83,6 +95,7 @@ module regs (
                 ADDR_BAND_FORCE: band_force   <= wdata[3:0];
                 ADDR_TRIM_A:     trim_a_force <= wdata[5:0];
                 ADDR_TRIM_B:     trim_b_force <= wdata[5:0];
+                ADDR_LOCK_COUNT: lock_count   <= lock_count_clamped;
                 default: ;
             endcase
         end
@@ -111,6 +124,7 @@ module regs (
             ADDR_TA:         rdata = {2'b00, trim_a};
             ADDR_TB:         rdata = {2'b00, trim_b};
             ADDR_COUNT:      rdata = count;
+            ADDR_LOCK_COUNT: rdata = {2'b00, lock_count};
             default:         rdata = 8'h00;
         endcase
     end

@@ -231,6 +231,8 @@ module tb_pll_logic;
     logic [3:0] wide_recent_before = 4'd0;
     int         lock_entries_wrong = 0;
     int         lock_losses_wrong  = 0;
+    int         last_entry_clean   = 0;
+    bit         count_lowered      = 1'b0;
     logic [3:0] tracked_state = IDLE;
 
     always @(posedge ref_clk) begin
@@ -242,9 +244,11 @@ module tb_pll_logic;
 
     always @(negedge ref_clk) begin
         if (watching) begin
-            if (dut.state == LOCKED && (tracked_state == ACQUIRE || tracked_state == LOST)
-                    && clean_run_before != 32)
-                lock_entries_wrong++;
+            if (dut.state == LOCKED && (tracked_state == ACQUIRE || tracked_state == LOST)) begin
+                last_entry_clean = clean_run_before;
+                if (clean_run_before != int'(dut.lock_count) && !count_lowered)
+                    lock_entries_wrong++;
+            end
             if (tracked_state == LOCKED && (dut.state == LOCKED || dut.state == LOST)
                     && (dut.state == LOST) != ($countones(wide_recent_before) >= 2))
                 lock_losses_wrong++;
@@ -398,6 +402,8 @@ module tb_pll_logic;
         check(value == 8'd32, "reset: trim_b_force 32");
         read_reg(4'd5, value);
         check(value == 8'h00, "reset: status idle");
+        read_reg(4'd10, value);
+        check(value == 8'd32, "reset: lock_count 32");
         check(off && !hold && !ppm && !pr && code == 6'd32 && m == 5'd16 && !locked,
               "reset: pump off, no hold, code N");
     endtask
@@ -477,23 +483,23 @@ module tb_pll_logic;
     endtask
 
     task automatic test_unused_addresses();
-        logic [79:0] registers_then;
-        logic [79:0] registers_now;
+        logic [87:0] registers_then;
+        logic [87:0] registers_now;
         logic [7:0]  value;
         logic [31:0] outputs_then;
         bit          same;
 
-        for (int a = 0; a < 10; a++) begin
+        for (int a = 0; a < 11; a++) begin
             read_reg(4'(a), value);
             registers_then[8 * a +: 8] = value;
         end
         outputs_then = d_out;
 
-        for (int a = 10; a < 16; a++)
+        for (int a = 11; a < 16; a++)
             write_reg(4'(a), 8'hFF);
         periods(2);
 
-        for (int a = 0; a < 10; a++) begin
+        for (int a = 0; a < 11; a++) begin
             read_reg(4'(a), value);
             registers_now[8 * a +: 8] = value;
         end
@@ -504,7 +510,7 @@ module tb_pll_logic;
               "write to unused addresses changes no output");
 
         same = 1'b1;
-        for (int a = 10; a < 16; a++) begin
+        for (int a = 11; a < 16; a++) begin
             read_reg(4'(a), value);
             same &= value == 8'h00;
         end
@@ -551,6 +557,66 @@ module tb_pll_logic;
                         (entered[CALIBRATE] - lost_at) / T));
         wait_state(LOCKED, 2000, waited);
         check(waited >= 0, "relocks after the restart");
+    endtask
+
+    task automatic lock_count_written(input logic [7:0] written, input logic [7:0] expected);
+        logic [7:0] value;
+        write_reg(4'd10, written);
+        read_reg(4'd10, value);
+        check(value == expected && dut.lock_count == 6'(expected),
+              $sformatf("lock count %0d reads %0d (%0d)", written, expected, value));
+    endtask
+
+    task automatic test_lock_count();
+        int  waited;
+        real acquisition_32;
+        real acquisition_8;
+
+        // The behavioural loop acquires the same way whatever the count, so a short count can only
+        // move the lock edge.
+        cold_start(32, "lock count 32", 1'b0, 1'b0);
+        acquisition_32 = (entered[LOCKED] - entered[ACQUIRE]) / T;
+        check(last_entry_clean == 32, $sformatf("lock count 32: locks after 32 clean periods (%0d)", last_entry_clean));
+
+        lock_count_written(8'd8, 8'd8);
+        cold_start(32, "lock count 8", 1'b0, 1'b0);
+        acquisition_8 = (entered[LOCKED] - entered[ACQUIRE]) / T;
+        check(last_entry_clean == 8, $sformatf("lock count 8: locks after 8 clean periods (%0d)", last_entry_clean));
+        check(acquisition_32 - acquisition_8 == 24.0,
+              $sformatf("lock count 8: locks 24 periods sooner than 32 (%.0f)", acquisition_32 - acquisition_8));
+
+        // out of range, clamped to 8 or 32
+        lock_count_written(8'd20, 8'd20);
+        lock_count_written(8'd7, 8'd8);
+        lock_count_written(8'd0, 8'd8);
+        lock_count_written(8'd33, 8'd32);
+        lock_count_written(8'd64, 8'd32);
+        lock_count_written(8'd255, 8'd32);
+        lock_count_written(8'd3, 8'd8);
+        cold_start(32, "lock count 3, clamped", 1'b0, 1'b0);
+        check(last_entry_clean == 8, $sformatf("lock count 3: locks after 8 clean periods (%0d)", last_entry_clean));
+
+        // A count lowered below a clean run under way locks on the next clean period. The write
+        // lands on the second edge after clean_run reads 20 and the detector takes it on the third,
+        // so the run is 23 long at lock.
+        lock_count_written(8'd32, 8'd32);
+        wide_forced = 1'b1;
+        wait_state(CALIBRATE, 100, waited);
+        wait_state(ACQUIRE, 2000, waited);
+        periods(2);
+        count_lowered = 1'b1;
+        wide_forced   = 1'b0;
+        for (int p = 0; p < 200 && clean_run < 20; p++)
+            @(negedge ref_clk);
+        check(state_now() == ACQUIRE && clean_run == 20, "lock count 32: no lock after 20 clean periods");
+        lock_count_written(8'd10, 8'd10);
+        wait_state(LOCKED, 10, waited);
+        check(waited >= 0 && last_entry_clean == 23,
+              $sformatf("lock count lowered to 10 after 20 clean periods: locks on the next (%0d)", last_entry_clean));
+        periods(2);
+        count_lowered = 1'b0;
+
+        lock_count_written(8'd32, 8'd32);
     endtask
 
     task automatic test_trim_fail();
@@ -680,6 +746,7 @@ module tb_pll_logic;
         test_refused_ratio();
         test_unused_addresses();
         test_loss_of_lock();
+        test_lock_count();
         test_trim_fail();
         test_band_fail();
         test_forced();
@@ -693,7 +760,7 @@ module tb_pll_logic;
         check(modulation_unlocked == 0, $sformatf("PPM and PR only when locked (%0d periods not)", modulation_unlocked));
         check(modulation_after_fail == 0, "PPM and PR never after trim_fail");
         check(m_wrong == 0, "m = N/2 always");
-        check(lock_entries_wrong == 0, $sformatf("lock after exactly 32 clean periods (%0d entries not)", lock_entries_wrong));
+        check(lock_entries_wrong == 0, $sformatf("lock after exactly lock_count clean periods (%0d entries not)", lock_entries_wrong));
         check(lock_losses_wrong == 0, $sformatf("lock lost exactly when wide is seen in 2 periods of 4 (%0d periods not)", lock_losses_wrong));
 
         $display("%0d passed, %0d failed", passed, failed);

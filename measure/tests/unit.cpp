@@ -560,6 +560,7 @@ void test_loop()
     Result lag = measure("loop lagging", loop_command(write_loop("loop_lagging.dat", lagging)));
     // (39 x 20 + 50) / 40
     check_figure("loop lagging", lag, "phase_error_ps", 20.75, 1e-3);
+    check_figure("loop lagging", lag, "hold_mean_ps", 20.75, 1e-3);
     check_figure("loop lagging", lag, "phase_error_max_ps", 50, 1e-3);
     check_figure("loop lagging", lag, "f_out_mhz", 800, 1e-4);
     check_figure("loop lagging", lag, "locked", 1, 0);
@@ -590,6 +591,7 @@ void test_loop()
     Result lead = measure("loop leading", loop_command(write_loop("loop_leading.dat", leading)));
     // (39 x 20 + 80) / 40
     check_figure("loop leading", lead, "phase_error_ps", 21.5, 1e-3);
+    check_figure("loop leading", lead, "hold_mean_ps", -21.5, 1e-3);
     check_figure("loop leading", lead, "phase_error_max_ps", 80, 1e-3);
     check_figure("loop leading", lead, "locked", 1, 0);
     check_figure("loop leading", lead, "power_mw", -power, 1e-6);
@@ -601,6 +603,15 @@ void test_loop()
     const std::string lead_trace = slurp(scratch + "/loop_trace.csv");
     check("loop leading trace: div leads by 0.02 ns", contains(lead_trace, "\n0.01,-0.02,0.9005\n"),
           lead_trace.substr(0, 80));
+
+    // group A at 7.5 ns, so slot 3 of group B fires 2.5 ns after the next reference edge
+    LoopCase late_slot;
+    late_slot.a_up_delay = [](int) { return 7.5 * ns; };
+    late_slot.b_up_delays = {27.5 * ns, 42.5 * ns};
+    Result late = measure("loop late slot", loop_command(write_loop("loop_late_slot.dat", late_slot)));
+    check_figure("loop late slot", late, "slots_a", 1, 0);
+    check_figure("loop late slot", late, "slots_b", 2, 0);
+    check("loop late slot: no firing outside the slots", !contains(late.notes, "outside"), late.notes);
 
     // one edge 600 ps late, and swap held for three periods at edges 19 to 21
     LoopCase slipped;
@@ -673,6 +684,9 @@ void test_loop()
         Result tail = measure(name, loop_command(write_loop("loop_tail.dat", settling), "40", "1.5"));
         const double expected = 0.2 * std::fabs(step) * std::exp(-2.8 / 0.87) / ps;
         check_figure(name, tail, "tail_ps", expected, 0.05 * expected);
+        // the fit starts at edge 38, 1.52 us into the response
+        const double start = 0.2 * std::fabs(step) * std::exp(-1.52 / 0.87) / ps;
+        check_figure(name, tail, "tail_start_ps", start, 0.05 * start);
         check_figure(name, tail, "tail_tau_us", 0.87, 0.05);
         check_figure(name, tail, "hold_drift_ps", drift(settling.div_delay), 1e-3);
         check_figure(name, tail, "locked", 1, 0);

@@ -169,6 +169,13 @@ void test_reader()
                   "pump_i code 9 is missing");
     check_refused("missing pump_q", edited([](auto& l) { return starts(l, "pump_q 20 ") ? "" : l; }),
                   "pump_q code 20 is missing");
+    check_refused("pump_q with up and down", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 1.55e-14 1.57e-14" : l; }), "expected 2 values, got 3");
+    check_refused("garbled pump_q", edited([](auto& l) { return starts(l, "pump_q 12 ") ? "pump_q 12 -0.2fC" : l; }),
+                  "pump_q: '-0.2fC' is not a number");
+    check_refused("pump_q beyond a firing", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 2e-13" : l; }), "pump_q: '2e-13' is outside");
+    check("a negative pump_q is read", good_params().pump_q.at(8) < 0, std::to_string(good_params().pump_q.at(8)));
     check_refused("short row", edited([](auto& l) { return starts(l, "pump_i 9 1.1") ? "pump_i 9 1.1 1e-5" : l; }),
                   "expected 4 values, got 3");
     check_refused("unknown name", good_text() + "t_reset 1e-9\n", "unknown parameter");
@@ -214,7 +221,8 @@ void test_blocks()
     check_near("pump up at code 20, 1.0 V", blocks.pump_current(20, 1.0).up, 20 * 1.3e-6 * (1 - 0.03 * 0.1), 1e-12);
     check_near("pump down at code 20, 1.0 V", blocks.pump_current(20, 1.0).down, 20 * 1.3e-6 * (1 + 0.03 * 0.1),
                1e-12);
-    check_near("charge error of up at code 16", blocks.charge_error(16).up, 0.05e-15, 1e-20);
+    // The case's firing at code 16 nets 0.02 fC beyond its static currents over 1 ns of steering
+    check_near("charge error at code 16", blocks.charge_error(16), 0.02e-15, 1e-21);
     // The case's lines follow 0.25 ns + tap x cell x 71 / (40 + code), which the reader must carry
     // exactly between measured codes
     check_near("tap between codes", blocks.tap(0, 36, 8).delay, 0.25e-9 + 8 * 5e-9 * 71 / 76, 1e-14);
@@ -538,8 +546,7 @@ void test_events()
             (event.up ? up_current : down_current) = event.charge;
     const double up_width = 1e-9 + blocks.tap(0, 32, 1).width - p.t_x;
     const double down_width = blocks.tap(1, 32, 1).width - p.t_x;
-    const PumpCurrent error = blocks.charge_error(16);
-    const double expected = up_current * up_width + error.up + down_current * down_width - error.down;
+    const double expected = up_current * up_width + down_current * down_width + blocks.charge_error(16);
     const double charge = p.filter_cp * (after.vctl - before.vctl) + p.filter_cz * (after.vz - before.vz);
     check_near("charge of one pair of firings", charge, expected, 1e-3 * std::fabs(expected));
     check("a wider up pulse adds charge", charge > 0.5 * up_current * 1e-9, std::to_string(charge));

@@ -1,0 +1,124 @@
+* Pump bench measurement: lock-like firings, their net charge and the per-leg split
+
+* The net charge is a few fC out of some 90 fC that each side carries at code 32, and the DAC
+* drain nodes hold about 1 pF. At reltol 1e-3 it moved by up to 0.8 fC. At 2e-4 it stays within
+* 0.2 fC of a run at 1e-5 with a corner every 50 ps (tt).
+.options reltol=2e-4
+.control
+set num_threads=1
+set bad = 0
+tran 0.1n $stop 0 $max_step
+
+let supply = v(vdd)[0]
+let half = supply / 2
+set half = "$&half"
+let current = i(vctl_src)
+
+* Net charge of each lock-like firing, taken over half a period so that the refq edge between
+* the firings counts as it does in lock. Each firing must turn both steering pairs on.
+let q_fired = vector(64)
+let fired_flag = vector(64) * 0
+let m = 0
+foreach code $codes
+  let q_sum = 0
+  foreach firing 0 1
+    let read_from = fire_at[m] + 20n * $firing - 2n
+    let read_to = read_from + 20n
+    let charge = 0
+    let up_seen = -1
+    let dn_seen = -1
+    meas tran charge integ current from=$&read_from to=$&read_to
+    meas tran up_seen when v(xcp.up_on)=$half rise=1 from=$&read_from to=$&read_to
+    meas tran dn_seen when v(xcp.dn_on)=$half rise=1 from=$&read_from to=$&read_to
+    if up_seen < 0 or dn_seen < 0
+      echo "ERROR pump: a lock-like firing at code $code was not found"
+      set bad = 1
+    end
+    let q_sum = q_sum + charge
+  end
+  let q_fired[$code] = q_sum / 2
+  let fired_flag[$code] = 1
+  let m = m + 1
+end
+
+* tap and steering widths of the first firing at code 16
+let m = 0
+let fire_16 = -1
+foreach code $codes
+  if $code = 16
+    let fire_16 = fire_at[m]
+  end
+  let m = m + 1
+end
+let read_from = fire_16 - 2n
+let tap_width = -1
+let on_width = -1
+if fire_16 > 0
+  meas tran tap_width trig v(a0) val=$half rise=1 from=$&read_from targ v(a0) val=$half fall=1 from=$&read_from
+  meas tran on_width trig v(xcp.up_on) val=$half rise=1 from=$&read_from targ v(xcp.up_on) val=$half fall=1 from=$&read_from
+end
+if tap_width <= 0 or on_width <= 0 or tap_width > 20n
+  echo "ERROR pump: the tap or steering pulse at code 16 was not found"
+  set bad = 1
+end
+
+* Net charge of every code from the fired ones: a fixed part and one part for each leg. The three
+* lower legs are not fired alone, and each takes its binary share of the 8 LSB leg. Code 12 is
+* fired only to check the split. Without the fixed part the split missed code 24 by 1.1 fC at
+* ff_n40C_1v89 in mismatch sample 4.
+foreach code 8 12 16 24 32
+  if fired_flag[$code] = 0
+    echo "ERROR pump: the split needs code $code fired"
+    set bad = 1
+  end
+end
+let fixed = q_fired[8] + q_fired[16] - q_fired[24]
+let leg = vector(6)
+let leg[3] = q_fired[8] - fixed
+let leg[4] = q_fired[16] - fixed
+let leg[5] = q_fired[32] - fixed
+let bit = 0
+while bit < 3
+  let leg[bit] = leg[3] / 2 ^ (3 - bit)
+  let bit = bit + 1
+end
+let q_split = vector(64)
+foreach code 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  let q_code = fixed
+  let bit = 0
+  while bit < 6
+    if floor($code / 2 ^ bit) - 2 * floor($code / 2 ^ (bit + 1)) = 1
+      let q_code = q_code + leg[bit]
+    end
+    let bit = bit + 1
+  end
+  let q_split[$code] = q_code
+end
+foreach code 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  let q_code = q_split[$code]
+  foreach fired_code $codes
+    if $code = $fired_code
+      let q_code = q_fired[$code]
+    end
+  end
+  echo "pump_q $code $&q_code"
+end
+
+let t_x = tap_width - on_width
+let t_x_ns = t_x * 1e9
+let tap_width_ns = tap_width * 1e9
+let split_error_fc = (q_split[12] - q_fired[12]) * 1e15
+echo "t_x $&t_x"
+echo "t_x_ns = $&t_x_ns"
+echo "tap_width_ns = $&tap_width_ns"
+foreach code $codes
+  let q_fc = q_fired[$code] * 1e15
+  echo "net_charge_fc_$code = $&q_fc"
+end
+echo "split_error_fc = $&split_error_fc"
+if $bad = 1
+  echo "ERROR pump: bench failed"
+  quit 1
+end
+quit 0
+.endc

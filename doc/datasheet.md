@@ -42,10 +42,16 @@ them on `refq`, the reference delayed by a quarter period.
 | 6 | band | band in use | 8 |
 | 7, 8 | trim_a, trim_b | trims in use | 32 |
 | 9 | count | band-search count of the band kept (32 is on target) | 0 |
-| 10 to 15 | unused | writes change nothing, reads give 0 | |
+| 10 | lock_count | [5:0] reference periods without a wide pulse before lock, 8 to 32 | 32 |
+| 11 to 15 | unused | writes change nothing, reads give 0 | |
 
 An odd ratio or one outside 16 to 32 is refused: the running ratio stays and ratio_refused is set
 until the next accepted ratio. Writing a new ratio while enabled restarts calibration.
+
+A lock count written below 8 is stored as 8 and one above 32 as 32 (all 8 bits of wdata are
+compared), and lock_count reads back the value in use. The write is clamped rather than refused,
+because a clamped count still gives a working detector and the status register has no bit left for
+a flag. A new count takes effect on the next reference edge and starts nothing.
 
 ## Start-up
 
@@ -58,8 +64,11 @@ the sampler's reading of tap 8 and tap 3 (4 periods a step). The sampler is cloc
 line's tap 0 as the next reference edge passes it, so the trim sets 8 cells, without the line's
 entry, to one period. The trim raises trim_fail when a line ends
 at a rail code still pointing past it, or reads too long at tap 3. Then hold is released and the loop
-acquires with one full-current firing a period. After 32 periods without a wide PFD pulse the
-detector reports lock and PPM and PR turn on as ppm_en and pr_en allow. A wide pulse in 2 periods
+acquires with one full-current firing a period. After lock_count periods in a row without a wide
+PFD pulse (32 after reset) the detector reports lock and PPM and PR turn on as ppm_en and pr_en
+allow. A short count brings the modulation on sooner (8 gives it 24 periods, 0.96 us, earlier)
+with less evidence that the loop has settled. A count lowered while a clean run is already longer
+reports lock on the next period without a wide pulse. A wide pulse in 2 periods
 of 4 drops lock and the modulation; a loss that lasts 64 periods restarts calibration. After
 trim_fail the modulation stays off until restart.
 

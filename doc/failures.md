@@ -30,6 +30,13 @@ from m = 16 to 13. The ring bench now gives 0.63 to 0.95 per volt at every ratio
 corner and temperature end. The follower now carries only 5 to 120 uA at lock, so the ring is close
 to current-fed, and noise of the reference current is mirrored about 19 times into the ring.
 
+**The staircase lags the ring.** After a control step the ring's frequency settles with a time
+constant of 3.6 ns (tt) to 4.5 ns (ss), so a 6 ns settle left the ring part's points up to 0.6% (tt)
+and 1.1% (ss) below the settled curve. The ring part now drops 0.8 V, which the model never reads,
+and settles 8 ns (tt, ss) or 6 ns (ff) before its window, which keeps every point within 0.8% of
+the old run. A window shorter than two periods of band 0 can hold only one rising edge, so it stays
+at two periods.
+
 **Reference current moved with corner.** A reference on a standard PMOS diode left only 0.5 V
 across its resistor, so its current swung widely. An lvt diode leaves more headroom.
 
@@ -119,6 +126,18 @@ bias block's output mirrors and the ring's devices had the same slip and now car
 part at code 63 found every tap of both lines in trim mode but no rising edge at the sampler's tap8
 pin after line B's tap 8, so the spur sample gives no figure. The cause is not found yet.
 
+**The width figure followed the stop time.** `measure widths` counts every whole pulse after
+80 ns, and the pulse run stopped at a guessed time with 15% margin, which let a fifth pulse finish
+at taps 0 to 3 only. So swap_width_diff depended on the guess (4.23 ps at tt against 3.66 ps now).
+The deck now stops itself with ngspice's `stop when` once the fourth pulse has left tap 8, and
+cutting the old waveform at the new stop gives the new figure exactly.
+
+**The PFD width depends on the time step.** At tt the lock width reads 4.692 ns at a 50 ps step,
+4.698 at 100 ps, 4.702 at 25 ps and 4.700 at 10 ps in the PFD deck, and the tap widths of the lines
+deck at 100 ps carry a similar excess of about 15 ps (28 to 35 ps at ss). `t_rst` now comes from
+the lines run that gives the tap widths, so the model's tap width less `t_rst` stays consistent
+(12 to 32 ps more `t_rst` than the old PFD run).
+
 **A quote in an awk comment.** An apostrophe in a comment inside the sampler bench's single-quoted
 awk program closed the shell quote, so the bench stopped on a syntax error. Comments inside awk
 programs must not use apostrophes.
@@ -175,13 +194,30 @@ off, so with its slow release it conducts for 1 to 3 ns after the dummy takes ov
 changes with corner. Its release device stays at l = 1.8 um: at 2.2 um tt came to about 0 but ss
 to -6.4 fC. With the two repairs above the net charge of one firing at code 32 is +1.3 to +2.4 fC
 (tt), -2.7 to -3.4 fC (ss) and +2.9 to +3.8 fC (ff) over vctl 0.6 to 1.2 V, and at code 16 +0.2 to
-+0.5, -1.9 to -2.7 and +1.2 to +1.5 fC (hand bench, reltol 1e-4, schematic). The pump bench fires
-up and down apart and so cannot show this figure, and the model reads its charges from there.
++0.5, -1.9 to -2.7 and +1.2 to +1.5 fC (hand bench, reltol 1e-4, schematic). The pump part of the
+model's parameters now fires up and down together from the real PFD as in lock
+(`bench/pump_fire.cir`), and gives +1.14 fC (tt), -4.95 fC (ss) and +3.26 fC (ff) at code 32, or
++26, -150 and +62 ps as `offset_ps` (hand runs of the pump part, schematic).
 
 **Open: a code register lost its bit.** In the clean-clone CI of 7710e3f, at ff mismatch sample 4
 of the spur bench, the pump's bit-4 code register did not hold code 15 through its slot of the pump
 part (the deck's register check), and down ran at code 31's current (51.2 against 25.1 uA). The
-pump part stops there, so the sample gives no spur figure. The cause is not found yet.
+long static deck still shows it (`make pump-sample4`, which runs samples 1 to 4 and fails only on
+sample 4). In that run the dummy's replica buffer swings by 100 to 400 mV around vctl whenever it
+takes the up current at codes 14 and 15, and at 493.25 us (code 15, vctl 1.1 V, no `refq` edge) c4
+rose from 0 to 1.89 V within 2 ns of such a swing. The new pump part, with a 4 us ramp a code, shows
+the same swings (-157 to +212 mV) but its register check passes at that sample, so the short check
+does not catch the fault. The buffer's stability and the register's margin are both open.
+
+**Net charge needs tight error control.** At `reltol = 1e-3` the net charge of a lock-like firing
+was off by up to 0.8 fC, and without PWL corners near the edges by up to 0.17 fC. The firing run
+uses `reltol = 2e-4` with corners every 200 ps from 2 to 14 ns after each edge, which agrees with a
+`reltol = 1e-5` run within 0.07 fC at tt.
+
+**Readings at a ramp's turning point.** The static currents now come from slow vctl ramps instead of
+5 us dwells. Reading 0.5 V and 1.3 V exactly at the ramps' corners mixed the two slopes' charging
+current and put those readings up to 0.26% off. The ramps now turn 50 mV beyond the end levels,
+and each level is the mean of the rising and the falling ramp.
 
 **More arrays matched like one unit.** The steering cascodes, the replica switches and the bias
 diodes of the pump still had `m` without `mult`; they now carry both.
@@ -247,6 +283,14 @@ with a time constant near 0.9 us, and the model's cold start showed vctl still 4
 when the first window opened 1 us after hold. Band search now waits 100 periods (4 us), and the model
 gives 1.9 mV at the first window (test parameter set). The logic testbench had modelled hold with a
 5-period time constant, which hid it. It now uses 23 periods.
+
+**A lock count written before enable moved the cold start.** The model first wrote the lock
+count register before the control register, which added one idle period, moved the divider's phase
+at enable and changed the cold start (`acquire_us` 0.68 against 1.2 at tt). The count is now written
+on the edge after enable, while calibration still has hundreds of periods to run.
+
+**Icarus and the clamp.** The lock count's clamp written in `always_comb` made iverilog print
+"sorry: constant selects in always_* processes". It is a continuous assignment now.
 
 **Testbench crash in Icarus.** vvp stopped at start-up (`IX_GETV_S`) on unpacked arrays inside
 automatic tasks. Packed vectors avoid it.

@@ -28,7 +28,10 @@ the code on the falling edge of `refq`, and group B (taps 4 to 7) takes group A'
 edge. The pump's run (neither `off` nor `hold`) is registered with group A too, so a release of `off`
 lets the pump fire only after the next falling `refq`. The selected tap steers the pump from its rising edge plus `t_x` to its falling edge. The
 current is `pump_i` at the code and at vctl when the firing starts. When the firing ends, its charge
-error from `pump_q` (measured charge less the static current times the lock width) is dropped on Cp.
+error is dropped on Cp. `pump_q` is the net charge of a lock-like firing, up and down together for
+the PFD's lock pulse, and its error is that charge less the difference of the static up and down
+currents times the lock steering width. Each firing takes half of it, so an up and down pair in lock
+carries all of it, as the circuit does.
 
 During trim, the line under trim carries the reference, and its own tap 0 clocks the sampler. The
 sampler reads the level of tap 8 and tap 3 at the reference edge plus `sampler_clock` at that line
@@ -68,6 +71,12 @@ width at the code that trim would choose, plus `div_delay` and half a reference 
 sampling. The `rc` figures repeat this with R and both capacitors 10% high or low in every
 combination. The `fallback` figures are for the loop after a failed trim, with one firing a period
 at code N on tap 0.
+
+Every mode also takes `--lock-count L` (8 to 32), the lock detector's count of clean periods,
+written to its register. Without it the register keeps its reset value of 32. `cold` and `spur`
+write it on the edge after the control register, and `step` writes it in its preset burst just
+before the control register, as the loop bench's settling run does. That write moves the LFSR on by
+one state, so a step run and a settling run agree only when both write it.
 
 `cold` starts from reset with vctl and Cz at 0 V, writes the ratio and then `enable | ppm_en | pr_en`
 on the next reference edges, and runs until the phase error has stayed within 100 ps for 250
@@ -109,7 +118,7 @@ One parameter a line, `name value ...` in SI units, with `#` comments.
 | `ring BAND VCTL HZ` | ring frequency, at least 5 points a band spanning 0.7 to 1.3 V within 10 mV, every band 0 to 15 |
 | `filter_r OHM`, `filter_cz F`, `filter_cp F` | loop filter |
 | `pump_i CODE VCTL I_UP I_DN` | static currents into vctl, at least 4 points from 0.5 to 1.3 V, at every code that a ratio uses (N and N/2) |
-| `pump_q CODE Q_UP Q_DN` | charge of one lock-width firing of up alone and of down alone, at every code that a ratio uses |
+| `pump_q CODE NET` | net charge of one lock-like firing (up and down together from the PFD), at every code that a ratio uses |
 | `t_x S` | narrowing of each pulse in the pump |
 | `line LINE CODE TAP DELAY WIDTH` | delay from the line's input to the tap's rising edge, and the lock pulse's width there, for lines A and B, taps 0 to 8, at least three codes including 0 and 63; tap 8 of every code must lie within 5 % of d0 + k / (40 + code) through the two rails (mismatch of the trim's top bit gives up to 2.7 %) |
 | `refq_delay S` | ref to refq |
