@@ -4,11 +4,21 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all measure model unit test lock settle-check ring slotline pump-sample4 plots clean
+.PHONY: all setup measure model unit test lock settle-check ring slotline pump-sample4 plots clean
 
 all: measure cosim cosim-logic model
 
 include tb/Makefile.inc
+
+# Packages from Debian and the tools that the machine image provides
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gnuplot-nox rsync > /dev/null
+	@for tool in ngspice iverilog vvp verilator yosys $(SIGNOFF); do \
+	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice's ivlng.so (d_cosim for Icarus) is missing" >&2; exit 1; }
+	@[ -d "$${PDK_ROOT:?setup: PDK_ROOT is not set}/sky130A" ] || { echo "setup: the SKY130 kit is missing under PDK_ROOT" >&2; exit 1; }
 
 measure:
 	$(MAKE) -C measure measure
@@ -26,14 +36,14 @@ unit: all
 	cat build/unit_measure.log build/unit_model.log build/unit_logic.log; \
 	tools/tally build/unit_measure.log build/unit_model.log build/unit_logic.log
 
-test: unit
+test: setup unit
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Closed loop on transistors at the typical corner, with its plot
-lock: all
+lock: setup all
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'; label='loop bench settling run, tt, schematic'" doc/plots/lock.gp
 

@@ -40,10 +40,10 @@ bench_sampler() {
 }
 
 # The model needs the offset and window to well within a trim step at tap 8 (some 300 ps), so
-# 8 ps steps serve here. The offset row allows 20 ps, and the deck stops if a tap decides
-# outside the fine trials, so 40 ps either side of the edge is enough.
+# 8 ps steps serve here. A trial's skew lands up to about 40 ps off the one asked for (ss), so the
+# fine trials keep the bench's 80 ps either side of the edge.
 params_sampler() {
-  sampler_run 8 40
+  sampler_run 8 80
   local offset window
   offset=$(forward sampler offset_ps | awk '{print $3 * 1e-12}')
   window=$(forward sampler window_ps | awk '{print $3 * 1e-12}')

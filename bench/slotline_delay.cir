@@ -2,6 +2,11 @@
 
 * The reference rests high and falls first, so the line holds a falling edge ahead of the timed
 * rising edge. The run stops once tap 4 of both lines has gone low and then high again.
+* A 1 TOhm shunt on every node lets the operating point converge at ff when the crossbar's swap
+* register rests with its input at a rail, where KLU's gmin and source stepping both failed. It
+* carries under 2 pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 stop when v(a4) lt $&half when v(b4) lt $&half

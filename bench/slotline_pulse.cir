@@ -1,5 +1,10 @@
 * slotline pulse run: the PFD's lock pulse through both lines, swap changing every period
 
+* A 1 TOhm shunt on every node lets the operating point converge at ff when the crossbar's swap
+* register rests with its input at a rail, where KLU's gmin and source stepping both failed. It
+* carries under 2 pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 

@@ -27,13 +27,19 @@ faults met during bring-up.
 
 ## Results
 
+In the clean-clone run below 24 of the 36 rows were met, and the other 12 are listed in
+`signoff/pending`: phase_error at ss, static_phase_error, spur, spur_reduction and pump_match (two
+mismatch samples without a figure), lock_time at ss, jitter and the five flow rows. The drawn pump,
+the OpenROAD flow and the jitter estimate are not built yet.
+
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
-figure comes from the clean-clone `.ci/run` of commit 7710e3f (2026-12-21, `doc/ci_time.md`), whose
-circuits, decks, model and logic are those of this tree. Since then the spur and model benches run
-their block parts one after another instead of side by side, which changes no figure. "Listed" rows are in `signoff/pending`
-with their reasons.
+figure comes from the clean-clone `.ci/run` of commit 2a8290b (2026-12-21, `doc/ci_time.md`). Since
+then the sampler part of the model's parameters sweeps 80 ps either side of the edge again (ss
+sample 1 failed on 40 ps), and the slot-line bench's decks carry a shunt for the operating point, so
+the trim_step and swap_width_diff figures come from the slotline bench at the three corners on this
+tree (`signoff sim`, 2026-12-21). "Listed" rows are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
@@ -42,24 +48,24 @@ with their reasons.
 | band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
 | kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.948 | ss -40 C, tt -40 C | ring (schematic) | met |
-| spur | at most -35 dBc | -68.7 dBc in 13 samples, none in 2 | ff sample 2 | spur (model) | listed |
-| spur_reduction | at least 10 dB | 10.5 dB in 13 samples, none in 2 | ff sample 1 | spur (model) | listed |
-| static_phase_error | at most 100 ps | 522 ps in 13 samples | ss sample 2 | spur (model) | listed |
-| pump_match | at most 2 % | 68.6 % (1.89 % in the other 13 samples) | ff sample 4 | spur, pump part (schematic) | listed |
-| phase_margin | at least 45 deg | 52.0 deg | ff | model (model) | met |
-| bandwidth_low | at least 0.4 MHz | 0.741 MHz | ss | model (model) | met |
-| bandwidth_high | at most 2 MHz | 1.557 MHz | ff | model (model) | met |
-| lock_time | at most 30 us | 12.3 us at tt and ff, none at ss | ss | model (model) | listed |
+| spur | at most -35 dBc | -72.0 dBc in 13 samples, none in 2 | ff sample 2 | spur (model) | listed |
+| spur_reduction | at least 10 dB | 20.5 dB in 13 samples, none in 2 | ff sample 4 | spur (model) | listed |
+| static_phase_error | at most 100 ps | 235.8 ps in 13 samples | ss sample 5 | spur (model) | listed |
+| pump_match | at most 2 % | 1.87 % in 13 samples, none in 2 | ff sample 3 | spur, pump part (schematic) | listed |
+| phase_margin | at least 45 deg | 52.1 deg | ff | model (model) | met |
+| bandwidth_low | at least 0.4 MHz | 0.736 MHz | ss | model (model) | met |
+| bandwidth_high | at most 2 MHz | 1.548 MHz | ff | model (model) | met |
+| lock_time | at most 30 us | 12.36 us at tt, 11.28 at ff, none at ss | ss | model (model) | listed |
 | hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
 | jitter | at most 15 ps | not built | | model | listed |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
 | lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
-| phase_error | at most 100 ps | 135 ps (12.6 at tt, 39.2 at ff) | ss | loop, settling run (schematic) | listed |
-| settle_tail | at most 10 ps | 50.9 ps (0.007 at tt, 0.69 at ss) | ff | loop, settling run (schematic) | listed |
+| phase_error | at most 100 ps | 125.8 ps (16.4 at tt, 38.1 at ff) | ss | loop, settling run (schematic) | listed |
+| settle_tail | at most 10 ps | 6.35 ps (3.52 at tt, 2.44 at ff) | ss | loop, settling run (schematic) | met |
 | power | at most 28 mW | 4.98 mW | tt | loop, count run (schematic) | met |
-| model_agreement | at most 20 % | 37.4 % (36.6 at ss, 30.4 at ff) | tt | loop, model against settling run | listed |
-| trim_step | at most 2.5 % | 1.96 % | tt | slotline (schematic) | met |
-| swap_width_diff | at most 10 ps | 5.15 ps | ff | slotline (schematic) | met |
+| model_agreement | at most 20 % | 19.9 % (9.04 at tt, 7.43 at ff) | ss | loop, model against settling run | met |
+| trim_step | at most 2.5 % | 1.96 % | tt | slotline, this tree (schematic) | met |
+| swap_width_diff | at most 10 ps | 3.89 ps | tt | slotline, this tree (schematic) | met |
 | sampler_offset | -20 to 20 ps | -5.1 ps | ss | sampler (schematic) | met |
 | sampler_window | at most 20 ps | 2.0 ps | ss | sampler (schematic) | met |
 | cml_swing | at least 400 mV | 840 mV | ss 125 C | divider (schematic) | met |
@@ -68,14 +74,13 @@ with their reasons.
 | reset_test | 0 unknown outputs | 0 | | reset (RTL in Icarus) | met |
 | flow rows | | not built | | flow | listed |
 
-The static phase errors of the loop are the means of the settling runs' last 40 periods. The pump
-still gives unequal charge with up and down fired together as in lock, about +2 fC at tt and ff and
--3 fC at ss at code 32, from the down switch's turn-off tail, which is the main open fault of the
-design. The model takes its firing charges from the pump bench, which fires up and down apart and
-so misses that offset, which is why the model and the settling run disagree by 30 to 37 % of the
-step. In one ff mismatch sample the pump's code register lost a bit during the pump bench, and in
-another the slot-line part found no edge at the sampler's tap8 pin, so those two spur samples give
-no figure.
+The static phase errors of the loop are the means of the settling runs' last 20 periods. The pump
+still gives unequal charge with up and down fired together as in lock, +1.03 fC at tt, -4.99 fC at
+ss and +3.27 fC at ff at code 32 (the pump part of the same run), because its up and down steering
+pairs hand over differently, which is the main open fault of the design. The model now takes that
+net charge, so its static phase error with mismatch follows it. At ff sample 5 the lines part finds
+no edge at the sampler's tap8 pin, and in this run ss sample 1 stopped on the sampler part's span, so
+those two spur samples give no figure (ss sample 1 gives -77.2 dBc by hand since).
 
 Transistor figures come from the schematic (transistors with junction areas and estimated wire
 loads); nothing is extracted yet. Model figures come from the C++ model, whose parameters the same
@@ -85,13 +90,15 @@ The loop bench uses the specification's two-run form, because the whole loop on 
 several CPU seconds a simulated nanosecond. The settling run keeps the bias, PFD, slot lines, pump,
 filter, sampler and logic on transistors and replaces the oscillator and dividers with a phase model
 fitted to the transistor oscillator at the same corner (`measure tune`). It starts 0.5 ns off at the
-fitted lock voltage, runs 4 us, fits the slow tail left when its last 40 periods begin, and takes the
-static phase error from those periods. The count run has every block on transistors for 12.5
-periods started 0.5 ns off. It counts 32 clock cycles in every divider period and judges the pump's
-net charge into the filter in each of the last ten against I_cp times the phase error.
-`loop.locked` is 1 only when both runs pass. The loop bench also runs the model's step response from
-the same band, trims and first error, each oscillator at its own 800 MHz point, and compares it
-with the settling run period by period until PPM turns on (`model_error_pct`).
+fitted lock voltage with the lock detector's count set to 8, so PPM and PR turn on near period 12,
+and runs 2.6 us (3.0 us at ff) at a 25 ps largest step. It fits the slow tail from ten periods after
+that switch and takes the static phase error from the last 20 periods. The count run has every block
+on transistors for 12.5 periods started 0.5 ns off. It counts 32 clock cycles in every divider
+period and judges the pump's net charge into the filter in each of the last ten against I_cp times
+the phase error. `loop.locked` is 1 only when both runs pass. The loop bench also runs the model's
+step response from the same band, trims, lock count and first error, each oscillator at its own
+800 MHz point, and compares it with the settling run period by period until PPM turns on
+(`model_error_pct`).
 
 The lock transient below is the settling run at tt of the clean-clone run above, and the tuning
 curves are the ring bench at tt and -40 C of the same run.
@@ -106,18 +113,22 @@ and every part of the specification not built yet, is listed in `signoff/pending
 ## Getting started
 
 The machine needs ngspice 45 with XSPICE `d_cosim` and Icarus' `ivlng`, Icarus Verilog, Verilator,
-Yosys, a C++17 compiler, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the
-project's sign-off tool. Two commands set up a fresh machine and run the main job and the tests:
+Yosys, the SKY130 PDK under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off
+tool. `make setup` installs the Debian packages that the build uses (g++, make, gnuplot-nox, rsync)
+and stops with a clear message if one of the other tools is missing. Both commands below depend on
+it, so on a fresh machine they are all that is needed:
 
 ```
-make lock     # the closed loop on transistors at tt, with doc/lock_transient.png
-make test     # unit tests, then signoff run on every configuration in signoff/
+make lock     # the closed loop on transistors at tt, with doc/lock_transient.png (about 55 minutes)
+make test     # unit tests, then signoff run on every configuration in signoff/ (about 85 minutes on 8 cores)
 ```
 
-`make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone.
-`make ring` and `make slotline` run those benches at tt, and `make plots` redraws the plots from the
-last runs. `.ci/run` installs the packages, builds everything and calls `make test`.
-`doc/ci_time.md` gives each bench's minutes in a whole run.
+`make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone
+(about a minute after the build). `make ring` and `make slotline` run those benches at tt, and
+`make plots` redraws the plots from the last runs. `make settle-check CORNER=...` holds the settling
+run against the same run at a quarter of its step, and `make pump-sample4` runs the pump's long
+static deck at ff_n40C_1v89, mismatch samples 1 to 4. `.ci/run` calls `make setup`, builds
+everything and calls `make test`. `doc/ci_time.md` gives each bench's minutes in a whole run.
 
 ## Layout
 

@@ -138,6 +138,16 @@ deck at 100 ps carry a similar excess of about 15 ps (28 to 35 ps at ss). `t_rst
 the lines run that gives the tap widths, so the model's tap width less `t_rst` stays consistent
 (12 to 32 ps more `t_rst` than the old PFD run).
 
+**No operating point with swap held at a rail.** In the clean-clone CI of 2a8290b the planted
+stuck-swap fault (the crossbar's swap register taking ground) made the slot-line bench's first run
+at ff stop at its operating point: with KLU, dynamic gmin, true gmin and source stepping all failed,
+so that corner gave no figure and the fault did not count as caught, though tt and ss caught it.
+Without KLU, true gmin stepping converged, and so did KLU with a 1 TOhm shunt on every node
+(`rshunt`), which the bench's own decks now carry. With it the bench catches the fault at every
+corner (19.3 to 38.6 ps against at most 10), and on the design it gives swap_width_diff 3.89, 3.31
+and 3.69 ps (tt, ss, ff) against 3.66, 3.30 and 4.64 ps before, and trim_step within 0.03 points
+(slotline bench, this tree and the clean-clone CI).
+
 **A quote in an awk comment.** An apostrophe in a comment inside the sampler bench's single-quoted
 awk program closed the shell quote, so the bench stopped on a syntax error. Comments inside awk
 programs must not use apostrophes.
@@ -353,8 +363,8 @@ now lasts 55 ns and times the second pair of edges, after the first reset has cl
 
 **The loop started last.** `signoff` queues its runs in the order of the rows, those of the locked
 limits first, so the loop's three corners waited behind the ring, spur and model runs whatever
-the order of the benches in `pll.toml`. In the full run of this tree the loop started about 30
-minutes in and ended the run.
+the order of the benches in `pll.toml`. In one full run the loop started about 30 minutes in and
+ended the run. The locked limits now open with the loop rows, so its corners start first.
 
 **Count runs showed the pump's offset.** With the repaired pump every count run gave about 4.5 to
 5 fC a period more net charge than I_cp times the error (tt, ss and ff). At ss, at 119 ps of error
@@ -375,15 +385,30 @@ as in the runs that had passed. The cause was ngspice itself: it takes a vector 
 scalar and refuses to index it, so a run of one code now gets a spare element in its read-back
 vectors. The loop bench still runs every code, because the model's step needs them all.
 
-**Settling run not converged in time step.** The settling run uses `xtrtol = 7` and a 100 ps
+**Settling run not converged in time step.** The settling run used `xtrtol = 7` and a 100 ps
 largest step to keep its cost down. Hand runs at ff against `xtrtol = 1`, or a 25 ps largest step,
-which agree with each other within about 10 ps, show that it is not converged: the phase error
-jumps by 30 to 40 ps from period to period, the acquisition plateau sits near -100 ps instead of
--145 ps, and the same 160 ps input error puts about 25% less charge on the filter (vctl peak 16.6
-against 21.1 mV). At tt the plateau is near -155 ps against -190 ps. `xtrtol = 1` costs about 25%
-more iterations, which the CI time cannot take today (`signoff/pending`, `settle_timestep`). Ruled
-out for speed on the way, at ff over 0.4 us: `bypass = 1` (the first divider edge 42 ps late), a
-1 ns or 200 ps largest step, `abstol = 1e-10`, gear integration, `vntol = 1e-4` and
-`rshunt = 1e12`. Each time point costs about 7.4 ms for 7680 equations and about 2650 transistors,
-80% of it device evaluation, with 12 to 14 iterations a point around the edges; neither the
-co-simulated logic nor the behavioural divider adds to it.
+showed 30 to 40 ps jumps from period to period, an acquisition plateau near -100 ps instead of
+-145 ps, and about 25% less charge on the filter for the same error. Ruled out for speed on the way,
+at ff over 0.4 us: `bypass = 1` (the first divider edge 42 ps late), a 1 ns or 200 ps largest step,
+`abstol = 1e-10`, gear integration, `vntol = 1e-4` and `rshunt = 1e12`. Each time point costs about
+7.4 ms for 7680 equations and about 2650 transistors, 80% of it device evaluation.
+
+`make settle-check` then compared runs at `xtrtol = 1` with lock count 8 and a 20-period hold.
+Between a 100 ps and a 25 ps step the period errors differed by up to 14.6 ps at ss (a steady
+offset of 5 to 15 ps from the first firings on, 5.9 ps in the hold mean) and 11.0 ps at ff (a
+scatter with no offset, 0.42 ps in the hold mean), against 10 and 5 ps. A 50 ps step came within
+6.85 ps and 0.73 ps of the 25 ps run at ss, but up to 19.8 ps off at ff, where the first large
+firing landed at 175, 196 and 186 ps for 100, 50 and 25 ps, which looks more like sensitivity to
+where events fall than like truncation. At ss the 25 ps run agrees with a 12.5 ps run within
+0.98 ps over the first 1.2 us. The bench now runs the 25 ps step at `xtrtol = 1`, about 1.5 times
+the cost of the 100 ps step. Its check against 6.25 ps takes several CPU hours a corner and has not
+been run (`signoff/pending`, `settle_timestep`).
+
+**Tail fitted across the switch.** Fitted from five periods after PPM and PR turn on, the tail fit
+took the switch's own transient, which peaks about four periods later, for the slow tail (24.9 ps
+with a 1.55 us time constant at ss). The fit now starts ten periods after the switch (5.8 ps).
+
+**Late group B slot counted outside.** At ss the last slot of group B fires after the next
+reference edge, and the measure timed it from that edge, so five firings fell outside slots 0 to 3
+(`slots_b = 3`). Each firing is now timed from the reference edge whose PFD pulse made it, 20 ns
+earlier in that case, and a unit test covers a firing 2.5 ns past the next edge.
