@@ -189,14 +189,12 @@ and are numbered R12 to R20.
      - The regression took 83 minutes on 8 cores at landing, most of it the loop's 5 us settling
        run.
      - project cannot land
-     - Settling run from a 0.5 ns step for 4 us, count run of ten periods, divider-phase run
-       stopped at its first edge, and each bench's model parts run one after another on one
-       core. The pump's five mismatch samples a corner come from the spur bench's pump part
-       instead of runs of their own. Simulator options for the settling run were tried one by one and none saves time
-       without moving its figures (``doc/failures.md``). ``signoff`` queues runs in the order of
-       the locked rows, so the loop cannot be started first. The whole run is still over the aim
-       (``signoff/pending``, ``ci_time``), and two of the three planted faults stay out of CI.
-     - ``doc/ci_time.md`` from the clean-clone run.
+     - Settling run from a 0.5 ns step, now 2.6 to 3.0 us with an early mode switch, count run of
+       ten periods, divider-phase run stopped at its first edge, and each bench's model parts run
+       one after another on one core. The pump's five mismatch samples a corner come from the spur
+       bench's pump part. The locked rows open with the loop, so its corners start first (R25).
+       The whole run is still over the aim (``signoff/pending``, ``ci_time``).
+     - ``doc/ci_time.md`` from the clean-clone run of 2a8290b, with all three planted faults.
    * - R14
      - The slot-line and pump benches fed their blocks from ideal currents, which added a supply
        term and dropped the resistor's corner spread.
@@ -298,29 +296,34 @@ reading of the work planned from them gave R28 to R31.
        firing).
      - rows judged wrong
      - The settling run must agree with a run at a quarter of its largest step and ``xtrtol = 1``.
-     - ``make settle-check CORNER=...``, run at ss and ff (``doc/failures.md``, loop bench).
+     - ``make settle-check CORNER=...``. Between a 100 ps and a 25 ps step it gave 14.6 ps per
+       period at ss and 11.0 ps at ff, so CI runs the 25 ps step, whose own check against 6.25 ps
+       has not been run (listed as ``settle_timestep``; ``doc/failures.md``, loop bench).
    * - R25
      - CI took 84 to 109 minutes, with the loop queued behind the ring and spur runs and the block
        parts repeated 21 times.
      - project cannot land
      - Loop rows first in the locked file, cheaper block parts, benches that measure only what
        their rows read, faults back on short rows.
-     - ``doc/ci_time.md`` from the clean-clone run.
+     - ``doc/ci_time.md``: the clean-clone CI of 2a8290b took 68 minutes, with the ff loop's fit
+       and settling run as its critical path (listed as ``ci_time``).
    * - R26
      - Two ff, -40 C spur samples gave no figure: a lost bit-4 pump register (sample 4) and no tap8
        edge at the sampler in trim mode (sample 5).
      - block fails with mismatch
      - Find and fix both causes in the circuits.
-     - ``make pump-sample4`` reproduces the lost bit. The spur bench at ff runs both samples. The
-       circuit fixes are not built yet (listed).
+     - ``make pump-sample4`` reproduces the lost bit in the long static deck. With the new pump
+       part sample 4 gives figures, and sample 5 still stops in its lines part (spur bench at ff).
+       The circuit fixes are not built yet (listed).
    * - R27
      - The README's set-up claim, stale figures in several files, and a generated test file that
        called itself hand-written.
      - docs wrong
      - Figures only in the README and datasheet from a named run; generated files with their
        generator.
-     - ``tests/cases/model_tt.params`` now comes from ``tests/cases/model_tt.awk`` and says so. The
-       README's set-up targets are not built yet (listed).
+     - ``tests/cases/model_tt.params`` now comes from ``tests/cases/model_tt.awk`` and says so.
+       ``make lock`` and ``make test`` depend on ``make setup``, which installs the packages, and
+       ``.ci/run`` calls it.
    * - R28
      - A lock-like firing at every code in use would cost 35 to 50 CPU minutes a block-part run.
      - project cannot land
