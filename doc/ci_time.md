@@ -53,6 +53,15 @@ for the operating point, and the fault's bench then fails at every corner (19.3 
 bench with the patch by hand, `doc/failures.md`). The quarter-Cz fault gave 31.7, 37.0 and 25.6 degrees
 of margin (tt, ss, ff) and the logic fault 6 failures, both caught.
 
+## Clean-clone CI of commit cc5dfaa
+
+The same `.ci/run` of cc5dfaa, which adds the sampler part's 80 ps span, the slot-line shunt and
+`make setup`, started 2026-12-21 16:38 with nothing else on the machine. It took 73 minutes and ended
+SIGNOFF OPEN: the spec check took 61.5 minutes with the same figures as above (ss sample 1 now gives
+its figures, ff sample 5 still none, slot-line figures as in the README), and the three faults 10.4
+minutes, each caught. The ff settling run again ended the spec check, some 4 minutes later than in
+the run above, so a whole run varies by a few minutes with how the first half hour is loaded.
+
 ## What was tried
 
 - The loop rows first in the locked limits, so the loop no longer waits behind the ring and spur
