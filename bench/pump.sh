@@ -19,6 +19,27 @@ pump_sweep=4000
 pump_fire_settle=3000
 pump_max_step=2000
 
+# PWL source of each named stimulus, from the points that a schedule has added, for the awk
+# programs of both schedules
+pump_awk_sources='
+    function write_sources(names,   source, order, count, i, n, w, word) {
+      source["code0"] = "vcode0 code0_in"; source["code1"] = "vcode1 code1_in"
+      source["code2"] = "vcode2 code2_in"; source["code3"] = "vcode3 code3_in"
+      source["code4"] = "vcode4 code4_in"; source["code5"] = "vcode5 code5_in"
+      source["refq"] = "vrefq refq_in"; source["a_hold"] = "va_src a_hold"
+      source["b_hold"] = "vb_src b_hold"; source["swap"] = "vswap swap_in"
+      source["fire"] = "vfire fire"; source["fire_b"] = "vfire_b fire_b"
+      source["fire4"] = "vfire4 fire4"; source["hold"] = "vhold_ctl hold_in"
+      source["ref"] = "vref ref_in"; source["vctl"] = "vctl_src vctl"
+      count = split(names, order, " ")
+      for (i = 1; i <= count; i++) {
+        printf "%s 0 pwl(", source[order[i]]
+        n = split(points[order[i]], word, " ")
+        for (w = 1; w <= n; w += 2) printf "%s%s %s", (w % 8 == 1 ? "\n+ " : " "), word[w], word[w + 1]
+        print ")"
+      }
+    }'
+
 # Stimulus of a pump run: PWL sources, and the times that the measurement reads as vectors.
 # pump_schedule static CODE... gives each code a slot, clocked in by a refq pulse with the tap of
 # line A on. vctl sweeps up and down with up on, then the tap of line B takes over and vctl sweeps
@@ -29,7 +50,7 @@ pump_schedule() {
   local mode=$1; shift
   awk -v mode="$mode" -v codes="$*" -v lead="$pump_lead" -v settle="$pump_settle" \
       -v tap_settle="$pump_tap_settle" -v sweep_time="$pump_sweep" -v fire_settle="$pump_fire_settle" \
-      -v max_step="$pump_max_step" '
+      -v max_step="$pump_max_step" "$pump_awk_sources"'
     function level(name, t, v, rise) {
       if (v == now[name]) return
       if (t > last[name]) add(name, t, now[name])
@@ -112,24 +133,10 @@ pump_schedule() {
         }
       }
 
-      source["code0"] = "vcode0 code0_in"; source["code1"] = "vcode1 code1_in"
-      source["code2"] = "vcode2 code2_in"; source["code3"] = "vcode3 code3_in"
-      source["code4"] = "vcode4 code4_in"; source["code5"] = "vcode5 code5_in"
-      source["refq"] = "vrefq refq_in"; source["a_hold"] = "va_src a_hold"
-      source["b_hold"] = "vb_src b_hold"; source["swap"] = "vswap swap_in"
-      source["fire"] = "vfire fire"; source["fire_b"] = "vfire_b fire_b"
-      source["fire4"] = "vfire4 fire4"; source["hold"] = "vhold_ctl hold_in"
-      source["ref"] = "vref ref_in"; source["vctl"] = "vctl_src vctl"
       print "* Pump run stimulus, " mode ", codes " codes
       if (mode == "fire") print "vppm ppm_in 0 {vdd}\nvpr pr_in 0 {vdd}"
-      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl fire_b fire4", order)
-      for (i = 1; i <= (mode == "fire" ? 16 : 14); i++) {
-        name = order[i]
-        printf "%s 0 pwl(", source[name]
-        n = split(points[name], word, " ")
-        for (w = 1; w <= n; w += 2) printf "%s%s %s", (w % 8 == 1 ? "\n+ " : " "), word[w], word[w + 1]
-        print ")"
-      }
+      write_sources("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl" \
+        (mode == "fire" ? " fire_b fire4" : ""))
       print ".control"
       printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
       # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one
@@ -222,7 +229,7 @@ pump_long_max_step=2000
 pump_long_schedule() {
   awk -v codes="$*" -v lead="$pump_long_lead" -v settle="$pump_long_settle" -v dwell="$pump_long_dwell" \
       -v tap_settle="$pump_long_tap_settle" -v fire_settle="$pump_long_fire_settle" \
-      -v hold_dwell="$pump_long_hold_dwell" -v ramp="$pump_long_ramp" -v max_step="$pump_long_max_step" '
+      -v hold_dwell="$pump_long_hold_dwell" -v ramp="$pump_long_ramp" -v max_step="$pump_long_max_step" "$pump_awk_sources"'
     function level(name, t, v, rise) {
       if (v == now[name]) return
       add(name, t, now[name]); add(name, t + rise, v); now[name] = v
@@ -299,22 +306,8 @@ pump_long_schedule() {
       t += hold_dwell
       mark("hold_at", 1, t)
 
-      source["code0"] = "vcode0 code0_in"; source["code1"] = "vcode1 code1_in"
-      source["code2"] = "vcode2 code2_in"; source["code3"] = "vcode3 code3_in"
-      source["code4"] = "vcode4 code4_in"; source["code5"] = "vcode5 code5_in"
-      source["refq"] = "vrefq refq_in"; source["a_hold"] = "va_src a_hold"
-      source["b_hold"] = "vb_src b_hold"; source["swap"] = "vswap swap_in"
-      source["fire"] = "vfire fire"; source["hold"] = "vhold_ctl hold_in"
-      source["ref"] = "vref ref_in"; source["vctl"] = "vctl_src vctl"
       print "* Pump run stimulus, codes " codes
-      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl", order)
-      for (i = 1; i <= 14; i++) {
-        name = order[i]
-        printf "%s 0 pwl(", source[name]
-        n = split(points[name], word, " ")
-        for (w = 1; w <= n; w += 2) printf "%s%s %s", (w % 8 == 1 ? "\n+ " : " "), word[w], word[w + 1]
-        print ")"
-      }
+      write_sources("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl")
       print ".control"
       printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
       # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one

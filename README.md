@@ -39,8 +39,10 @@ figure comes from the clean-clone `.ci/run` of commit 2a8290b (2026-12-21, `doc/
 then the sampler part of the model's parameters sweeps 80 ps either side of the edge again (ss
 sample 1 failed on 40 ps), and the slot-line bench's decks carry a shunt for the operating point, so
 the trim_step and swap_width_diff figures come from the slotline bench at the three corners on this
-tree (`signoff sim`, 2026-12-21). A clean-clone `.ci/run` of cc5dfaa, this tree's circuits, benches,
-model and logic, ended SIGNOFF OPEN in 73 minutes with the same figures and all three faults caught. "Listed" rows are in `signoff/pending` with their reasons.
+tree (`signoff sim`, 2026-12-21). A clean-clone `.ci/run` of cc5dfaa, this tree's circuits, model and
+logic, ended SIGNOFF OPEN in 73 minutes with the same figures and all three faults caught. Since then
+the two pump schedules share one writer of their sources, and the stimulus files that they write are
+byte-identical to those of that run. "Listed" rows are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
