@@ -16,15 +16,30 @@ model_parameters() {
 
   # The parts run one after another, each in a shell and a file of its own, because under signoff
   # every core already has a run of its own. Each is a job, so that errexit holds inside it, which a
-  # shell tested by if would drop. A failed part is reported after the others have run.
+  # shell tested by if would drop. A failed part is reported after the others have run. With
+  # part_jobs set, the parts run side by side instead, except that pfd reads the lines run and
+  # waits for it.
   local failed=0
+  local -A job status
   for part in "${parts[@]}"; do
+    if [ "$part" = pfd ] && [ -n "${job[lines]:-}" ] && [ -z "${status[lines]:-}" ]; then
+      wait "${job[lines]}" && status[lines]=0 || status[lines]=$?
+    fi
     (
       params=$dir/model.params.$part
       : > "$params"
       "params_$part"
     ) > "params_$part.out" 2>&1 &
-    if ! wait $!; then
+    job[$part]=$!
+    if [ -z "${part_jobs:-}" ]; then
+      wait "${job[$part]}" && status[$part]=0 || status[$part]=$?
+    fi
+  done
+  for part in "${parts[@]}"; do
+    if [ -z "${status[$part]:-}" ]; then
+      wait "${job[$part]}" && status[$part]=0 || status[$part]=$?
+    fi
+    if [ "${status[$part]}" != 0 ]; then
       failed=1
       cat "params_$part.out" >&2
     fi
@@ -47,7 +62,9 @@ model_run() {
 }
 
 bench_model() {
-  model_parameters
+  # The model bench has few runs, and the planted faults rerun it alone, so its parts and the lines
+  # part's three codes take a core each.
+  part_jobs=1 lines_jobs=3 model_parameters
   model_run gain gain --params "$params"
   model_run cold cold --params "$params" --ratio 32
 }

@@ -128,11 +128,23 @@ params_lines() {
   # trim edge is 20 ns into the lines and the timed pulse has left them even at code 0 and ss.
   trim_from=$(awk -v t="$(slotline_edge $slotline_steady)" 'BEGIN { printf "%.4g", t + 46e-9 }')
   check=$(awk -v t="$(slotline_edge $((slotline_steady + 2)))" 'BEGIN { printf "%.4g", t + 20e-9 }')
+  # One run a code, side by side when the bench has the cores for it (lines_jobs)
+  local -A run
   for code in $(printf '%s\n' "${codes[@]}" | sort -rn); do
     slotline_codes "lines$code.codes.spice" "$code" "$code" 0 0 "$(awk -v t="$check" 'BEGIN { printf "%.4g", t + 120e-9 }')" \
       100e-12 $slotline_steady "$check" "$trim_from"
     deck "lines$code" "$dir/lines$code.codes.spice" "$root/bench/slotline.cir" "$root/bench/slotline_lines.cir"
-    simulate "lines$code"
+    simulate "lines$code" &
+    run[$code]=$!
+    [ "${lines_jobs:-1}" -gt 1 ] || { wait "${run[$code]}" || exit 1; unset "run[$code]"; }
+  done
+  local failed=0
+  for code in "${!run[@]}"; do
+    wait "${run[$code]}" || failed=1
+  done
+  [ $failed = 0 ] || exit 1
+
+  for code in $(printf '%s\n' "${codes[@]}" | sort -rn); do
     for line in a b; do
       for tap in 0 1 2 3 4 5 6 7; do
         awk -v line=$line -v tap=$tap -v code="$code" '
