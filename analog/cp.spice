@@ -115,37 +115,43 @@ cw1 on vss 3f
 cw2 on_n vss 3f
 .ends cp_merge
 
+* Delay of a steering release, with the third stage brought out for the held pull-on
+.subckt cp_late a y third vdd vss
+x1 a n1 vdd vss cp_inv  $ minimum inverter
+x2 n1 n2 vdd vss cp_inv  $ minimum inverter
+x3 n2 third vdd vss cp_inv  $ minimum inverter
+x4 third y vdd vss cp_inv  $ minimum inverter
+cw1 n1 vss 5f
+cw2 n2 vss 5f
+cw3 third vss 5f
+.ends cp_late
+
 * Steering gate drivers
-* Each gate is pulled hard to its cascode level and let go towards its rail by a long device, so
-* the two switches of a pair overlap. A firing of up and down together is sensitive to any
-* difference in timing between the two sides, because ndac and pdac carry about 1 pF of DAC drain,
-* which refills only through the switch that is on. The pull devices are therefore short, so that
-* little of their own gate swing reaches the steering gate. The up pass is a pfet turned on by
-* on_n, because a native nfet pass turned on by on kicked the up gate away from vcp as a firing
-* began and past vcp as it ended. The down current halves for a gate step of some 50 mV, so the
-* down pass is a full transmission gate, whose two halves cancel each other's kick as they turn off.
+* A switch is pulled on at once and, when its pulse ends, held at its cascode level for the
+* cp_late delay before it is let go. Both switches of a pair sit at the same gate level while they
+* overlap, so the hand-over is the same at both edges and for both pairs, and the released gate
+* reaches its rail well within the shortest firing. The overlap moves ndac and pdac by a few mV,
+* and its length sets how the two edges balance: 5 fF a stage puts the net charge of a lock-like
+* firing within 0.4 fC at every code in use and corner, 1 fF or 8 fF moves it by about -2 or +2 fC.
 .subckt cp_drive_up on on_n gate vcp vdd vss
-xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about as fast as the down pass, wider for the pfet's mobility
-xoff gate on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long and weak, releases the gate while the other switch takes over
+xlate on late late_n vdd vss cp_late  $ hold and release delay
+xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet pass, keeps the gate from being kicked past vcp
+xhold gate late_n vcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the gate through the overlap
+xoff1 rel on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cuts the release at once when the pulse starts
+xoff2 gate late rel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lets the gate go after the delay
 .ends cp_drive_up
 
-* The two down drivers differ in their release. The nfet switch needs most of its gate swing to turn
-* off, so a slow release keeps it conducting for a nanosecond or more. The dummy switch is let go at
-* once, because while it conducted at the start of a firing it took several fC of the down current
-* away from vctl. The vctl switch keeps a slow release, whose tail evens out the up switch's sharper
-* start. That tail lengthens at the slow corner, so the net charge of a code 32 firing of up and down
-* together runs from about +3.8 fC (ff) to -3.3 fC (ss).
+* The down pass is a full transmission gate, whose two halves cancel each other's kick as they
+* turn off.
 .subckt cp_drive_dn on on_n gate vcn vdd vss
+xlate on_n late_n late vdd vss cp_late  $ hold and release delay
 xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ nfet half with its gate at vdd, keeps its drive all the way up to vcn
 xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as xon, so the two gate kicks cancel
-xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long and weak, its tail moves the net charge of a firing (code 32: +1.6 fC at tt, -1.5 fC with l 2.5)
+xhold vcn late gate vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the gate through the overlap
+xholdp vcn late_n gate vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same size as xhold
+xoff1 rel on_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the release at once when the pulse starts
+xoff2 gate late_n rel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lets the gate go after the delay
 .ends cp_drive_dn
-
-.subckt cp_drive_dn_dummy on on_n gate vcn vdd vss
-xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as in cp_drive_dn
-xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as in cp_drive_dn
-xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ short and strong, the dummy lets go within about 0.2 ns
-.ends cp_drive_dn_dummy
 
 .subckt cp a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 refq s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off ibp vctl vhold hold vdd vss
 
@@ -159,10 +165,8 @@ cw1 rq vss 6f
 cw2 rqb vss 6f
 
 * group A registers, falling refq
-* s is taken only with ppm, so without PPM the groups fall back to taps 0 and 4.
-* The release of off and hold is retimed here as well (run_a, and pr only with run). Released at
-* once, it let through the pulses that the PFD had sent into the lines while the pump was off, and
-* group B fired with whatever its latches held from power-up.
+* s is taken only with ppm, so without PPM the groups fall back to taps 0 and 4. The release of
+* off and hold is taken here too (run_a, and pr only with run), so the pump starts on a refq edge.
 xra_s0 s0 ppm rq rqb sa0 sa0_n vdd vss cp_flop  $ register cell
 xra_s1 s1 ppm rq rqb sa1 sa1_n vdd vss cp_flop  $ register cell
 xra_swap swap vdd rq rqb swap_a swap_a_n vdd vss cp_flop  $ register cell
@@ -219,7 +223,7 @@ xmd fa_dn fb_dn stop dn_on dn_on_n vdd vss cp_merge  $ merge cell
 xdu_v up_on up_on_n gate_up_vctl vcp vdd vss cp_drive_up  $ up driver to vctl switch
 xdu_d up_on_n up_on gate_up_dummy vcp vdd vss cp_drive_up  $ up driver to dummy switch
 xdd_v dn_on dn_on_n gate_dn_vctl vcn vdd vss cp_drive_dn  $ down driver to vctl switch
-xdd_d dn_on_n dn_on gate_dn_dummy vcn vdd vss cp_drive_dn_dummy  $ down driver to dummy switch
+xdd_d dn_on_n dn_on gate_dn_dummy vcn vdd vss cp_drive_dn  $ down driver to dummy switch
 cw3 gate_up_vctl vss 3f
 cw4 gate_up_dummy vss 3f
 cw5 gate_dn_vctl vss 3f
@@ -229,8 +233,7 @@ cw6 gate_dn_dummy vss 3f
 * A unit is 1 x 6 um (nfet) or 3 x 6 um (pfet) at about 0.33 uA, in moderate inversion. The long
 * units keep the mismatch of a leg within about 0.3 % at code 8 and need about 0.25 V of headroom.
 * A leg that the code leaves out is steered to the rail (dump switch) rather than turned off, so its
-* units stay in saturation. Turned off, a leg's gate charge changed by some 0.1 to 2 pC, and ibp and
-* vbp then took about 1 us to recover, which moved the pump current and T_x after every code change.
+* units stay in saturation and a code change leaves the gate charge on ibp and vbp alone.
 xdn_sw0 ndac c0 dn_leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few mV across it at full current
 xdn_dump0 vdd c0_n dn_leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xdn_sw0
 xdn_cs0 dn_leg0 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 units, 1 LSB
@@ -272,8 +275,8 @@ cw8 pdac vss 3f
 
 * steering switches
 * Both pairs have the same gate area, so their drivers see the same load.
-xst_dv vctl gate_dn_vctl ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ cascode at full code, 0.1 V of saturation at vctl 0.5 V
-xst_dd dummy gate_dn_dummy ndac vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_dv
+xst_dv vctl gate_dn_vctl ndac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ lvt like the up pair, so it conducts as early in its gate swing
+xst_dd dummy gate_dn_dummy ndac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_dv
 xst_uv vctl gate_up_vctl pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ lvt for headroom at vctl 1.3 V, gate area of xst_dv
 xst_ud dummy gate_up_dummy pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_uv
 
@@ -282,10 +285,10 @@ xst_ud dummy gate_up_dummy pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.
 * diode of 60 units, four times the reference, because their mismatch is the up path's alone.
 xrn_sw rn_mid vdd rn_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ copy of a code switch, as in a 16-unit leg
 xrn_cs rn_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 15 units take the 5 uA of ibp
-xrn_st ibp vcn rn_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steering switch at the same current density
+xrn_st ibp vcn rn_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steering switch at the same current density
 xrc_sw rc_mid vdd rc_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrc_cs rc_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 60 units, 20 uA
-xrc_st vbp vcn rc_mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
+xrc_st vbp vcn rc_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
 xrp_sw rp_mid vss rp_leg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrp_cs rp_leg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=60 mult=60  $ 60 units, 20 uA
 xrp_st vbp vcp rp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
@@ -298,15 +301,13 @@ xrt_cs vbt vbt rt_top vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF against the ramp kicks
 
 * cascode biases
-* vcn is fed from the vcp diode, not from vbp, because vbp needs vcn to exist.
-* Every firing draws about 100 fC from vcn to charge the down steering gates, some 2.5 uA at one
-* firing a period. With 4 uA in the vcn diode, vcn sagged about 85 mV under firing, ndac fell to
-* about 0.11 V, the down DAC left saturation and down delivered some 3 uA less than up during a
-* firing at code 32 (tt). Both diodes therefore carry four times that current.
+* vcn is fed from the vcp diode, not from vbp, because vbp needs vcn to exist. Every firing draws
+* some 100 fC from vcn and vcp for the steering gates, so both diodes run at 16 to 24 uA to keep
+* the cascodes from sagging under a steady firing rate.
 xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72 mult=72  $ 24 uA
 xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ sets pdac near vdd - 0.3 V through the steering switch
 xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8  $ two thirds of the vcp diode, 16 uA
-xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.15 V under firing (code 32, tt)
+xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.26 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
 * of vcn or vcp moves ndac or pdac with it, and part of that DAC drain charge then goes to vctl.
 xc_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90  $ about 16 pF, keeps the step near 1 mV a firing
@@ -321,13 +322,26 @@ xbi_hn buf_in hold vhold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xbi_hp buf_in hold_n vhold vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input select, static
 xba_fb ba_d1 dummy ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native pair works down to vctl 0.5 V
 xba_in ba_o1 buf_in ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xba_fb
-xba_l1 ba_d1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
-xba_l2 ba_o1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+xba_l1 ba_d1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load, puts ba_d1 near ba_o1 so the native pair has little systematic offset
+xba_l2 ba_o1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xba_l1
 xba_t ba_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 5 uA tail
-xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 mult=3  $ sources the standing sink, a full down current and the hold current with dummy at 1.3 V at ss
+xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 mult=10  $ sources both sinks and a full down current at vctl 1.35 V, where the native pair leaves ba_o1 little room
 xba_s dummy ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 20 uA standing sink, so the output stage never starves
-xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ about 0.8 pF, compensation
-xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, absorbs the steering kicks
+xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF, compensation
+xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56  $ about 6.3 pF, holds the dummy while the buffer answers a firing of one side
+
+* code sink of the buffer
+* The sink follows the code's upper three bits, so the buffer can take a full up current while
+* down goes to vctl. Its bias has a node of its own, because switching a leg kicks it.
+xbs_src vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=15 mult=15  $ 15 up units, 5 uA
+xbs_dio vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode
+xc_vbs vbs vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF against the leg kicks
+xbs_sw3 dummy c3 bs_leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light load on the code register
+xbs_cs3 bs_leg3 vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ about 8 LSB
+xbs_sw4 dummy c4 bs_leg4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ scaled with its leg
+xbs_cs4 bs_leg4 vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ about 16 LSB
+xbs_sw5 dummy c5 bs_leg5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ scaled with its leg
+xbs_cs5 bs_leg5 vbs vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  $ about 32 LSB
 
 * hold path to vctl, at most 1.5 kOhm with the buffer
 xhold_swn vctl hold dummy vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, low on-resistance near vhold

@@ -17,6 +17,7 @@ pump_settle=8000
 pump_tap_settle=4000
 pump_sweep=4000
 pump_fire_settle=3000
+pump_fire_apart=60
 pump_max_step=2000
 
 # PWL source of each named stimulus, from the points that a schedule has added, for the awk
@@ -45,12 +46,13 @@ pump_awk_sources='
 # line A on. vctl sweeps up and down with up on, then the tap of line B takes over and vctl sweeps
 # again with down on. pump_schedule fire CODE... holds vctl at 1.1 V and gives each code one
 # period as in lock: ref and div together at the PFD, up and down to taps 0 and, 20 ns later, to
-# taps 4, with refq rising and falling between the firings.
+# taps 4, with refq rising and falling between the firings. Up alone and down alone follow, one
+# firing each at the same width, pump_fire_apart after each other.
 pump_schedule() {
   local mode=$1; shift
   awk -v mode="$mode" -v codes="$*" -v lead="$pump_lead" -v settle="$pump_settle" \
       -v tap_settle="$pump_tap_settle" -v sweep_time="$pump_sweep" -v fire_settle="$pump_fire_settle" \
-      -v max_step="$pump_max_step" "$pump_awk_sources"'
+      -v apart="$pump_fire_apart" -v max_step="$pump_max_step" "$pump_awk_sources"'
     function level(name, t, v, rise) {
       if (v == now[name]) return
       if (t > last[name]) add(name, t, now[name])
@@ -129,7 +131,15 @@ pump_schedule() {
           pulse(t + 20)
           logic("fire4", t + 34, 0)
           logic("refq", t + 30, 0)
-          t += 40
+
+          # up alone, then down alone, each to tap 0 at the lock width
+          logic("fire", t + apart - 5, 1)
+          pulse(t + apart)
+          logic("fire", t + apart + 14, 0)
+          logic("fire_b", t + 2 * apart - 5, 1)
+          pulse(t + 2 * apart)
+          logic("fire_b", t + 2 * apart + 14, 0)
+          t += 3 * apart
         }
       }
 
@@ -139,6 +149,7 @@ pump_schedule() {
         (mode == "fire" ? " fire_b fire4" : ""))
       print ".control"
       printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
+      if (mode == "fire") printf "set apart = %.10gn\n", apart
       # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one
       # code gets a spare element
       slots = count > 1 ? count : 2

@@ -41,6 +41,49 @@ foreach code $codes
   let m = m + 1
 end
 
+* Up alone and down alone, and the dummy's distance from vctl from the first lock-like firing
+* to the end of the down firing
+let gap = abs(v(xcp.dummy) - v(vctl))
+let dummy_error = -1
+let dummy_code = 0
+let q_up = vector(64)
+let q_dn = vector(64)
+let m = 0
+foreach code $codes
+  let read_from = fire_at[m] + $apart - 2n
+  let read_to = read_from + 20n
+  let charge = 0
+  let up_seen = -1
+  meas tran charge integ current from=$&read_from to=$&read_to
+  meas tran up_seen when v(xcp.up_on)=$half rise=1 from=$&read_from to=$&read_to
+  let q_up[$code] = charge
+  let read_from = read_from + $apart
+  let read_to = read_from + 20n
+  let charge = 0
+  let dn_seen = -1
+  meas tran charge integ current from=$&read_from to=$&read_to
+  meas tran dn_seen when v(xcp.dn_on)=$half rise=1 from=$&read_from to=$&read_to
+  let q_dn[$code] = -charge
+  if up_seen < 0 or dn_seen < 0
+    echo "ERROR pump: a firing of up or down alone at code $code was not found"
+    set bad = 1
+  end
+
+  let read_from = fire_at[m] - 2n
+  let read_to = read_from + 3 * $apart
+  let distance = -1
+  meas tran distance max gap from=$&read_from to=$&read_to
+  if distance < 0
+    echo "ERROR pump: no dummy distance at code $code"
+    set bad = 1
+  end
+  if distance > dummy_error
+    let dummy_error = distance
+    let dummy_code = $code
+  end
+  let m = m + 1
+end
+
 * tap and steering widths of the first firing at code 16
 let m = 0
 let fire_16 = -1
@@ -114,7 +157,14 @@ echo "tap_width_ns = $&tap_width_ns"
 foreach code $codes
   let q_fc = q_fired[$code] * 1e15
   echo "net_charge_fc_$code = $&q_fc"
+  let q_fc = q_up[$code] * 1e15
+  echo "charge_up_fc_$code = $&q_fc"
+  let q_fc = q_dn[$code] * 1e15
+  echo "charge_dn_fc_$code = $&q_fc"
 end
+let dummy_error_mv = dummy_error * 1e3
+echo "dummy_error_mv = $&dummy_error_mv"
+echo "dummy_error_code = $&dummy_code"
 echo "split_error_fc = $&split_error_fc"
 if $bad = 1
   echo "ERROR pump: bench failed"

@@ -1,9 +1,7 @@
 * Pump bench measurement: static currents from vctl sweeps, and the register check
 
-* The currents are read microseconds after the last edge, so the edges need only their logic
-* right. A looser truncation error saves a fifth of the time steps and moves no current by more
-* than 0.06 % (tt).
-.options trtol=20
+* The truncation error stays at its default. Loosened to trtol = 20, a single long step can land
+* the code registers in their other state with no edge near.
 .control
 set num_threads=1
 set bad = 0

@@ -237,6 +237,49 @@ count-run period. The release is retimed to the falling `refq`, with group B gat
 run, which brought it to -0.2 fC. A code change also kicked the DAC bias until the leg switches were
 moved to the drain side.
 
+**Legs turned off at a code change.** Legs that the code left out were once turned off rather
+than steered to the rail. Each change of code moved 0.1 to 2 pC of gate charge on ibp and vbp,
+which took about 1 us to recover and moved the pump current and T_x after every code change. The
+legs now keep running into dump switches.
+
+**The up gate kicked past vcp.** A native nfet pass turned on by `on` kicked the up steering gate
+away from vcp as a firing began and past vcp as it ended. The up pass is a pfet turned on by
+`on_n`.
+
+**The dummy buffer could not sink.** The replica buffer's output device only sourced, over a fixed
+sink of 60 units (20 uA). With down steered to vctl and more than 60 units of up current (code 16
+and above) the dummy left vctl: 1.63 V against vctl 1.1 V at ss, code 32, with pdac at 1.66 V and
+no headroom left for the up DAC. A code sink on bits 3 to 5 now follows the DAC current, so the
+output device sources between about 10 uA and a full up current more than the sinks take, and the
+dummy capacitor is 6.3 pF so that a firing of one side moves the dummy by about 10 mV while the
+buffer answers.
+
+**The two steering pairs handed over differently.** The up pair overlapped make-before-break, while
+the down dummy let go within 0.2 ns, before the down vctl gate had risen, and the down vctl gate
+was let go through a 0.42/1.8 device whose tail set the net charge and swung with the corner. A
+lock-like firing netted +1.07, -4.98 and +3.33 fC at code 32 (tt, ss, ff), an `offset_ps` of
++23.9, -156 and +62 ps. Every steering gate now has the same driver: pulled on at once, held at its
+cascode level for a delay of four loaded inverters after its pulse ends, then let go by a short
+stack. The down switches are lvt like the up switches, so both pairs conduct at the same point of
+their gate swing.
+
+**Released gates left floating.** A first version let the outgoing gate float through the delay.
+The pull-on device turning off kicked it 70 to 90 mV towards off, by different amounts for up and
+down, and the lock-like firing netted +3.9, +2.7 and +5.2 fC at code 32 (tt, ss, ff). A small hold
+device now keeps it at the cascode level until the release starts.
+
+**The overlap sets the balance.** While both switches of a pair conduct, ndac rises and pdac falls
+by a few mV, and the two edges do not restore them alike. With 1 fF on each delay stage the
+lock-like firing netted -1.8 to -2.7 fC at code 32 and with 8 fF +1.7 to +1.9 fC, the same at all
+three corners, because the delay and the switches track. 5 fF gives -0.1 to -0.35 fC at code 32
+and an `offset_ps` of -5.5 to -17 ps (pump part by hand, nominal devices, schematic). The delay
+is a logic delay, so it tracks the corners, but it should be looked at again after layout.
+
+**Registers flipped under a loose truncation error.** With `trtol = 20` in the static pump deck, a
+single 25 ns step at tt (code 9, vctl 0.9 V, no edge near) moved code bits 2, 4 and 5 from 0 to 1
+at once. At the default `trtol` the same run holds its code. The static deck now keeps the default,
+which costs about a quarter more time steps.
+
 ## Dividers
 
 **Swapped flop outputs.** The first counter draft had the true and complement outputs of its
