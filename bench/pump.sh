@@ -89,6 +89,9 @@ pump_schedule() {
       for (x = 2; x < 14.1; x += 0.2) add("ref", t + x, "{vdd}")
     }
 
+    # A firing whose charge is not integrated needs no corners.
+    function bare_pulse(t) { logic("ref", t, 0); logic("ref", t + 1.5, 1) }
+
     BEGIN {
       split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire fire_b fire4 hold", names)
       for (i in names) { now[names[i]] = 0; add(names[i], 0, 0) }
@@ -134,10 +137,10 @@ pump_schedule() {
 
           # up alone, then down alone, each to tap 0 at the lock width
           logic("fire", t + apart - 5, 1)
-          pulse(t + apart)
+          bare_pulse(t + apart)
           logic("fire", t + apart + 14, 0)
           logic("fire_b", t + 2 * apart - 5, 1)
-          pulse(t + 2 * apart)
+          bare_pulse(t + 2 * apart)
           logic("fire_b", t + 2 * apart + 14, 0)
           t += 3 * apart
         }

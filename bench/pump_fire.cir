@@ -41,30 +41,28 @@ foreach code $codes
   let m = m + 1
 end
 
-* Up alone and down alone, and the dummy's distance from vctl from the first lock-like firing
-* to the end of the down firing
+* The dummy's distance from vctl, from the first lock-like firing to the end of the firing of
+* down alone. Up alone must turn on up only, and down alone down only.
 let gap = abs(v(xcp.dummy) - v(vctl))
 let dummy_error = -1
 let dummy_code = 0
-let q_up = vector(64)
-let q_dn = vector(64)
 let m = 0
 foreach code $codes
   let read_from = fire_at[m] + $apart - 2n
   let read_to = read_from + 20n
-  let charge = 0
-  let up_seen = -1
-  meas tran charge integ current from=$&read_from to=$&read_to
-  meas tran up_seen when v(xcp.up_on)=$half rise=1 from=$&read_from to=$&read_to
-  let q_up[$code] = charge
+  let up_peak = -1
+  let dn_peak = -1
+  meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
+  meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
+  let up_alone = up_peak > $half and dn_peak > -0.5 and dn_peak < $half
   let read_from = read_from + $apart
   let read_to = read_from + 20n
-  let charge = 0
-  let dn_seen = -1
-  meas tran charge integ current from=$&read_from to=$&read_to
-  meas tran dn_seen when v(xcp.dn_on)=$half rise=1 from=$&read_from to=$&read_to
-  let q_dn[$code] = -charge
-  if up_seen < 0 or dn_seen < 0
+  let up_peak = -1
+  let dn_peak = -1
+  meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
+  meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
+  let dn_alone = dn_peak > $half and up_peak > -0.5 and up_peak < $half
+  if up_alone = 0 or dn_alone = 0
     echo "ERROR pump: a firing of up or down alone at code $code was not found"
     set bad = 1
   end
@@ -157,10 +155,6 @@ echo "tap_width_ns = $&tap_width_ns"
 foreach code $codes
   let q_fc = q_fired[$code] * 1e15
   echo "net_charge_fc_$code = $&q_fc"
-  let q_fc = q_up[$code] * 1e15
-  echo "charge_up_fc_$code = $&q_fc"
-  let q_fc = q_dn[$code] * 1e15
-  echo "charge_dn_fc_$code = $&q_fc"
 end
 let dummy_error_mv = dummy_error * 1e3
 echo "dummy_error_mv = $&dummy_error_mv"
