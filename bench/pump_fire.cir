@@ -54,14 +54,20 @@ foreach code $codes
   let dn_peak = -1
   meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
   meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
-  let up_alone = up_peak > $half and dn_peak > -0.5 and dn_peak < $half
+  let up_alone = 0
+  if up_peak > $half and dn_peak > -0.5 and dn_peak < $half
+    let up_alone = 1
+  end
   let read_from = read_from + $apart
   let read_to = read_from + 20n
   let up_peak = -1
   let dn_peak = -1
   meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
   meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
-  let dn_alone = dn_peak > $half and up_peak > -0.5 and up_peak < $half
+  let dn_alone = 0
+  if dn_peak > $half and up_peak > -0.5 and up_peak < $half
+    let dn_alone = 1
+  end
   if up_alone = 0 or dn_alone = 0
     echo "ERROR pump: a firing of up or down alone at code $code was not found"
     set bad = 1
