@@ -320,15 +320,15 @@ xbi_vn buf_in hold_n vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xbi_vp buf_in hold vctl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input select, static
 xbi_hn buf_in hold vhold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input select, static
 xbi_hp buf_in hold_n vhold vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ input select, static
-xba_fb ba_d1 dummy ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native pair works down to vctl 0.5 V
-xba_in ba_o1 buf_in ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xba_fb
+xba_fb ba_d1 dummy ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ native pair works down to vctl 0.5 V, four units for a few mV of offset
+xba_in ba_o1 buf_in ba_tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xba_fb
 xba_l1 ba_d1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load, puts ba_d1 near ba_o1 so the native pair has little systematic offset
 xba_l2 ba_o1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xba_l1
 xba_t ba_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 5 uA tail
 xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 mult=10  $ sources both sinks and a full down current at vctl 1.35 V, where the native pair leaves ba_o1 little room
 xba_s dummy ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 20 uA standing sink, so the output stage never starves
 xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF, compensation
-xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=56 l=56  $ about 6.3 pF, holds the dummy while the buffer answers a firing of one side
+xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71  $ about 10 pF, holds the dummy while the buffer answers a firing of one side
 
 * code sink of the buffer
 * The sink follows the code's upper three bits, so the buffer can take a full up current while

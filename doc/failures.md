@@ -251,8 +251,9 @@ sink of 60 units (20 uA). With down steered to vctl and more than 60 units of up
 and above) the dummy left vctl: 1.63 V against vctl 1.1 V at ss, code 32, with pdac at 1.66 V and
 no headroom left for the up DAC. A code sink on bits 3 to 5 now follows the DAC current, so the
 output device sources between about 10 uA and a full up current more than the sinks take, and the
-dummy capacitor is 6.3 pF so that a firing of one side moves the dummy by about 10 mV while the
-buffer answers.
+dummy capacitor is 10 pF so that a firing of one side moves the dummy by about 10 mV while the
+buffer answers. The native input pair has four units a side, because at 6.3 pF and one unit ss
+mismatch sample 1 put the dummy 25 mV from vctl, 9 mV of it static offset.
 
 **The two steering pairs handed over differently.** The up pair overlapped make-before-break, while
 the down dummy let go within 0.2 ns, before the down vctl gate had risen, and the down vctl gate
