@@ -262,7 +262,8 @@ lock-like firing netted +1.07, -4.98 and +3.33 fC at code 32 (tt, ss, ff), an `o
 +23.9, -156 and +62 ps. Every steering gate now has the same driver: pulled on at once, held at its
 cascode level for a delay of four loaded inverters after its pulse ends, then let go by a short
 stack. The down switches are lvt like the up switches, so both pairs conduct at the same point of
-their gate swing.
+their gate swing. The loop bench at ss_125C_1v71 then held 16.8 ps of phase error (tail 6.2 ps,
+count run's charge check passed), against 125.8 ps before.
 
 **Released gates left floating.** A first version let the outgoing gate float through the delay.
 The pull-on device turning off kicked it 70 to 90 mV towards off, by different amounts for up and
