@@ -250,9 +250,9 @@ away from vcp as a firing began and past vcp as it ended. The up pass is a pfet 
 sink of 60 units (20 uA). With down steered to vctl and more than 60 units of up current (code 16
 and above) the dummy left vctl: 1.63 V against vctl 1.1 V at ss, code 32, with pdac at 1.66 V and
 no headroom left for the up DAC. A code sink on bits 3 to 5 now follows the DAC current, so the
-output device sources between about 10 uA and a full up current more than the sinks take, and the
-dummy capacitor is 10 pF so that a firing of one side moves the dummy by about 10 mV while the
-buffer answers. The native input pair has four units a side, because at 6.3 pF and one unit ss
+output device carries from about 10 uA (down alone) to both sinks and a full down current (up
+alone). The dummy capacitor is 10 pF, so that a firing of one side moves the dummy by about 10 mV
+while the buffer answers. The native input pair has four units a side, because at 6.3 pF and one unit ss
 mismatch sample 1 put the dummy 25 mV from vctl, 9 mV of it static offset.
 
 **The two steering pairs handed over differently.** The up pair overlapped make-before-break, while
@@ -267,20 +267,35 @@ count run's charge check passed), against 125.8 ps before.
 
 **Released gates left floating.** A first version let the outgoing gate float through the delay.
 The pull-on device turning off kicked it 70 to 90 mV towards off, by different amounts for up and
-down, and the lock-like firing netted +3.9, +2.7 and +5.2 fC at code 32 (tt, ss, ff). A small hold
-device now keeps it at the cascode level until the release starts.
+down, and the first lock-like firing of a one-code run netted +3.2, +2.8 and +2.9 fC at code 32
+(tt, ss, ff). A small hold device now keeps it at the cascode level until the release starts.
 
 **The overlap sets the balance.** While both switches of a pair conduct, ndac rises and pdac falls
 by a few mV, and the two edges do not restore them alike. With 1 fF on each delay stage the
 lock-like firing netted -1.8 to -2.7 fC at code 32 and with 8 fF +1.7 to +1.9 fC, the same at all
-three corners, because the delay and the switches track. 5 fF gives -0.1 to -0.35 fC at code 32
-and an `offset_ps` of -5.5 to -17 ps (pump part by hand, nominal devices, schematic). The delay
-is a logic delay, so it tracks the corners, but it should be looked at again after layout.
+three corners, because the delay and the switches track. 5 fF gives -0.07 to -0.29 fC at code 32
+and an `offset_ps` of +16.1, -20.5 and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices,
+schematic). The delay is a logic delay, so it tracks the corners, but it should be looked at again
+after layout.
 
 **Registers flipped under a loose truncation error.** With `trtol = 20` in the static pump deck, a
-single 25 ns step at tt (code 9, vctl 0.9 V, no edge near) moved code bits 2, 4 and 5 from 0 to 1
-at once. At the default `trtol` the same run holds its code. The static deck now keeps the default,
-which costs about a quarter more time steps.
+single 25 ns step at tt (code 9, vctl near 0.77 V, no edge near) moved code bits 2, 4 and 5 from 0
+to 1 at once. At the default `trtol` the same run holds its code. The static deck now keeps the
+default, which takes it from about 30 to 52 CPU seconds at ss.
+
+**Open: the pump's offset with mismatch.** On nominal devices `offset_ps` is +16.1, -20.5 and
+-7.8 ps (tt, ss, ff), but with mismatch it runs from -164 to +191 ps at tt, -115 to +166 ps at ss
+and -192 to +171 ps at ff over seeds 1 to 5 (pump part by hand, schematic, sample headers as
+signoff writes them). The steering is not the cause. At tt seed 3, code 32, `up_on` is 2.156 ns
+wide and `dn_on` 1.958 ns before either reaches a driver, so the width that the up and down lines
+and their narrowing cells deliver differs by about 200 ps. The dummy stays within 16 mV of vctl in
+all these runs.
+
+**Open: a code register that cannot be written.** At ff_n40C_1v89 seed 1 with the default
+`trtol`, code bit 3 rose 42 ns into the static deck with no `refq` edge near and stayed high
+through every later write, so codes 16 to 20 fail the register check. The same run at
+`trtol = 20` passes, and so does the earlier pump. This looks like the same weak register as the
+lost bit 4 at ff sample 4.
 
 ## Dividers
 
