@@ -293,9 +293,10 @@ all these runs.
 
 **Open: a code register that cannot be written.** At ff_n40C_1v89 seed 1 with the default
 `trtol`, code bit 3 rose 42 ns into the static deck with no `refq` edge near and stayed high
-through every later write, so codes 16 to 20 fail the register check. The same run at
-`trtol = 20` passes, and so does the earlier pump. This looks like the same weak register as the
-lost bit 4 at ff sample 4.
+through every later write, so every code with bit 3 low (16 to 23 and 32) fails the register
+check and runs at the current of the code with bit 3 set. The same run at `trtol = 20` passes,
+and so does the earlier pump. This looks like the same weak register as the lost bit 4 at ff
+sample 4.
 
 ## Dividers
 
