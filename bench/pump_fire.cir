@@ -41,6 +41,53 @@ foreach code $codes
   let m = m + 1
 end
 
+* The dummy's distance from vctl, from the first lock-like firing to the end of the firing of
+* down alone. Up alone must turn on up only, and down alone down only.
+let gap = abs(v(xcp.dummy) - v(vctl))
+let dummy_error = -1
+let dummy_code = 0
+let m = 0
+foreach code $codes
+  let read_from = fire_at[m] + $apart - 2n
+  let read_to = read_from + 20n
+  let up_peak = -1
+  let dn_peak = -1
+  meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
+  meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
+  let up_alone = 0
+  if up_peak > $half and dn_peak > -0.5 and dn_peak < $half
+    let up_alone = 1
+  end
+  let read_from = read_from + $apart
+  let read_to = read_from + 20n
+  let up_peak = -1
+  let dn_peak = -1
+  meas tran up_peak max v(xcp.up_on) from=$&read_from to=$&read_to
+  meas tran dn_peak max v(xcp.dn_on) from=$&read_from to=$&read_to
+  let dn_alone = 0
+  if dn_peak > $half and up_peak > -0.5 and up_peak < $half
+    let dn_alone = 1
+  end
+  if up_alone = 0 or dn_alone = 0
+    echo "ERROR pump: a firing of up or down alone at code $code was not found"
+    set bad = 1
+  end
+
+  let read_from = fire_at[m] - 2n
+  let read_to = read_from + 3 * $apart
+  let distance = -1
+  meas tran distance max gap from=$&read_from to=$&read_to
+  if distance < 0
+    echo "ERROR pump: no dummy distance at code $code"
+    set bad = 1
+  end
+  if distance > dummy_error
+    let dummy_error = distance
+    let dummy_code = $code
+  end
+  let m = m + 1
+end
+
 * tap and steering widths of the first firing at code 16
 let m = 0
 let fire_16 = -1
@@ -115,6 +162,9 @@ foreach code $codes
   let q_fc = q_fired[$code] * 1e15
   echo "net_charge_fc_$code = $&q_fc"
 end
+let dummy_error_mv = dummy_error * 1e3
+echo "dummy_error_mv = $&dummy_error_mv"
+echo "dummy_error_code = $&dummy_code"
 echo "split_error_fc = $&split_error_fc"
 if $bad = 1
   echo "ERROR pump: bench failed"
