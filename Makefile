@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model unit test lock settle-check ring slotline pump-sample4 plots clean
+.PHONY: all setup measure model unit test lock settle-check ring slotline plots clean
 
 all: measure cosim cosim-logic model
 
@@ -66,14 +66,6 @@ ring: all
 
 slotline: all
 	$(SIGNOFF) sim signoff/pll.toml slotline --corner tt
-
-# The pump part's long run at ff_n40C_1v89, mismatch samples 1 to 4 on one core. In sample 4 the
-# bit-4 code register does not hold code 15 through its slot, so down runs at code 31.
-pump-sample4: all
-	-$(SIGNOFF) sim signoff/pll.toml pump --corner ff_n40C_1v89 --samples 4 -j 1
-	@log=$(SIM).pump/spec/pump/ff_n40C_1v89_sample_4/pump_long.log; \
-	  [ -f $$log ] || { echo "pump-sample4: $$log is missing" >&2; exit 1; }; \
-	  grep -E '^ERROR pump|^pump_i 15 ' $$log
 
 plots:
 	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'; label='loop bench settling run, tt, schematic'" doc/plots/lock.gp

@@ -21,14 +21,14 @@ xtmn m ck dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xtmp m ckn dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
 xim m mb vdd vss cp_inv  $ minimum inverter
 xkmp m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long keeper, loses to the pass gate
-xkmn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xkmp
+xkmn m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, about 22 uA at ff -40 C, so a write of 1 wins
 
 * slave, open while ck is low
 xtsn q ckn mb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
 xtsp q ck mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
 xis q qn vdd vss cp_inv  $ minimum inverter
 xksp q qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long keeper, loses to the pass gate
-xksn q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xksp
+xksn q qn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xkmn
 .ends cp_flop
 
 * Latch open while ck is high, fed with the inverted data
@@ -37,8 +37,16 @@ xtn qn ck dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xtp qn ckn dn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
 xi qn q vdd vss cp_inv  $ minimum inverter
 xkp qn q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long keeper, loses to the pass gate
-xkn qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xkp
+xkn qn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xkmn in cp_flop
 .ends cp_latch
+
+* Code bit driver, c and c_n each from its own inverter
+.subckt cp_code_drive q qn c c_n vdd vss
+xcp c qn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice the slave's inverter, for the DAC gates
+xcn c qn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xcp
+xnp c_n q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as xcp
+xnn c_n q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xcp
+.ends cp_code_drive
 
 * One of four taps, sel_n low while the chosen tap is high
 .subckt cp_select t0 t1 t2 t3 s0 s0n s1 s1n sel_n vdd vss
@@ -150,11 +158,14 @@ xoff gate on_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 .subckt cp a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 refq s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off ibp vctl vhold hold vdd vss
 
 * refq clocks
+* rq and rqb both come from rqx, rq through an inverter and rqb through an always-on pass gate
+* of about the same delay, so the two cross together instead of an inverter delay apart. The
+* last stages sit at the end of the subcircuit with the code drivers (see there).
 xck1 refq rqn vdd vss cp_inv  $ minimum inverter, one gate load on refq
-xck2p rq rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives 15 registers
-xck2n rq rqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck2p
-xck3p rqb rq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ complement for the pass gates, as xck2p
-xck3n rqb rq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck2p
+xck2p rqd rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives the splitter
+xck2n rqd rqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck2p
+xck3p rqx rqd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.1 ps=7.1  $ drives rqb through the pass gate
+xck3n rqx rqd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as xck3p
 cw1 rq vss 6f
 cw2 rqb vss 6f
 
@@ -168,12 +179,12 @@ xra_s1 s1 ppm rq rqb sa1 sa1_n vdd vss cp_flop  $ register cell
 xra_swap swap vdd rq rqb swap_a swap_a_n vdd vss cp_flop  $ register cell
 xra_pr pr run rq rqb pr_a pr_a_n vdd vss cp_flop  $ register cell
 xra_run run vdd rq rqb run_a run_a_n vdd vss cp_flop  $ register cell
-xra_c0 code0 vdd rq rqb c0 c0_n vdd vss cp_flop  $ register cell
-xra_c1 code1 vdd rq rqb c1 c1_n vdd vss cp_flop  $ register cell
-xra_c2 code2 vdd rq rqb c2 c2_n vdd vss cp_flop  $ register cell
-xra_c3 code3 vdd rq rqb c3 c3_n vdd vss cp_flop  $ register cell
-xra_c4 code4 vdd rq rqb c4 c4_n vdd vss cp_flop  $ register cell
-xra_c5 code5 vdd rq rqb c5 c5_n vdd vss cp_flop  $ register cell
+xra_c0 code0 vdd rq rqb c0_r c0_r_n vdd vss cp_flop  $ register cell
+xra_c1 code1 vdd rq rqb c1_r c1_r_n vdd vss cp_flop  $ register cell
+xra_c2 code2 vdd rq rqb c2_r c2_r_n vdd vss cp_flop  $ register cell
+xra_c3 code3 vdd rq rqb c3_r c3_r_n vdd vss cp_flop  $ register cell
+xra_c4 code4 vdd rq rqb c4_r c4_r_n vdd vss cp_flop  $ register cell
+xra_c5 code5 vdd rq rqb c5_r c5_r_n vdd vss cp_flop  $ register cell
 
 * group B registers
 * Latches open while refq is high. Group A holds still then, so group B follows it on the rising
@@ -332,5 +343,24 @@ xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ about 1 pF, absorbs t
 * hold path to vctl, at most 1.5 kOhm with the buffer
 xhold_swn vctl hold dummy vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, low on-resistance near vhold
 xhold_swp vctl hold_n dummy vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ wide, low on-resistance near vhold
+
+* The kit draws mismatch device by device in netlist order, so devices added to this block go
+* below all others, and every mismatch sample keeps its draws for the devices above.
+
+* refq clock splitter, last stages
+xck4p rq rqx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives 15 registers
+xck4n rq rqx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck4p
+xck5n rqb vdd rqx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, so rqb falls no sooner than rq rises
+xck5p rqb vss rqx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ rqb crosses rq within about 40 ps at every corner
+
+* code drivers
+* The DAC switch gates (about 120 fF on bit 4 and 240 fF on bit 5) hang on drivers of their own.
+* On the register's storage node they sat, through the open slave, on the master's keeper loop.
+xdc0 c0_r c0_r_n c0 c0_n vdd vss cp_code_drive  $ driver cell
+xdc1 c1_r c1_r_n c1 c1_n vdd vss cp_code_drive  $ driver cell
+xdc2 c2_r c2_r_n c2 c2_n vdd vss cp_code_drive  $ driver cell
+xdc3 c3_r c3_r_n c3 c3_n vdd vss cp_code_drive  $ driver cell
+xdc4 c4_r c4_r_n c4 c4_n vdd vss cp_code_drive  $ driver cell
+xdc5 c5_r c5_r_n c5 c5_n vdd vss cp_code_drive  $ driver cell
 
 .ends cp

@@ -208,8 +208,8 @@ params_pump() {
 }
 
 # The long run steps vctl through five levels at every code 8 to 32 with long dwells and fires up
-# and down apart. It is the deck in which the pump's bit-4 code register was seen to lose code 15
-# at ff_n40C_1v89 in mismatch sample 4 (make pump-sample4).
+# and down apart. At its 2 us largest step the solver once flipped a code register (ff_n40C_1v89,
+# sample 4), so a code lost here is rerun at a 5 ns step before it counts against the circuit.
 
 # Long run timing, in ns
 pump_long_lead=20

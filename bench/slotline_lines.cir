@@ -116,10 +116,14 @@ foreach line a b
   let delay = t_tap - t_ref
   echo "trim $node $&delay"
 end
+* A pin follows its line tap by less than one time step at ff, and meas misses a crossing in the
+* step that straddles td, so each pin is searched from two steps before its tap's edge.
 let t_tap8 = -1
 let t_tap0 = -1
-meas tran t_tap8 when v(tap8)=$half rise=1 td=$&t_from
-meas tran t_tap0 when v(tap0)=$half rise=1 td=$&t_first
+let pin8_from = t_from - 2 * t_step
+let pin0_from = t_first - 2 * t_step
+meas tran t_tap8 when v(tap8)=$half rise=1 td=$&pin8_from
+meas tran t_tap0 when v(tap0)=$half rise=1 td=$&pin0_from
 if t_tap8 < 0 | t_tap0 < 0
   echo ERROR: the lines run found no rising edge at the sampler in trim mode
   quit 1

@@ -126,6 +126,14 @@ bias block's output mirrors and the ring's devices had the same slip and now car
 part at code 63 found every tap of both lines in trim mode but no rising edge at the sampler's tap8
 pin after line B's tap 8, so the spur sample gives no figure. The cause is not found yet.
 
+**The missing tap8 edge was the measure's.** At ff sample 5 the sampler's tap8 pin rises 68 ps
+after line B's tap 8, so both edges cross mid-supply inside one 100 ps time step. The deck searched
+for the pin's edge from the tap's own crossing (`td`), and ngspice's `meas ... when` does not see a
+crossing in the step that straddles `td` (a two-source deck shows it), so it reported no edge
+although the pin had risen. The circuit was right. Both pins are now searched from two steps
+before their tap's edge, and that sample's lines run at code 63 gives tap8 at 25.197 ns and tap0
+at 0.952 ns from the reference edge (hand run of the clean-clone CI's lines63 deck at ff sample 5).
+
 **The width figure followed the stop time.** `measure widths` counts every whole pulse after
 80 ns, and the pulse run stopped at a guessed time with 15% margin, which let a fifth pulse finish
 at taps 0 to 3 only. So swap_width_diff depended on the guess (4.23 ps at tt against 3.66 ps now).
@@ -218,6 +226,38 @@ takes the up current at codes 14 and 15, and at 493.25 us (code 15, vctl 1.1 V, 
 rose from 0 to 1.89 V within 2 ns of such a swing. The new pump part, with a 4 us ramp a code, shows
 the same swings (-157 to +212 mV) but its register check passes at that sample, so the short check
 does not catch the fault. The buffer's stability and the register's margin are both open.
+
+**The lost bit was a solver jump.** With the register's nodes saved, the long deck at ff sample 4
+shows c4, the master's m and mb, and for a moment c5, all change state inside one 1.5 ns step that
+followed a 62 ns step (493.25 us, code 15, vctl 1.1 V, no `refq` edge), with no register node
+moving before it. The same deck with a 5 ns largest step instead of 2 us keeps c4 within 0.1 mV of
+ground and m within 0.1 mV of vdd through the whole code 15 slot, and with `reltol` at 0.99e-3
+instead of 1e-3 it holds code 15 at the 2 us step as well. So the circuit kept its code and the
+solver landed on the register's other stable state. Note that the dummy buffer still oscillates
+there at the fine step (0.94 to 1.26 V at vctl 1.1 V, a period of 290 to 400 ns), which keeps the
+step control busy. Two weaknesses of the register were repaired as well. The code bits drove the
+DAC switch gates (about 120 fF on bit 4) from the slave's storage node, which the open slave ties
+to the master's keeper loop, and rqb was made from rq, so it crossed 111 to 129 ps late (tt). Each
+code bit now has a driver of its own, and rq and rqb come from one node through an inverter and a
+pass gate, so they cross within 40 ps at tt, ss and ff (hand runs on nominal devices). The long
+deck then holds code 15 at ff samples 1 to 4 at its own 2 us step. No short register check can
+show the old fault, because no circuit behaviour lies under it, and `make pump-sample4` is retired.
+
+**A write of 1 lost to the master's nfet keeper.** With the clocks crossing together, the pump
+part's register check failed at ff sample 1, where bit 3 did not go from 1 to 0 at codes 16 and
+32. Within the bench's 1 ns `refq` pulse the master's m rose only to 0.88 V, because its nfet
+keeper (w 0.42, l 1) carries about 84 uA at ff and -40 C and held m near the trip point against
+the input nand's pfet and the pass gate. The old clocks had hidden this. There rqb rose some 100 ps
+after rq fell, which kept the pfet half of the master's pass gate on that much longer, and m
+reached 0.95 V and flipped as the pulse ended. The nfet keepers of the flop's master and slave and
+of the latch are now 4 um long (about 22 uA), and the same write completes within 0.3 ns of the
+pulse's start (hand run of that sample's static deck).
+
+**Added devices moved every mismatch sample.** The kit draws mismatch device by device in netlist
+order. With the new clock stages and code drivers placed among the pump's old devices, T_x at ff
+sample 1 moved from 2.157 to 2.272 ns and hold_r from 577 to 683 Ohm, although neither the
+narrowing nor the hold path had changed (long deck). Placed at the end of the subcircuit they
+leave every earlier draw alone (2.158 ns and 577 Ohm).
 
 **Net charge needs tight error control.** At `reltol = 1e-3` the net charge of a lock-like firing
 was off by up to 0.8 fC, and without PWL corners near the edges by up to 0.17 fC. The firing run
