@@ -1,6 +1,6 @@
-* Supply-proportional current reference, I = vdd / (2 R_bias), with three PMOS outputs
+* Supply-proportional current reference, I = vdd / (2 R_bias), with four PMOS outputs
 
-.subckt bias ibp ibs ibc vdd vss
+.subckt bias ibp ibs ibc ibd vdd vss
 
 * half-supply reference
 xrtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -27,5 +27,6 @@ xrbias vset vss vss sky130_fd_pr__res_high_po w=0.35 l=88
 xmop ibp pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmos ibs pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 xmoc ibc pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10
+xmod ibd pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bias

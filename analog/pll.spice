@@ -6,9 +6,9 @@
 + s0 s1 swap ppm pr code0 code1 code2 code3 code4 code5 off hold vhold
 + vdd vss
 
-xbias ibp ibs ibc vdd vss bias
+xbias ibp ibs ibc ibd vdd vss bias
 
-xpfd ref div up dn vdd vss pfd
+xpfd ref div ibd up dn vdd vss pfd
 
 xslots up dn ref swap trim_a trim_b ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 ibs
 + a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 tap8 tap3 tap0 refq wide vdd vss slots

@@ -37,10 +37,11 @@ vm2 m2_src 0 {m2*vdd}
 vm3 m3_src 0 {m3*vdd}
 vm4 m4_src 0 {m4*vdd}
 
-* bias block, with the pump's and slot lines' inputs on its other outputs
-xbias ibp ibs ibc vdd 0 bias
+* bias block, with the pump's, slot lines' and PFD's inputs on its other outputs
+xbias ibp ibs ibc ibd vdd 0 bias
 xibp_load ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15
 xibs_load ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
+xibd_load ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15
 
 * blocks under test
 xdiv2 clk q vdd_div 0 div2

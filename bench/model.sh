@@ -35,6 +35,22 @@ model_parameters() {
   done
 }
 
+# The PFD's lock pulse and the firing that reaches the pump, the lock pulse less the pump's
+# narrowing, both from this run's parts
+firing_width() {
+  awk '
+    function number(text) { return text ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ }
+    $1 == "t_rst" { pulse = $2; pulses++ }
+    $1 == "t_x" { narrowing = $2; narrowings++ }
+    END {
+      if (pulses != 1 || narrowings != 1 || !number(pulse) || !number(narrowing) || pulse <= 0 || narrowing <= 0) {
+        print "bench/run: the parameters hold no single positive t_rst and t_x" > "/dev/stderr"
+        exit 1
+      }
+      printf "pfd_pulse_width_ns = %.4g\nfiring_width_ns = %.4g\n", pulse * 1e9, (pulse - narrowing) * 1e9
+    }' "$params"
+}
+
 # Runs one mode of the model and passes on its figures
 model_run() {
   local name=$1; shift
@@ -48,6 +64,7 @@ model_run() {
 
 bench_model() {
   model_parameters
+  firing_width
   model_run gain gain --params "$params"
   model_run cold cold --params "$params" --ratio 32
 }

@@ -7,7 +7,7 @@ vdd_src vdd 0 {vdd}
 vhold_src vhold 0 {vhold_level}
 
 * bias with the loads it has in the loop
-xbias ibp ibs ibc vdd 0 bias
+xbias ibp ibs ibc ibd vdd 0 bias
 xibs_diode ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
 xtrim_a ibs 0 0 0 0 0 vdd vbp_a vbn_a vdd 0 slots_trim
 xtrim_b ibs 0 0 0 0 0 vdd vbp_b vbn_b vdd 0 slots_trim
@@ -22,7 +22,7 @@ cout_n outn 0 200f
 * line B while fire_b or fire4 is high.
 xref ref_in ref vdd 0 pump_inv
 xdiv ref_in div vdd 0 pump_inv
-xpfd ref div up dn vdd 0 pfd
+xpfd ref div ibd up dn vdd 0 pfd
 cw_up up 0 5f
 cw_dn dn 0 5f
 xgate up fire up_g vdd 0 pump_and

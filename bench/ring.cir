@@ -5,10 +5,11 @@ vdd vdd 0 {vdd}
 vvco vddvco 0 {vdd}
 vhalf half 0 {vdd/2}
 
-* bias with its pump and slot loads
-xbias ibp ibs ibc vdd 0 bias
+* bias with its pump, slot and PFD loads
+xbias ibp ibs ibc ibd vdd 0 bias
 xmloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmloads ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmloadd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control staircase
 * The bench writes vstair and the run times into stair.spice. The 1 kOhm stands in for the

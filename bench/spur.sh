@@ -4,6 +4,7 @@
 # pump part runs every code 8 to 32, so its static mismatch is this sample's pump_match figure.
 bench_spur() {
   model_parameters
+  firing_width
   forward pump mismatch_pct mismatch_code mismatch_vctl
   model_run spur spur --params "$params"
 }

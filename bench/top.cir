@@ -1,9 +1,10 @@
 * Divider chain at the fastest the oscillator reaches: band 15 with vctl at the supply, M = 16
 
 vvdd vdd 0 {vdd}
-xbias ibp ibs ibc vdd 0 bias
+xbias ibp ibs ibc ibd vdd 0 bias
 xmloadp ibp ibp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmloads ibs ibs 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmloadd ibd ibd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control at the rail through the pump buffer's output resistance
 rpump vdd vctl 1k

@@ -152,6 +152,20 @@ and 3.69 ps (tt, ss, ff) against 3.66, 3.30 and 4.64 ps before, and trim_step wi
 awk program closed the shell quote, so the bench stopped on a syntax error. Comments inside awk
 programs must not use apostrophes.
 
+**The PFD's reset delay did not track the narrowing.** The PFD widened its lock pulse with an RC of
+`res_high_po` and MIM, while the pump narrows every pulse by T_x, the time that a copy of its bias
+current takes to charge a node. The two moved apart over the corners, so the firing that reached
+the pump (the lock pulse less T_x) was 2.01, 3.24 and 1.17 ns at tt, ss and ff (model bench,
+clean-clone CI of 2a8290b). Shortening the RC to the planned 3.3 to 3.7 ns would have left about
+0.2 ns at ss, less than the down switch's handover. The reset delay is now the pump's narrowing cell
+on a copy of the pump's ramp bias, fed by a bias output of its own (`ibd`), with 11 mirror units in
+place of 18 so that the lock pulse is about 1.55 T_x. Every device of the cell has four units,
+because at single size the PFD's own ramp mismatch spread the lock pulse more than the pump's
+mismatch spreads T_x. The firing is now 1.45, 1.80 and 1.29 ns (model bench, schematic), and the
+spur bench prints it as `firing_width_ns` beside the lock pulse (`pfd_pulse_width_ns`). Note that
+the new devices move every mismatch draw after the bias block, so a sample number in the notes
+above (ff sample 4 or 5, for example) no longer names the same draw.
+
 ## Charge pump
 
 **Unit arrays matched like one unit.** The kit draws one threshold sample for each instance and
