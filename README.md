@@ -129,8 +129,7 @@ make test     # unit tests, then signoff run on every configuration in signoff/ 
 `make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone
 (about a minute after the build). `make ring` and `make slotline` run those benches at tt, and
 `make plots` redraws the plots from the last runs. `make settle-check CORNER=...` holds the settling
-run against the same run at a quarter of its step, and `make pump-sample4` runs the pump's long
-static deck at ff_n40C_1v89, mismatch samples 1 to 4. `.ci/run` calls `make setup`, builds
+run against the same run at a quarter of its step. `.ci/run` calls `make setup`, builds
 everything and calls `make test`. `doc/ci_time.md` gives each bench's minutes in a whole run.
 
 ## Layout
