@@ -105,11 +105,8 @@ pump_schedule() {
       t += 20
 
       # The operating point can leave the PFD with up or dn already high (mismatch samples), and the
-      # first lock-like firing would then start early. One pulse with the taps gated off clears it.
-      if (mode == "fire") {
-        pulse(t)
-        t += 20
-      }
+      # first lock-like firing would then start early. One pulse with the taps gated off clears it,
+      # late enough that the reset ramp of the PFD has its bias.
 
       count = split(codes, list)
       for (k = 1; k <= count; k++) {
@@ -124,6 +121,7 @@ pump_schedule() {
           sweep("dn_rise", "dn_fall", k)
           mark("check_to", k - 1, t)
         } else {
+          if (k == 1) bare_pulse(t + fire_settle - 200)
           t += fire_settle
           mark("fire_at", k - 1, t)
           logic("fire", t - 5, 1); logic("fire_b", t - 5, 1)
