@@ -273,16 +273,20 @@ reading of the work planned from them gave R28 to R31.
        of up current the dummy leaves vctl (1.63 V against 1.1 V at ss, code 32).
      - block out of range
      - A buffer that sinks and sources the full DAC current at every code.
-     - Not built yet (``dummy_error_mv`` in ``signoff/pending``). The pump part's firing run at ff
-       sample 4 shows the buffer swinging 157 to 212 mV around vctl while it takes the up current.
+     - The buffer has a sink that follows the code's upper bits, a larger output device, matched
+       mirror loads and a 10 pF dummy capacitor. The pump part fires up alone and down alone after
+       the lock-like firings and prints ``dummy_error_mv``, held at most 20 mV by the project row
+       ``dummy_error`` (spur bench, five samples at every corner).
    * - R22
      - The up pair hands over make-before-break, the down pair breaks first and releases late, so a
        lock-like firing nets +3.2, +1.1 and -4.8 fC at code 32 (ff, tt, ss).
      - row fails (``phase_error`` at ss)
      - Both pairs hand over alike; the offset is judged as time.
-     - The pump part fires up and down together from the real PFD and prints ``offset_ps``, signed
-       and worst over the fired codes (+26, -150 and +62 ps at tt, ss and ff in hand runs of the
-       pump part). The handover itself and the ``pump_offset`` row are not built yet (listed).
+     - All four steering switches have the same driver (pulled on at once, held at the cascode
+       level through a short delay, then let go) and both pairs are lvt. ``offset_ps`` on nominal
+       devices is +16.1, -20.5 and -7.8 ps at tt, ss and ff (hand runs of the pump part), and the
+       loop bench's ``phase_error`` holds at every corner. With mismatch the row ``pump_offset``
+       still misses, from the width difference of the two lines before the steering (listed).
    * - R23
      - The model's firing charges came from firings of up and down apart, so the model and the
        settling run disagreed by 30 to 37% of the step.
@@ -297,8 +301,9 @@ reading of the work planned from them gave R28 to R31.
      - rows judged wrong
      - The settling run must agree with a run at a quarter of its largest step and ``xtrtol = 1``.
      - ``make settle-check CORNER=...``. Between a 100 ps and a 25 ps step it gave 14.6 ps per
-       period at ss and 11.0 ps at ff, so CI runs the 25 ps step, whose own check against 6.25 ps
-       has not been run (listed as ``settle_timestep``; ``doc/failures.md``, loop bench).
+       period at ss and 11.0 ps at ff, so CI runs the 25 ps step. Against 6.25 ps that step came
+       within 0.92 and 6.08 ps per period and 0.35 and 2.89 ps in the hold mean at ss and ff, on the
+       pump before its hand-over repair (``doc/failures.md``, loop bench).
    * - R25
      - CI took 84 to 109 minutes, with the loop queued behind the ring and spur runs and the block
        parts repeated 21 times.
@@ -312,9 +317,11 @@ reading of the work planned from them gave R28 to R31.
        edge at the sampler in trim mode (sample 5).
      - block fails with mismatch
      - Find and fix both causes in the circuits.
-     - ``make pump-sample4`` reproduces the lost bit in the long static deck. With the new pump
-       part sample 4 gives figures, and sample 5 still stops in its lines part (spur bench at ff).
-       The circuit fixes are not built yet (listed).
+     - Sample 4's lost bit was a jump of the solver (at a 5 ns step, or reltol 0.99e-3, the old
+       register holds code 15); the registers now take a clock pair that crosses together, a
+       driver on each code bit and longer keepers. Sample 5's missing edge was the measure, which
+       searched from inside the time step that holds the pin's crossing; the lines deck now
+       searches from two steps earlier. All fifteen spur samples give figures (spur bench).
    * - R27
      - The README's set-up claim, stale figures in several files, and a generated test file that
        called itself hand-written.
@@ -343,9 +350,13 @@ reading of the work planned from them gave R28 to R31.
        reaches vctl runs 1.18 to 3.24 ns over the corners and would fall short of the handover.
      - row at risk
      - The PFD's extra delay tracks the pump's narrowing.
-     - Not built yet (``firing_width`` in ``signoff/pending``).
+     - The PFD's reset delay is the pump's narrowing cell on a bias output of its own, so the
+       firing is 1.43, 1.79 and 1.28 ns at tt, ss and ff (model bench); project row
+       ``firing_width``, at least 0.8 ns, on the spur bench's five samples at every corner.
    * - R31
      - The deck that showed R26's lost bit would be retired with the cheaper pump part.
      - fault hidden
      - Keep it as a make target until a circuit change cures it.
-     - ``make pump-sample4``. The new short register check does not fail at that sample (listed).
+     - The long deck, by hand (``signoff sim signoff/pll.toml pump``), holds code 15 at ff samples
+       1 to 4 with the repaired registers, so ``make pump-sample4`` is retired. The short register
+       check cannot show the old case, because no circuit behaviour lay under it.

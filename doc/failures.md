@@ -516,8 +516,16 @@ scatter with no offset, 0.42 ps in the hold mean), against 10 and 5 ps. A 50 ps 
 firing landed at 175, 196 and 186 ps for 100, 50 and 25 ps, which looks more like sensitivity to
 where events fall than like truncation. At ss the 25 ps run agrees with a 12.5 ps run within
 0.98 ps over the first 1.2 us. The bench now runs the 25 ps step at `xtrtol = 1`, about 1.5 times
-the cost of the 100 ps step. Its check against 6.25 ps takes several CPU hours a corner and has not
-been run (`signoff/pending`, `settle_timestep`).
+the cost of the 100 ps step. Its check against 6.25 ps then passed at both corners (`make
+settle-check` on commit e334a0a, before the pump's hand-over repair, ff at 2.5 us): the period errors
+differed by at most 0.92 ps at ss and 6.08 ps at ff, the hold means by 0.35 and 2.89 ps. The 6.25 ps
+runs took 129 and 123 CPU minutes. The check was not repeated on the repaired pump.
+
+**Tail fit of a short run.** Cut from 3.0 to 2.5 us at ff, the settling run of the old pump fitted
+its tail with a 0.85 us time constant instead of 0.55 us and left 11.9 ps at the hold (the same run
+at a 6.25 ps step fitted 5.3 ps), because the short window cannot tell the tail from its end level.
+With the repaired pump the switch moves the error far less, and the 2.5 us run at ff leaves 4.2 ps
+(loop bench by hand on the merged pump, schematic).
 
 **Tail fitted across the switch.** Fitted from five periods after PPM and PR turn on, the tail fit
 took the switch's own transient, which peaks about four periods later, for the slow tail (24.9 ps
