@@ -284,9 +284,10 @@ reading of the work planned from them gave R28 to R31.
      - Both pairs hand over alike; the offset is judged as time.
      - All four steering switches have the same driver (pulled on at once, held at the cascode
        level through a short delay, then let go) and both pairs are lvt. ``offset_ps`` on nominal
-       devices is +16.1, -20.5 and -7.8 ps at tt, ss and ff (hand runs of the pump part), and the
-       loop bench's ``phase_error`` holds at every corner. With mismatch the row ``pump_offset``
-       still misses, from the width difference of the two lines before the steering (listed).
+       devices is +37.0, +69.0 and -12.2 ps at tt, ss and ff (model bench of the clean-clone CI of
+       b11f793), and the loop bench's ``phase_error`` is 4.4, 35.5 and 12.4 ps in that run. The
+       row ``pump_offset`` still misses, at ss on nominal devices and with mismatch from the width
+       difference of the two lines before the steering (listed).
    * - R23
      - The model's firing charges came from firings of up and down apart, so the model and the
        settling run disagreed by 30 to 37% of the step.
@@ -310,8 +311,9 @@ reading of the work planned from them gave R28 to R31.
      - project cannot land
      - Loop rows first in the locked file, cheaper block parts, benches that measure only what
        their rows read, faults back on short rows.
-     - ``doc/ci_time.md``: the clean-clone CI of 2a8290b took 68 minutes, with the ff loop's fit
-       and settling run as its critical path (listed as ``ci_time``).
+     - ``doc/ci_time.md``: the clean-clone CI of b11f793 took 39 minutes, 34.5 of them the spec
+       check, whose end is the loop's three corners, and 3.4 the faults. The block parts still cost
+       more than the 4 CPU minutes aimed at (listed as ``ci_time``).
    * - R26
      - Two ff, -40 C spur samples gave no figure: a lost bit-4 pump register (sample 4) and no tap8
        edge at the sampler in trim mode (sample 5).

@@ -27,22 +27,17 @@ faults met during bring-up.
 
 ## Results
 
-In the clean-clone run below 24 of the 36 rows were met, and the other 12 are listed in
-`signoff/pending`: phase_error at ss, static_phase_error, spur, spur_reduction and pump_match (two
-mismatch samples without a figure), lock_time at ss, jitter and the five flow rows. The drawn pump,
-the OpenROAD flow and the jitter estimate are not built yet.
+In the clean-clone run below 30 of the 39 rows were met, and the other 9 are listed in
+`signoff/pending`: spur_reduction (one of fifteen mismatch samples), pump_offset and
+static_phase_error (with mismatch), jitter and the five flow rows. The drawn pump, the OpenROAD flow
+and the jitter estimate are not built yet.
 
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
-figure comes from the clean-clone `.ci/run` of commit 2a8290b (2026-12-21, `doc/ci_time.md`). Since
-then the sampler part of the model's parameters sweeps 80 ps either side of the edge again (ss
-sample 1 failed on 40 ps), and the slot-line bench's decks carry a shunt for the operating point, so
-the trim_step and swap_width_diff figures come from the slotline bench at the three corners on this
-tree (`signoff sim`, 2026-12-21). A clean-clone `.ci/run` of cc5dfaa, this tree's circuits, model and
-logic, ended SIGNOFF OPEN in 73 minutes with the same figures and all three faults caught. Since then
-the two pump schedules share one writer of their sources, and the stimulus files that they write are
-byte-identical to those of that run. "Listed" rows are in `signoff/pending` with their reasons.
+figure comes from the clean-clone `.ci/run` of commit b11f793 (2026-12-21, 39 minutes, SIGNOFF
+OPEN, all three faults caught, `doc/ci_time.md`). "Listed" rows are in `signoff/pending` with their
+reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
@@ -50,25 +45,28 @@ byte-identical to those of that run. "Listed" rows are in `signoff/pending` with
 | range_high | at least 800 MHz | 864.2 MHz | ss -40 C | ring (schematic) | met |
 | band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
-| kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.948 | ss -40 C, tt -40 C | ring (schematic) | met |
-| spur | at most -35 dBc | -72.0 dBc in 13 samples, none in 2 | ff sample 2 | spur (model) | listed |
-| spur_reduction | at least 10 dB | 20.5 dB in 13 samples, none in 2 | ff sample 4 | spur (model) | listed |
-| static_phase_error | at most 100 ps | 235.8 ps in 13 samples | ss sample 5 | spur (model) | listed |
-| pump_match | at most 2 % | 1.87 % in 13 samples, none in 2 | ff sample 3 | spur, pump part (schematic) | listed |
-| phase_margin | at least 45 deg | 52.1 deg | ff | model (model) | met |
-| bandwidth_low | at least 0.4 MHz | 0.736 MHz | ss | model (model) | met |
+| kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.952 | ss -40 C, tt -40 C | ring (schematic) | met |
+| spur | at most -35 dBc | -69.4 dBc | ff sample 5 | spur (model) | met |
+| spur_reduction | at least 10 dB | 4.17 dB (11.5 dB or more in the other 14 samples) | ff sample 2 | spur (model) | listed |
+| static_phase_error | at most 100 ps | 407.1 ps | ss sample 5 | spur (model) | listed |
+| pump_match | at most 2 % | 1.15 % | ss sample 2 | spur, pump part (schematic) | met |
+| pump_offset | -50 to 50 ps | +408.5 ps (+37.0, +69.0, -12.2 ps on nominal devices) | ss sample 5 | spur, pump part (schematic) | listed |
+| dummy_error | at most 20 mV | 13.4 mV | ff sample 5 | spur, pump part (schematic) | met |
+| firing_width | at least 0.8 ns | 1.05 ns | ff sample 5 | spur, lines and pump parts (schematic) | met |
+| phase_margin | at least 45 deg | 52.2 deg | ff | model (model) | met |
+| bandwidth_low | at least 0.4 MHz | 0.735 MHz | ss | model (model) | met |
 | bandwidth_high | at most 2 MHz | 1.548 MHz | ff | model (model) | met |
-| lock_time | at most 30 us | 12.36 us at tt, 11.28 at ff, none at ss | ss | model (model) | listed |
+| lock_time | at most 30 us | 15.28 us | ss | model (model) | met |
 | hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
 | jitter | at most 15 ps | not built | | model | listed |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
 | lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
-| phase_error | at most 100 ps | 125.8 ps (16.4 at tt, 38.1 at ff) | ss | loop, settling run (schematic) | listed |
-| settle_tail | at most 10 ps | 6.35 ps (3.52 at tt, 2.44 at ff) | ss | loop, settling run (schematic) | met |
-| power | at most 28 mW | 4.98 mW | tt | loop, count run (schematic) | met |
-| model_agreement | at most 20 % | 19.9 % (9.04 at tt, 7.43 at ff) | ss | loop, model against settling run | met |
-| trim_step | at most 2.5 % | 1.96 % | tt | slotline, this tree (schematic) | met |
-| swap_width_diff | at most 10 ps | 3.89 ps | tt | slotline, this tree (schematic) | met |
+| phase_error | at most 100 ps | 35.5 ps (4.4 at tt, 12.4 at ff) | ss | loop, settling run (schematic) | met |
+| settle_tail | at most 10 ps | 5.78 ps (4.34 at tt, 4.00 at ff) | ss | loop, settling run (schematic) | met |
+| power | at most 28 mW | 5.09 mW | tt | loop, count run (schematic) | met |
+| model_agreement | at most 20 % | 9.16 % (4.62 at tt, 8.13 at ss) | ff | loop, model against settling run | met |
+| trim_step | at most 2.5 % | 1.97 % | tt | slotline (schematic) | met |
+| swap_width_diff | at most 10 ps | 4.99 ps | tt | slotline (schematic) | met |
 | sampler_offset | -20 to 20 ps | -5.1 ps | ss | sampler (schematic) | met |
 | sampler_window | at most 20 ps | 2.0 ps | ss | sampler (schematic) | met |
 | cml_swing | at least 400 mV | 840 mV | ss 125 C | divider (schematic) | met |
@@ -77,13 +75,13 @@ byte-identical to those of that run. "Listed" rows are in `signoff/pending` with
 | reset_test | 0 unknown outputs | 0 | | reset (RTL in Icarus) | met |
 | flow rows | | not built | | flow | listed |
 
-The static phase errors of the loop are the means of the settling runs' last 20 periods. The pump
-still gives unequal charge with up and down fired together as in lock, +1.03 fC at tt, -4.99 fC at
-ss and +3.27 fC at ff at code 32 (the pump part of the same run), because its up and down steering
-pairs hand over differently, which is the main open fault of the design. The model now takes that
-net charge, so its static phase error with mismatch follows it. At ff sample 5 the lines part finds
-no edge at the sampler's tap8 pin, and in this run ss sample 1 stopped on the sampler part's span, so
-those two spur samples give no figure (ss sample 1 gives -77.2 dBc by hand since).
+The static phase errors of the loop are the means of the settling runs' last 20 periods. On nominal
+devices the pump's lock-like firing nets +0.87, +1.72 and -0.33 fC at code 32 (tt, ss, ff, the
+model bench's pump part in the same run), since both steering pairs now hand over alike and the
+dummy's buffer sinks. With mismatch the two slot lines and their narrowing cells make the up and
+down firings differ in width by up to some 300 ps. The loop alternates the lines with the swap,
+which moves that difference to half the reference rate, but the pump part fires with the swap held,
+so pump_offset and the model's static phase error with mismatch carry it in full.
 
 Transistor figures come from the schematic (transistors with junction areas and estimated wire
 loads); nothing is extracted yet. Model figures come from the C++ model, whose parameters the same
@@ -94,7 +92,8 @@ several CPU seconds a simulated nanosecond. The settling run keeps the bias, PFD
 filter, sampler and logic on transistors and replaces the oscillator and dividers with a phase model
 fitted to the transistor oscillator at the same corner (`measure tune`). It starts 0.5 ns off at the
 fitted lock voltage with the lock detector's count set to 8, so PPM and PR turn on near period 12,
-and runs 2.6 us (3.0 us at ff) at a 25 ps largest step. It fits the slow tail from ten periods after
+and runs 2.6 us (2.5 us at ff) at a 25 ps largest step, which agrees with a 6.25 ps step
+(`make settle-check`). It fits the slow tail from ten periods after
 that switch and takes the static phase error from the last 20 periods. The count run has every block
 on transistors for 12.5 periods started 0.5 ns off. It counts 32 clock cycles in every divider
 period and judges the pump's net charge into the filter in each of the last ten against I_cp times
@@ -122,8 +121,8 @@ and stops with a clear message if one of the other tools is missing. Both comman
 it, so on a fresh machine they are all that is needed:
 
 ```
-make lock     # the closed loop on transistors at tt, with doc/lock_transient.png (about 55 minutes)
-make test     # unit tests, then signoff run on every configuration in signoff/ (about 85 minutes on 8 cores)
+make lock     # the closed loop on transistors at tt, with doc/lock_transient.png (about 35 minutes)
+make test     # unit tests, then signoff run on every configuration in signoff/ (about 40 minutes on 8 cores)
 ```
 
 `make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone

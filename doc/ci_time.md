@@ -1,17 +1,57 @@
 # CI time
 
-The whole `.ci/run` of commit 2a8290b took 68 minutes on the 8-core machine in the clean-clone run
-below, against the 60 minutes that CI aims at. The spec check took 58 minutes and the three planted
-faults 8.6 minutes more. The loop's ff corner is the critical path: its oscillator fit
-and settling run end the spec check, and every other bench had finished by minute 36.
+The whole `.ci/run` of commit b11f793 took 39 minutes on the 8-core machine in the clean-clone run
+below, within the 60 minutes that CI must keep to and above the 30 that the specification aims at.
+The spec check took 34.5 minutes and the three planted faults 3.4 minutes more. The loop's three
+corners are the critical path: they start first and end the spec check, and every other bench had
+finished by minute 25.
 
-The locked limits open with the loop rows, so `signoff` starts the loop's three corners first. A
-loop run starts its block parts beside its settling run, so it takes two cores, and with five spur
-runs beside the three loop corners the machine carried 10 to 12 single-threaded simulations for the
-first half hour. Every figure below is wall time under that load, measured from the start of
-`.ci/run`.
+A loop run starts its block parts beside its settling run, so it takes two cores. The model bench
+runs its block parts side by side (up to eight jobs, the lines part's three codes among them),
+because it has three runs and the quarter-Cz fault reruns it alone. The spur bench keeps one core a
+run. Every figure below is wall time under the load of the whole run, measured from the start of
+`.ci/run`, and CPU minutes are ngspice's own count as the bench prints them.
+
+## Clean-clone CI of commit b11f793
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-21 21:46 with nothing else on the
+machine. Installs, build and unit tests took under a minute. It ended SIGNOFF OPEN with only listed
+rows failing, and all three faults caught.
+
+| bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
+|---|---|---|---|---|---|
+| loop | 3 | 2 | 33.1 to 34.5 | 0.8 | 35.2 |
+| spur | 15 | 1 | 5.2 to 8.1 | 0.8 | 21.8 |
+| model | 3 | up to 8 | 3.1 to 3.3 | 19.6 | 23.5 |
+| ring | 6 | 1 | 0.9 to 1.3 | 21.4 | 24.0 |
+| logic, reset | 2 | 1 | under 0.1 | 23.5 | 23.5 |
+| slotline | 3 | 1 | 0.8 to 0.9 | 23.5 | 24.6 |
+| sampler | 3 | 1 | 0.3 to 0.4 | 23.8 | 24.5 |
+| divider | 6 | 1 | 0.1 | 24.3 | 24.6 |
+| faults (swap_stuck, cz_quarter, pr_after_trim_fail) | 7 | 1, model up to 8 | 3.4 for all | 35.3 | 38.7 |
+
+The loop corners started at minute 0.8 and ended at minutes 34.8 (tt), 33.9 (ss) and 35.2 (ff).
+
+| loop part, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 2.10 | 2.03 | 2.08 |
+| settling run, 25 ps step (2.6, 2.6 and 2.5 us) | 31.8 | 31.0 | 32.2 |
+| divider-phase run | 2.04 | 1.82 | 2.40 |
+| count run, 12.5 periods | 13.8 | 12.4 | 16.9 |
+| block parts, one after another (wall) | 6.97 | 6.60 | 8.93 |
+
+The settling runs cost about 12 CPU minutes a microsecond, against 18 to 19 in the runs below,
+with the same number of time points and iterations (114565 and 385914 at ff, against 112656 and
+379115 for the old pump's 2.5 us run at ff on a machine with 8 to 10 other simulations). ngspice's
+CPU count rises with the load of the machine, and after its first 25 minutes this run held no more
+than eight simulations. The faults took 3.4 minutes instead of 8.6 to
+10.4, because the model bench that the quarter-Cz fault reruns now runs its parts side by side.
+The block parts still cost about 5 to 8 minutes a spur run on one core, against the 4 CPU minutes
+aimed at (listed as `ci_time` in `signoff/pending`).
 
 ## Clean-clone CI of commit 2a8290b
+
+This and the next run came before the pump's hand-over repair, with the ff settling run at 3.0 us.
 
 `.ci/run` in a fresh clone with an empty HOME, started 2026-12-21 15:25. Installs, build and unit
 tests took about a minute. Nothing else ran on the machine for the first 42 minutes, and then a
@@ -75,6 +115,8 @@ the run above, so a whole run varies by a few minutes with how the first half ho
 - The slot-line bench runs only codes 0 and 1 and the pulse run (1.1 to 2.2 minutes, from 9.5 to
   15.4).
 - The settling run brings PPM and PR on at period 12 through a lock count of 8, holds 20 periods and
-  runs 2.6 us (3.0 us at ff) instead of 4 us. Its 25 ps step at `xtrtol = 1`, the only setting near
-  convergence at both ss and ff (`doc/failures.md`, loop bench), costs about 1.5 times the 100 ps
-  step, which keeps the ff corner near 58 minutes.
+  runs 2.6 us (2.5 us at ff, 3.0 us before the pump's repair) instead of 4 us. Its 25 ps step at
+  `xtrtol = 1` agrees with a 6.25 ps step (`make settle-check`, `doc/failures.md`, loop bench) and
+  costs about 1.5 times the 100 ps step.
+- The model bench runs its block parts side by side, the PFD part after the lines part, which
+  brought the faults from 8.6 to 10.4 minutes down to 3.4.

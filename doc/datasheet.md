@@ -89,7 +89,7 @@ trim_fail the modulation stays off until restart.
 | filter | R = 10 kOhm res_high_po, Cz = 80 pF and Cp = 1 pF cap_mim_m3_1 |
 | oscillator | three-stage ring, 4-bit bank, currents referred to vctl, lock point 1.0 to 1.2 V |
 | slot pitch | 5.00 ns a cell target, 8 cells a line, 6-bit trim |
-| reset widening | T_x of 2.70 ns at tt (3.18 at ss, 2.26 at ff), removed again in the pump |
+| PFD lock pulse | 4.15 ns at tt (4.98 at ss, 3.55 at ff), the pump's narrowing T_x of 2.72 ns (3.20, 2.28) plus a firing of 1.43 ns (1.79, 1.28) |
 
 ## Performance
 
@@ -103,21 +103,21 @@ fed by the same run's block benches. Nothing is extracted yet.
 | frequency reached by some band | 338.5 MHz or lower to 864 MHz or higher | every corner, -40 C and 125 C | ring bench, schematic |
 | K_vco/f at the lock point of the band that band search picks | 0.63 to 0.95 per volt | every ratio, corner and temperature end | ring bench, schematic |
 | oscillator supply pushing at 800 MHz | 112 to 297 MHz/V | every corner and temperature end | ring bench, schematic |
-| phase margin, least over N | 52.1 deg | ff | model |
-| unity-gain bandwidth | 0.74 to 1.55 MHz | ss to ff | model |
-| cold start to 100 ps at 800 MHz | 12.36 us at tt, 11.28 us at ff; not reached at ss | | model |
-| reference spur at 800 MHz, PPM and PR on | -72.0 dBc or lower | 13 of 15 samples | model |
-| spur reduction by PPM and PR | 20.5 dB or more | 13 of 15 samples | model |
-| static phase error, transistor loop at N = 32 | 16.4, 125.8 and 38.1 ps (hold means) | tt, ss, ff | loop bench, schematic |
+| phase margin, least over N | 52.2 deg | ff | model |
+| unity-gain bandwidth | 0.73 to 1.55 MHz | ss to ff | model |
+| cold start to 100 ps at 800 MHz | 15.28 us or less | ss | model |
+| reference spur at 800 MHz, PPM and PR on | -69.4 dBc or lower | 15 samples | model |
+| spur reduction by PPM and PR | 11.5 dB or more in 14 of 15 samples, 4.2 dB in ff sample 2 | 15 samples | model |
+| static phase error, transistor loop at N = 32 | 4.4, 35.5 and 12.4 ps (hold means) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The one that a user would notice
-first is the static phase error. Fired together as in lock, the pump's up and down charges still
-differ, by +1.0 fC at tt, -5.0 fC at ss and +3.3 fC at ff at code 32, because its two steering pairs
-hand over differently, so the transistor loop holds 126 ps at ss and the model, with each
-mismatch sample, settles up to 236 ps from zero phase error at its worst ratio. At ff mismatch sample
-5 the slot-line part found no edge at the sampler's tap8 pin at code 63, so that spur sample gives
-no figure.
+first is the static phase error with mismatch. On nominal devices the pump's lock-like firing nets
+within 1.8 fC at code 32 at every corner, and the transistor loop holds 4.4 to 35.5 ps. With each
+mismatch sample the two slot lines and their narrowing cells make the up and down firings differ in
+width by up to some 300 ps. The loop's swap alternates the lines and moves that difference to half
+the reference rate, but the pump part measures it with the swap held, so the pump's offset reaches
+408 ps and the model settles up to 407 ps from zero phase error at its worst ratio.
 
 ## Power
 

@@ -343,14 +343,17 @@ and -192 to +171 ps at ff over seeds 1 to 5 (pump part by hand, schematic, sampl
 signoff writes them). The steering is not the cause. At tt seed 3, code 32, `up_on` is 2.156 ns
 wide and `dn_on` 1.958 ns before either reaches a driver, so the width that the up and down lines
 and their narrowing cells deliver differs by about 200 ps. The dummy stays within 16 mV of vctl in
-all these runs.
+all these runs. With the PFD's shorter lock pulse the offset on nominal devices moved to +37.0,
++69.0 and -12.2 ps, and with mismatch it runs from -102 to +408.5 ps (model and spur benches of the
+clean-clone CI of b11f793).
 
 **Open: a code register that cannot be written.** At ff_n40C_1v89 seed 1 with the default
 `trtol`, code bit 3 rose 42 ns into the static deck with no `refq` edge near and stayed high
 through every later write, so every code with bit 3 low (16 to 23 and 32) fails the register
 check and runs at the current of the code with bit 3 set. The same run at `trtol = 20` passes,
 and so does the earlier pump. This looks like the same weak register as the lost bit 4 at ff
-sample 4.
+sample 4. The longer nfet keepers of the registers (above, a write of 1 lost to the keeper) cured it: every spur sample
+passes the pump part's register check in the clean-clone CI of b11f793.
 
 ## Dividers
 
@@ -524,8 +527,8 @@ runs took 129 and 123 CPU minutes. The check was not repeated on the repaired pu
 **Tail fit of a short run.** Cut from 3.0 to 2.5 us at ff, the settling run of the old pump fitted
 its tail with a 0.85 us time constant instead of 0.55 us and left 11.9 ps at the hold (the same run
 at a 6.25 ps step fitted 5.3 ps), because the short window cannot tell the tail from its end level.
-With the repaired pump the switch moves the error far less, and the 2.5 us run at ff leaves 4.2 ps
-(loop bench by hand on the merged pump, schematic).
+With the repaired pump the switch moves the error far less, and the 2.5 us run at ff leaves 4.0 ps
+(loop bench of the clean-clone CI of b11f793, schematic).
 
 **Tail fitted across the switch.** Fitted from five periods after PPM and PR turn on, the tail fit
 took the switch's own transient, which peaks about four periods later, for the slow tail (24.9 ps
