@@ -169,9 +169,10 @@ clean-clone CI of 2a8290b). Shortening the RC to the planned 3.3 to 3.7 ns would
 on a copy of the pump's ramp bias, fed by a bias output of its own (`ibd`), with 11 mirror units in
 place of 18 so that the lock pulse is about 1.55 T_x. Every device of the cell has four units,
 because at single size the PFD's own ramp mismatch spread the lock pulse more than the pump's
-mismatch spreads T_x. The firing is now 1.45, 1.80 and 1.29 ns (model bench, schematic) and 1.30
+mismatch spreads T_x. The firing was then 1.45, 1.80 and 1.29 ns (model bench, schematic) and 1.30
 to 1.75, 1.68 to 2.12 and 1.12 to 1.51 ns over five mismatch samples (spur bench, schematic, ff
-sample 4 without a figure). The spur bench prints it as `firing_width_ns` beside the lock pulse
+sample 4 without a figure), in hand runs of this change alone, before the pump's repair joined it.
+In the clean-clone CI of b11f793 it is 1.05 to 2.12 ns over all fifteen samples. The spur bench prints it as `firing_width_ns` beside the lock pulse
 (`pfd_pulse_width_ns`). Note that the new devices move every mismatch draw after the bias block,
 so a sample number in the notes above (ff sample 4 or 5, for example) no longer names the same
 draw.
