@@ -350,6 +350,14 @@ all these runs. With the PFD's shorter lock pulse the offset on nominal devices 
 +69.0 and -12.2 ps, and with mismatch it runs from -102 to +408.5 ps (model and spur benches of the
 clean-clone CI of b11f793).
 
+**PFD left set by the operating point.** In one mismatch sample (tt, sample 5 of the spur bench)
+the first lock-like firing at code 8 netted -26 fC, because down had started 5 ns before up. A hand
+run of that sample's firing deck, probing the PFD, showed why: the operating point had found the
+bias block not yet started (ibd near 0.11 V, inverters at mid-rail), ibd came up only over the first
+200 ns, and the clearing pulse at 40 ns found the PFD's reset ramp without a bias, so up and down
+stayed high until later. The clearing pulse now comes 200 ns before the first lock-like firing,
+and the same sample's pump part gives +3.6 fC at code 8 (hand run of the pump part).
+
 **Open: a code register that cannot be written.** At ff_n40C_1v89 seed 1 with the default
 `trtol`, code bit 3 rose 42 ns into the static deck with no `refq` edge near and stayed high
 through every later write, so every code with bit 3 low (16 to 23 and 32) fails the register
