@@ -36,7 +36,8 @@ The table gives the worst figure of each row over the corners that it runs at: t
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
 figure comes from the clean-clone `.ci/run` of commit b11f793 (2026-12-21, 39 minutes, SIGNOFF
-OPEN, all three faults caught, `doc/ci_time.md`). "Listed" rows are in `signoff/pending` with their
+OPEN, all three faults caught, `doc/ci_time.md`). The clean-clone run of 33b0f36, which changed only
+a comment in `analog/cp.spice` and documents, gave the same figures in 38 minutes. "Listed" rows are in `signoff/pending` with their
 reasons.
 
 | row | limit | worst figure | where | bench (source) | status |

@@ -1,8 +1,8 @@
 # CI time
 
-The whole `.ci/run` of commit b11f793 took 39 minutes on the 8-core machine in the clean-clone run
+The whole `.ci/run` of commit 33b0f36 took 38 minutes on the 8-core machine in the clean-clone run
 below, within the 60 minutes that CI must keep to and above the 30 that the specification aims at.
-The spec check took 34.5 minutes and the three planted faults 3.4 minutes more. The loop's three
+The spec check took 34.4 minutes and the three planted faults 3.3 minutes more. The loop's three
 corners are the critical path: they start first and end the spec check, and every other bench had
 finished by minute 25.
 
@@ -11,6 +11,35 @@ runs its block parts side by side (up to eight jobs, the lines part's three code
 because it has three runs and the quarter-Cz fault reruns it alone. The spur bench keeps one core a
 run. Every figure below is wall time under the load of the whole run, measured from the start of
 `.ci/run`, and CPU minutes are ngspice's own count as the bench prints them.
+
+## Clean-clone CI of commit 33b0f36
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-21 22:30 with nothing else on the
+machine, ended SIGNOFF OPEN after 38.4 minutes, with only listed rows failing and all three faults
+caught. Its circuits, benches, model and logic are those of b11f793 (below), and every figure in
+its `values.csv` equals that run's.
+
+| bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
+|---|---|---|---|---|---|
+| loop | 3 | 2 | 34.0 to 34.4 | 0.8 | 35.1 |
+| spur | 15 | 1 | 5.7 to 7.8 | 0.8 | 21.8 |
+| model | 3 | up to 8 | 2.9 to 3.3 | 20.4 | 24.0 |
+| ring | 6 | 1 | 0.8 to 1.9 | 20.7 | 24.6 |
+| logic, reset | 2 | 1 | under 0.1 | 23.6 | 23.7 |
+| slotline | 3 | 1 | 0.8 to 0.9 | 23.6 | 24.9 |
+| sampler | 3 | 1 | 0.3 to 0.4 | 24.3 | 24.9 |
+| divider | 6 | 1 | 0.1 | 24.6 | 24.9 |
+| faults (swap_stuck, cz_quarter, pr_after_trim_fail) | 7 | 1, model up to 8 | 3.3 for all | 35.2 | 38.4 |
+
+The loop corners started at minute 0.8 and ended at minutes 35.1 (tt), 34.8 (ss) and 35.1 (ff).
+
+| loop part, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 1.93 | 1.98 | 2.40 |
+| settling run, 25 ps step (2.6, 2.6 and 2.5 us) | 32.3 | 31.9 | 31.8 |
+| divider-phase run | 1.98 | 1.69 | 2.82 |
+| count run, 12.5 periods | 14.7 | 13.2 | 17.1 |
+| block parts, one after another (wall) | 7.07 | 6.73 | 8.60 |
 
 ## Clean-clone CI of commit b11f793
 
