@@ -123,13 +123,13 @@ PumpCurrent Blocks::pump_current(int code, double vctl) const
     return {a.up + u * (b.up - a.up), a.down + u * (b.down - a.down)};
 }
 
-double Blocks::charge_error(int code) const
+double Blocks::charge_error(int code, bool swap) const
 {
     const auto found = params_.pump_q.find(code);
     if (found == params_.pump_q.end())
         throw ParameterError("pump_q code " + std::to_string(code) + " is needed but missing");
     const PumpCurrent current = pump_current(code, pump_q_vctl);
-    return found->second - (current.up - current.down) * lock_steering_width();
+    return found->second[swap ? 1 : 0] - (current.up - current.down) * lock_steering_width();
 }
 
 Tap Blocks::tap(int line, int code, int index) const

@@ -67,8 +67,9 @@ public:
     // Static currents at a code, linear in vctl between measured points
     PumpCurrent pump_current(int code, double vctl) const;
 
-    // Measured net charge of a lock-like firing less (I_up - I_down) x the lock steering width
-    double charge_error(int code) const;
+    // Measured net charge of a lock-like firing in a swap state less (I_up - I_down) x the lock
+    // steering width
+    double charge_error(int code, bool swap) const;
 
     // Width of the steering pulse that a lock pulse gives
     double lock_steering_width() const { return params_.t_rst - params_.t_x; }

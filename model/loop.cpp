@@ -431,6 +431,7 @@ void Loop::handle(const Event& event)
             break;
         }
         firing.pump_up = (firing.line == 0) != group.swap;
+        firing.swap = group.swap;
         firing.code = group.code;
         note(event.kind, firing.line, firing.tap, firing.pump_up);
         schedule(time_ + params_.t_x, EventKind::steer_on, event.index);
@@ -460,8 +461,10 @@ void Loop::handle(const Event& event)
         active_.erase(std::find(active_.begin(), active_.end(), event.index));
         // The bench gives the net charge of an up and down firing together, so each firing of such
         // a pair carries half its error. A firing without its partner, as in acquisition, is then
-        // off by half the pump's offset, which is small beside its own charge.
-        const double charge = 0.5 * blocks_.charge_error(firing.code);
+        // off by half the pump's offset, which is small beside its own charge. The error is the one
+        // of the swap state that the firing's group held at its rise, because the line and narrowing
+        // difference changes sign with swap.
+        const double charge = 0.5 * blocks_.charge_error(firing.code, firing.swap);
         filter_state_ = filter_.inject(filter_state_, charge);
         note(event.kind, firing.line, firing.tap, firing.pump_up, charge);
         break;

@@ -123,6 +123,7 @@ private:
         double rise;
         double fall = NAN;
         bool pump_up = false;
+        bool swap = false;
         int code = 0;
         bool on = false;
         double current = 0;

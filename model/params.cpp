@@ -180,12 +180,13 @@ Params parse_params(std::istream& input, const std::string& source, const Needs&
             unique(line.fields[0] + " " + line.fields[1]);
             params.pump_i[code].push_back({vctl, up, down});
         } else if (name == "pump_q") {
-            line.count(2);
+            line.count(3);
             const int code = line.integer_at(0, 1, code_max);
             // A net charge beyond a whole firing's charge is no measurement
-            const double net = line.number_at(1, -1e-13, 1e-13);
+            const double straight = line.number_at(1, -1e-13, 1e-13);
+            const double swapped = line.number_at(2, -1e-13, 1e-13);
             unique(line.fields[0]);
-            params.pump_q[code] = net;
+            params.pump_q[code] = {straight, swapped};
         } else if (name == "t_x") {
             params.t_x = single(1e-12, 10e-9);
         } else if (name == "line") {

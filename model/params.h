@@ -47,8 +47,9 @@ struct Params {
     double filter_cp = 0;
 
     std::map<int, std::vector<PumpPoint>> pump_i;
-    // Net charge of a lock-like firing (up and down together from the PFD's lock pulse), by code
-    std::map<int, double> pump_q;
+    // Net charge of a lock-like firing (up and down together from the PFD's lock pulse), by code and
+    // then by swap state. The line and narrowing widths enter with opposite signs in the two states.
+    std::map<int, std::array<double, 2>> pump_q;
     double t_x = 0;
 
     // line[0] is A, line[1] is B, each a map from trim code to its nine taps

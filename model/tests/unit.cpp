@@ -169,13 +169,23 @@ void test_reader()
                   "pump_i code 9 is missing");
     check_refused("missing pump_q", edited([](auto& l) { return starts(l, "pump_q 20 ") ? "" : l; }),
                   "pump_q code 20 is missing");
-    check_refused("pump_q with up and down", edited([](auto& l) {
-        return starts(l, "pump_q 12 ") ? "pump_q 12 1.55e-14 1.57e-14" : l; }), "expected 2 values, got 3");
-    check_refused("garbled pump_q", edited([](auto& l) { return starts(l, "pump_q 12 ") ? "pump_q 12 -0.2fC" : l; }),
-                  "pump_q: '-0.2fC' is not a number");
-    check_refused("pump_q beyond a firing", edited([](auto& l) {
-        return starts(l, "pump_q 12 ") ? "pump_q 12 2e-13" : l; }), "pump_q: '2e-13' is outside");
-    check("a negative pump_q is read", good_params().pump_q.at(8) < 0, std::to_string(good_params().pump_q.at(8)));
+    check_refused("pump_q with one value", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 -1.7e-16" : l; }), "expected 3 values, got 2");
+    check_refused("pump_q with four values", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 1e-16 2e-16 3e-16" : l; }), "expected 3 values, got 4");
+    check_refused("garbled pump_q swap 0", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 -0.2fC 1e-16" : l; }), "pump_q: '-0.2fC' is not a number");
+    check_refused("garbled pump_q swap 1", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 1e-16 -0.2fC" : l; }), "pump_q: '-0.2fC' is not a number");
+    check_refused("pump_q swap 0 beyond a firing", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 2e-13 1e-16" : l; }), "pump_q: '2e-13' is outside");
+    check_refused("pump_q swap 1 beyond a firing", edited([](auto& l) {
+        return starts(l, "pump_q 12 ") ? "pump_q 12 1e-16 -2e-13" : l; }), "pump_q: '-2e-13' is outside");
+    check_refused("pump_q code given twice", edited([](auto& l) { return starts(l, "pump_q 12 ") ? l + "\n" + l : l; }),
+                  "pump_q: 12 given twice");
+    // Code 8 nets -0.1148 fC plus 0.3 fC with swap 0 and less 0.3 fC with swap 1
+    check_near("pump_q code 8 swap 0", params.pump_q.at(8)[0], 0.1852e-15, 1e-22);
+    check_near("pump_q code 8 swap 1", params.pump_q.at(8)[1], -0.4148e-15, 1e-22);
     check_refused("short row", edited([](auto& l) { return starts(l, "pump_i 9 1.1") ? "pump_i 9 1.1 1e-5" : l; }),
                   "expected 4 values, got 3");
     check_refused("unknown name", good_text() + "t_reset 1e-9\n", "unknown parameter");
@@ -221,8 +231,10 @@ void test_blocks()
     check_near("pump up at code 20, 1.0 V", blocks.pump_current(20, 1.0).up, 20 * 1.3e-6 * (1 - 0.03 * 0.1), 1e-12);
     check_near("pump down at code 20, 1.0 V", blocks.pump_current(20, 1.0).down, 20 * 1.3e-6 * (1 + 0.03 * 0.1),
                1e-12);
-    // The case's firing at code 16 nets 0.02 fC beyond its static currents over 1 ns of steering
-    check_near("charge error at code 16", blocks.charge_error(16), 0.02e-15, 1e-21);
+    // The case's firing at code 16 nets 0.02 fC beyond its static currents over 1 ns of steering,
+    // and 0.3 fC more with swap 0 and less with swap 1
+    check_near("charge error at code 16, swap 0", blocks.charge_error(16, false), 0.32e-15, 1e-21);
+    check_near("charge error at code 16, swap 1", blocks.charge_error(16, true), -0.28e-15, 1e-21);
     // The case's lines follow 0.25 ns + tap x cell x 71 / (40 + code), which the reader must carry
     // exactly between measured codes
     check_near("tap between codes", blocks.tap(0, 36, 8).delay, 0.25e-9 + 8 * 5e-9 * 71 / 76, 1e-14);
@@ -418,12 +430,16 @@ void test_spectrum()
 class FixedLogic : public Logic {
 public:
     LogicOut out;
+    bool alternate_swap = false;
     std::vector<LogicIn> at_edges;
 
     LogicOut eval(const LogicIn& in) override
     {
-        if (in.ref_clk && !last_.ref_clk)
+        if (in.ref_clk && !last_.ref_clk) {
             at_edges.push_back(in);
+            if (alternate_swap)
+                out.swap = !out.swap;
+        }
         last_ = in;
         return out;
     }
@@ -546,18 +562,20 @@ void test_events()
             (event.up ? up_current : down_current) = event.charge;
     const double up_width = 1e-9 + blocks.tap(0, 32, 1).width - p.t_x;
     const double down_width = blocks.tap(1, 32, 1).width - p.t_x;
-    const double expected = up_current * up_width + down_current * down_width + blocks.charge_error(16);
+    const double expected = up_current * up_width + down_current * down_width + blocks.charge_error(16, false);
     const double charge = p.filter_cp * (after.vctl - before.vctl) + p.filter_cz * (after.vz - before.vz);
     check_near("charge of one pair of firings", charge, expected, 1e-3 * std::fabs(expected));
     check("a wider up pulse adds charge", charge > 0.5 * up_current * 1e-9, std::to_string(charge));
 }
 
-// The closed loop pulls a 2 ns step in, and settles late because up is the weaker current
+// The closed loop pulls a 2 ns step in, and settles late because up is the weaker current. Swap
+// alternates, so the line difference of the case averages out as in the circuit.
 void test_closed_loop()
 {
     const Blocks blocks(good_params());
     FixedLogic logic;
     logic.out = running(false);
+    logic.alternate_swap = true;
     Loop loop(blocks, logic);
     const double lock = *blocks.ring(14).solve(32 * f_ref);
     loop.set_vctl(lock);
@@ -575,6 +593,108 @@ void test_closed_loop()
         mean += errors[i] / 50;
     check("settles within 100 ps", std::fabs(mean) < 100e-12, std::to_string(mean));
     check("settles with div late", mean > 0, std::to_string(mean));
+}
+
+// Charge error by swap state
+
+// The case with every code's lock-like firing netting its static charge plus the given error in
+// each swap state
+Params with_charge_error(double straight, double swapped)
+{
+    const Blocks blocks(good_params());
+    Params params = blocks.params();
+    for (auto& [code, net] : params.pump_q) {
+        const PumpCurrent current = blocks.pump_current(code, pump_q_vctl);
+        const double steady = (current.up - current.down) * blocks.lock_steering_width();
+        net = {steady + straight, steady + swapped};
+    }
+    return params;
+}
+
+// Error charges dropped at the falls of one lock-like pair with swap held
+std::vector<double> pair_errors(const Params& params, bool swap)
+{
+    const Blocks blocks(params);
+    FixedLogic logic;
+    logic.out = running(swap);
+    Loop loop(blocks, logic);
+    loop.set_vctl(1.1);
+    loop.set_reset(false);
+    loop.gate_pump(true);
+    loop.run_until(60e-9);
+    loop.restart_phase(81e-9);
+    loop.gate_pump(false);
+    std::vector<LoggedEvent> events;
+    loop.log = &events;
+    loop.run_until(100e-9);
+    std::vector<double> charges;
+    for (const auto& event : events)
+        if (event.kind == EventKind::tap_fall)
+            charges.push_back(event.charge);
+    return charges;
+}
+
+// Mean phase error of the locked loop with swap alternating every period
+double alternating_static_error(const Params& params)
+{
+    const Blocks blocks(params);
+    FixedLogic logic;
+    logic.out = running(false);
+    logic.alternate_swap = true;
+    Loop loop(blocks, logic);
+    loop.set_vctl(*blocks.ring(14).solve(32 * f_ref));
+    loop.set_reset(false);
+    loop.gate_pump(true);
+    loop.run_until(60e-9);
+    loop.restart_phase(80e-9);
+    loop.gate_pump(false);
+    loop.run_periods(400);
+    const auto& errors = loop.errors();
+    double mean = 0;
+    for (size_t i = errors.size() - 201; i < errors.size() - 1; ++i)
+        mean += errors[i] / 200;
+    return mean;
+}
+
+void test_swap_charge()
+{
+    const double q = 2e-15;
+
+    // Equal states carry the error as a single figure did, half on each firing of the pair
+    for (const bool swap : {false, true}) {
+        const std::string label = std::string("equal states, swap ") + (swap ? "1" : "0");
+        const std::vector<double> charges = pair_errors(with_charge_error(q, q), swap);
+        check(label + ": two falls", charges.size() == 2, std::to_string(charges.size()));
+        for (double charge : charges)
+            check_near(label + ": each firing", charge, q / 2, 1e-6 * q);
+    }
+
+    // Opposite states, in both orders
+    for (const double sign : {1.0, -1.0}) {
+        const Params params = with_charge_error(sign * q, -sign * q);
+        for (const bool swap : {false, true}) {
+            const std::string label = std::string(sign > 0 ? "+q/-q" : "-q/+q") + ", swap " + (swap ? "1" : "0");
+            const std::vector<double> charges = pair_errors(params, swap);
+            check(label + ": two falls", charges.size() == 2, std::to_string(charges.size()));
+            double total = 0;
+            for (double charge : charges)
+                total += charge;
+            check_near(label + ": pair error", total, (swap ? -sign : sign) * q, 1e-6 * q);
+        }
+    }
+
+    // A static error moves the lock by about -q / I_up, while opposite states cancel over two periods
+    const Blocks blocks(good_params());
+    const double up = blocks.pump_current(16, *blocks.ring(14).solve(32 * f_ref)).up;
+    const double none = alternating_static_error(with_charge_error(0, 0));
+    const double same = alternating_static_error(with_charge_error(q, q)) - none;
+    check_near("+q/+q static shift", same, -q / up, 0.05 * q / up);
+    for (const double sign : {1.0, -1.0}) {
+        const double opposite = alternating_static_error(with_charge_error(sign * q, -sign * q)) - none;
+        check(std::string(sign > 0 ? "+q/-q" : "-q/+q") + " static shift well below +q/+q",
+              std::fabs(opposite) < 0.1 * std::fabs(same),
+              std::to_string(opposite * 1e12) + " ps against " + std::to_string(same * 1e12) + " ps");
+    }
 }
 
 // Sampler on the waveform of the line under trim
@@ -726,7 +846,7 @@ int main(int argc, char** argv)
     const std::vector<std::pair<std::string, std::function<void()>>> groups{
         {"reader", test_reader}, {"blocks", test_blocks},   {"filter", test_filter},   {"loop gain", test_loop_gain},
         {"spectrum", test_spectrum}, {"events", test_events}, {"closed loop", test_closed_loop},
-        {"sampler", test_sampler},   {"binary", test_binary},
+        {"swap charge", test_swap_charge}, {"sampler", test_sampler}, {"binary", test_binary},
     };
     for (const auto& [name, test] : groups) {
         try {

@@ -4,7 +4,7 @@ BEGIN {
   print "# plan: bands 420 to 830 MHz at vhold with K_vco/f 0.8 per volt there, pump LSB 1.3 uA with 0.6 %"
   print "# up/down mismatch at 1.1 V, cells of 5 ns near trim code 31 with a 1.4 % step, t_rst 3.5 ns,"
   print "# T_x 2.5 ns, filter 10 kOhm, 80 pF and 1 pF. Taps and the sampler clock start 0.25 ns after"
-  print "# their edge."
+  print "# their edge. A lock-like firing nets 0.6 fC more with swap 0 than with swap 1."
   print "corner tt"
   print "vdd 1.8"
   print "temp 27"
@@ -30,10 +30,12 @@ BEGIN {
       printf "pump_i %d %.1f %.6e %.6e\n", code, vctl, up(code, vctl), down(code, vctl)
     }
 
-  # Net charge of a lock-like firing: the static currents over 1 ns of steering and 0.00125 fC a
-  # code beyond them
-  for (code = 8; code <= 32; code++)
-    printf "pump_q %d %.6e\n", code, (up(code, 1.1) - down(code, 1.1)) * 1e-9 + code * 1.25e-18
+  # Net charge of a lock-like firing with swap 0 and 1: the static currents over 1 ns of steering
+  # and 0.00125 fC a code beyond them, plus and minus 0.3 fC of line and narrowing difference
+  for (code = 8; code <= 32; code++) {
+    net = (up(code, 1.1) - down(code, 1.1)) * 1e-9 + code * 1.25e-18
+    printf "pump_q %d %.6e %.6e\n", code, net + 0.3e-15, net - 0.3e-15
+  }
   print "t_x 2.5e-9"
 
   # Lines A and B with cells of 5 and 5.05 ns at trim code 31, widths growing 3 and 5 ps a tap
