@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model unit test lock settle-check ring slotline plots clean
+.PHONY: all setup measure model unit test lock settle-check pump-attribution ring slotline plots clean
 
 all: measure cosim cosim-logic model
 
@@ -60,6 +60,12 @@ settle-check: all
 	@grep -E '^(settle|fine)_' build/settle-check/$(CORNER)/spec/loop/$(CORNER)/command.log || \
 	  { tail -20 build/settle-check/$(CORNER).log >&2; exit 1; }
 	@grep -q '^settle_converged = 1$$' build/settle-check/$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# The steering pairs' share of the pump's offset in one sample of a spur run
+# (make pump-attribution SAMPLE=build/signoff/pll/spec/spur/tt_sample_1)
+pump-attribution: all
+	@test -n "$(SAMPLE)" || { echo "pump-attribution: name a spur run's sample folder, SAMPLE=..." >&2; exit 2; }
+	bench/pump_attribution $(SAMPLE) build/pump-attribution/$(notdir $(SAMPLE))
 
 ring: all
 	$(SIGNOFF) sim signoff/pll.toml ring --corner tt

@@ -129,9 +129,9 @@ x1 a n1 vdd vss cp_inv  $ minimum inverter
 x2 n1 n2 vdd vss cp_inv  $ minimum inverter
 x3 n2 third vdd vss cp_inv  $ minimum inverter
 x4 third y vdd vss cp_inv  $ minimum inverter
-cw1 n1 vss 5f
-cw2 n2 vss 5f
-cw3 third vss 5f
+cw1 n1 vss 2f
+cw2 n2 vss 2f
+cw3 third vss 2f
 .ends cp_late
 
 * Steering gate drivers
@@ -139,8 +139,8 @@ cw3 third vss 5f
 * cp_late delay before it is let go. Both switches of a pair sit at the same gate level while they
 * overlap, so the hand-over is the same at both edges and for both pairs, and the released gate
 * reaches its rail well within the shortest firing. The overlap moves ndac and pdac by a few mV,
-* and its length sets how the two edges balance: against 5 fF a stage, 1 fF or 8 fF moves the net
-* charge of a lock-like firing at code 32 by about -2 or +2 fC at every corner.
+* and its length sets how the two edges balance. At 2 fF a stage the offset of a lock-like firing on
+* nominal devices is centred over the corners, and each fF more moves it by about +20 ps.
 .subckt cp_drive_up on on_n gate vcp vdd vss
 xlate on late late_n vdd vss cp_late  $ hold and release delay
 xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet pass, keeps the gate from being kicked past vcp

@@ -18,6 +18,7 @@ pump_tap_settle=4000
 pump_sweep=4000
 pump_fire_settle=3000
 pump_fire_apart=60
+pump_pair_apart=40
 pump_max_step=2000
 
 # PWL source of each named stimulus, from the points that a schedule has added, for the awk
@@ -31,6 +32,7 @@ pump_awk_sources='
       source["b_hold"] = "vb_src b_hold"; source["swap"] = "vswap swap_in"
       source["fire"] = "vfire fire"; source["fire_b"] = "vfire_b fire_b"
       source["fire4"] = "vfire4 fire4"; source["hold"] = "vhold_ctl hold_in"
+      source["route"] = "vroute route_in"
       source["ref"] = "vref ref_in"; source["vctl"] = "vctl_src vctl"
       count = split(names, order, " ")
       for (i = 1; i <= count; i++) {
@@ -44,15 +46,16 @@ pump_awk_sources='
 # Stimulus of a pump run: PWL sources, and the times that the measurement reads as vectors.
 # pump_schedule static CODE... gives each code a slot, clocked in by a refq pulse with the tap of
 # line A on. vctl sweeps up and down with up on, then the tap of line B takes over and vctl sweeps
-# again with down on. pump_schedule fire CODE... holds vctl at 1.1 V and gives each code one
-# period as in lock: ref and div together at the PFD, up and down to taps 0 and, 20 ns later, to
-# taps 4, with refq rising and falling between the firings. Up alone and down alone follow, one
-# firing each at the same width, pump_fire_apart after each other.
+# again with down on. pump_schedule fire CODE... holds vctl at 1.1 V and gives each code two
+# periods as in lock, one with swap low and one with swap high: ref and div together at the PFD,
+# up and down to taps 0 and, 20 ns later, to taps 4, with refq rising and falling between the
+# firings. Up alone and down alone follow, one firing each at the same width, pump_fire_apart
+# after each other.
 pump_schedule() {
   local mode=$1; shift
   awk -v mode="$mode" -v codes="$*" -v lead="$pump_lead" -v settle="$pump_settle" \
       -v tap_settle="$pump_tap_settle" -v sweep_time="$pump_sweep" -v fire_settle="$pump_fire_settle" \
-      -v apart="$pump_fire_apart" -v max_step="$pump_max_step" "$pump_awk_sources"'
+      -v apart="$pump_fire_apart" -v pair_apart="$pump_pair_apart" -v max_step="$pump_max_step" "$pump_awk_sources"'
     function level(name, t, v, rise) {
       if (v == now[name]) return
       if (t > last[name]) add(name, t, now[name])
@@ -92,8 +95,24 @@ pump_schedule() {
     # A firing whose charge is not integrated needs no corners.
     function bare_pulse(t) { logic("ref", t, 0); logic("ref", t + 1.5, 1) }
 
+    # Lock-like firings on taps 0 and 4 in the swap state that group A holds, with refq rising and
+    # falling between them as in lock. Swap and the route of the requests turn before refq falls,
+    # so the pair after this one fires in the other state.
+    function lock_pair(t, turn) {
+      logic("fire", t - 5, 1); logic("fire_b", t - 5, 1)
+      pulse(t)
+      logic("fire", t + 14, 0); logic("fire_b", t + 14, 0)
+      logic("refq", t + 10, 1)
+      logic("fire4", t + 15, 1)
+      pulse(t + 20)
+      logic("fire4", t + 34, 0)
+      logic("swap", t + 25, turn)
+      logic("refq", t + 30, 0)
+      logic("route", t + 36, turn)
+    }
+
     BEGIN {
-      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire fire_b fire4 hold", names)
+      split("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire fire_b fire4 hold route", names)
       for (i in names) { now[names[i]] = 0; add(names[i], 0, 0) }
       now["ref"] = "{vdd}"; add("ref", 0, "{vdd}")
       now["vctl"] = mode == "fire" ? 1.1 : 0.45; add("vctl", 0, now["vctl"])
@@ -124,14 +143,9 @@ pump_schedule() {
           if (k == 1) bare_pulse(t + fire_settle - 200)
           t += fire_settle
           mark("fire_at", k - 1, t)
-          logic("fire", t - 5, 1); logic("fire_b", t - 5, 1)
-          pulse(t)
-          logic("fire", t + 14, 0); logic("fire_b", t + 14, 0)
-          logic("refq", t + 10, 1)
-          logic("fire4", t + 15, 1)
-          pulse(t + 20)
-          logic("fire4", t + 34, 0)
-          logic("refq", t + 30, 0)
+          lock_pair(t, 1)
+          lock_pair(t + pair_apart, 0)
+          t += pair_apart
 
           # up alone, then down alone, each to tap 0 at the lock width
           logic("fire", t + apart - 5, 1)
@@ -147,10 +161,10 @@ pump_schedule() {
       print "* Pump run stimulus, " mode ", codes " codes
       if (mode == "fire") print "vppm ppm_in 0 {vdd}\nvpr pr_in 0 {vdd}"
       write_sources("code0 code1 code2 code3 code4 code5 refq a_hold b_hold swap fire hold ref vctl" \
-        (mode == "fire" ? " fire_b fire4" : ""))
+        (mode == "fire" ? " fire_b fire4 route" : ""))
       print ".control"
       printf "set codes = ( %s )\nset stop = %.10gn\nset max_step = %.10gn\n", codes, t + 10, max_step
-      if (mode == "fire") printf "set apart = %.10gn\n", apart
+      if (mode == "fire") printf "set apart = %.10gn\nset pair_apart = %.10gn\n", apart, pair_apart
       # ngspice takes a vector of length 1 as a scalar and refuses to index it, so a run of one
       # code gets a spare element
       slots = count > 1 ? count : 2
@@ -179,25 +193,33 @@ pump_run() {
 }
 
 # Static offset of the pump: the net charge of a lock-like firing over the firing's current at vctl
-# 1.1 V, signed, at the fired code where it is largest
+# 1.1 V, signed, at the fired code where it is largest. The loop turns swap every period or two,
+# so the charge is the mean of the two swap states. Half their difference, the lines' and the
+# narrowing cells' width difference, is printed beside it as line_offset_ps.
 pump_offset() {
   awk '
+    function worse(a, b) { return (a < 0 ? -a : a) > (b < 0 ? -b : b) }
     FNR == NR && $1 == "pump_i" && $3 == 1.1 { current[$2] = ($4 + $5) / 2 }
-    FNR != NR && $1 ~ /^net_charge_fc_[0-9]+$/ && $2 == "=" {
-      code = substr($1, 15)
+    FNR != NR && $1 ~ /^(net|line)_charge_fc_[0-9]+$/ && $2 == "=" {
+      code = $1; sub(/^[a-z]+_charge_fc_/, "", code)
       if (!(code in current)) { print "bench/run: no static current at fired code " code > "/dev/stderr"; failed = 1; exit 1 }
       offset = $3 * 1e-15 / current[code] * 1e12
-      if (count++ == 0 || (offset < 0 ? -offset : offset) > (worst < 0 ? -worst : worst)) { worst = offset; worst_code = code }
+      if ($1 ~ /^net/) {
+        if (count++ == 0 || worse(offset, worst)) { worst = offset; worst_code = code }
+      } else if (lines++ == 0 || worse(offset, line_worst)) {
+        line_worst = offset; line_code = code
+      }
     }
     END {
       if (failed) exit 1
-      if (count == 0) { print "bench/run: pump_fire.spice printed no net charge" > "/dev/stderr"; exit 1 }
+      if (count == 0 || lines != count) { print "bench/run: pump_fire.spice printed no net charge in both swap states" > "/dev/stderr"; exit 1 }
       printf "offset_ps = %.4g\noffset_code = %d\n", worst, worst_code
+      printf "line_offset_ps = %.4g\nline_offset_code = %d\n", line_worst, line_code
     }' pump.log pump_fire.log
 }
 
 # params_pump measures the static currents at every code 8 to 32, which the pump_match row needs,
-# and the net charge of a lock-like firing at every code from the fired ones.
+# and the net charge of a lock-like firing in each swap state at every code from the fired ones.
 params_pump() {
   pump_run
 
@@ -213,8 +235,8 @@ params_pump() {
   while read -r name code level up down; do
     param pump_i "$code" "$level" "$up" "$down"
   done < <(grep '^pump_i ' pump.log)
-  while read -r name code net; do
-    param pump_q "$code" "$net"
+  while read -r name code swap0 swap1; do
+    param pump_q "$code" "$swap0" "$swap1"
   done < <(grep '^pump_q ' pump_fire.log)
   param t_x "$(awk '$1 == "t_x" {print $2}' pump_fire.log)"
 }
@@ -343,4 +365,19 @@ bench_pump() {
   pump_long_run $pump_codes_all
   forward pump_long mismatch_pct mismatch_code mismatch_vctl charge_up_fc charge_dn_fc charge_diff_fc \
     charge_offset_ps t_x_ns tap_width_ns hold_r_ohm
+}
+
+# Lock-like firings alone, on the static currents of an earlier pump run in this folder
+# (pump.log). bench/pump_attribution runs it on edited copies of a spur sample's netlist.
+bench_pump_firings() {
+  [ -s pump.log ] || { echo "bench/run: pump_firings needs pump.log from a pump run in $dir" >&2; exit 1; }
+  pump_schedule fire $pump_codes_fired > pump_fire_schedule.cir
+  deck pump_fire "$root/bench/pump_gates.cir" "$root/bench/pump_lock.cir" "$dir/pump_fire_schedule.cir" \
+    "$root/bench/pump_fire.cir"
+  simulate pump_fire
+  pump_offset
+  local code
+  for code in $pump_codes_fired; do
+    forward pump_fire "net_charge_fc_$code" "line_charge_fc_$code"
+  done
 }

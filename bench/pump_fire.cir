@@ -15,31 +15,55 @@ set half = "$&half"
 let current = i(vctl_src)
 
 * Net charge of each lock-like firing, taken over half a period so that the refq edge between
-* the firings counts as it does in lock. Each firing must turn both steering pairs on.
-let q_fired = vector(64)
+* the firings counts as it does in lock. Each firing must turn both steering pairs on, and the
+* registers of its group must hold the swap state of its pair.
+let q_swap0 = vector(64)
+let q_swap1 = vector(64)
 let fired_flag = vector(64) * 0
 let m = 0
 foreach code $codes
-  let q_sum = 0
-  foreach firing 0 1
-    let read_from = fire_at[m] + 20n * $firing - 2n
-    let read_to = read_from + 20n
-    let charge = 0
-    let up_seen = -1
-    let dn_seen = -1
-    meas tran charge integ current from=$&read_from to=$&read_to
-    meas tran up_seen when v(xcp.up_on)=$half rise=1 from=$&read_from to=$&read_to
-    meas tran dn_seen when v(xcp.dn_on)=$half rise=1 from=$&read_from to=$&read_to
-    if up_seen < 0 or dn_seen < 0
-      echo "ERROR pump: a lock-like firing at code $code was not found"
-      set bad = 1
+  foreach state 0 1
+    let q_sum = 0
+    foreach firing 0 1
+      let read_from = fire_at[m] + $pair_apart * $state + 20n * $firing - 2n
+      let read_to = read_from + 20n
+      let charge = 0
+      let up_seen = -1
+      let dn_seen = -1
+      meas tran charge integ current from=$&read_from to=$&read_to
+      meas tran up_seen when v(xcp.up_on)=$half rise=1 from=$&read_from to=$&read_to
+      meas tran dn_seen when v(xcp.dn_on)=$half rise=1 from=$&read_from to=$&read_to
+      if up_seen < 0 or dn_seen < 0
+        echo "ERROR pump: a lock-like firing at code $code was not found"
+        set bad = 1
+      end
+      let swap_at = read_from + 4n
+      let swap_level = -1
+      if $firing = 0
+        meas tran swap_level find v(xcp.swap_a) at=$&swap_at
+      else
+        meas tran swap_level find v(xcp.swap_b) at=$&swap_at
+      end
+      let high = 0
+      if swap_level > half
+        let high = 1
+      end
+      if swap_level < -0.5 or abs(high - $state) > 0.5
+        echo "ERROR pump: firing $firing of a lock-like pair at code $code was not in swap state $state (register at $&swap_level V)"
+        set bad = 1
+      end
+      let q_sum = q_sum + charge
     end
-    let q_sum = q_sum + charge
+    if $state = 0
+      let q_swap0[$code] = q_sum / 2
+    else
+      let q_swap1[$code] = q_sum / 2
+    end
   end
-  let q_fired[$code] = q_sum / 2
   let fired_flag[$code] = 1
   let m = m + 1
 end
+let q_fired = (q_swap0 + q_swap1) / 2
 
 * The dummy's distance from vctl, from the first lock-like firing to the end of the firing of
 * down alone. Up alone must turn on up only, and down alone down only.
@@ -48,7 +72,7 @@ let dummy_error = -1
 let dummy_code = 0
 let m = 0
 foreach code $codes
-  let read_from = fire_at[m] + $apart - 2n
+  let read_from = fire_at[m] + $pair_apart + $apart - 2n
   let read_to = read_from + 20n
   let up_peak = -1
   let dn_peak = -1
@@ -74,7 +98,7 @@ foreach code $codes
   end
 
   let read_from = fire_at[m] - 2n
-  let read_to = read_from + 3 * $apart
+  let read_to = read_from + $pair_apart + 3 * $apart
   let distance = -1
   meas tran distance max gap from=$&read_from to=$&read_to
   if distance < 0
@@ -109,58 +133,78 @@ if tap_width <= 0 or on_width <= 0 or tap_width > 20n
   set bad = 1
 end
 
-* Net charge of every code from the fired ones: a fixed part and one part for each leg. The three
-* lower legs are not fired alone, and each takes its binary share of the 8 LSB leg. Code 12 is
-* fired only to check the split. Without the fixed part the split missed code 24 by 1.1 fC at
-* ff_n40C_1v89 in mismatch sample 4.
+* Net charge of every code from the fired ones, in each swap state: a fixed part and one part for
+* each leg. The three lower legs are not fired alone, and each takes its binary share of the 8 LSB
+* leg. Code 12 is fired only to check the split. Without the fixed part the split missed code 24
+* by 1.1 fC at ff_n40C_1v89 in mismatch sample 4.
 foreach code 8 12 16 24 32
   if fired_flag[$code] = 0
     echo "ERROR pump: the split needs code $code fired"
     set bad = 1
   end
 end
-let fixed = q_fired[8] + q_fired[16] - q_fired[24]
-let leg = vector(6)
-let leg[3] = q_fired[8] - fixed
-let leg[4] = q_fired[16] - fixed
-let leg[5] = q_fired[32] - fixed
-let bit = 0
-while bit < 3
-  let leg[bit] = leg[3] / 2 ^ (3 - bit)
-  let bit = bit + 1
-end
-let q_split = vector(64)
-foreach code 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let q_code = fixed
+let split0 = vector(64)
+let split1 = vector(64)
+foreach state 0 1
+  if $state = 0
+    let q_state = q_swap0
+  else
+    let q_state = q_swap1
+  end
+  let fixed = q_state[8] + q_state[16] - q_state[24]
+  let leg = vector(6)
+  let leg[3] = q_state[8] - fixed
+  let leg[4] = q_state[16] - fixed
+  let leg[5] = q_state[32] - fixed
   let bit = 0
-  while bit < 6
-    if floor($code / 2 ^ bit) - 2 * floor($code / 2 ^ (bit + 1)) = 1
-      let q_code = q_code + leg[bit]
-    end
+  while bit < 3
+    let leg[bit] = leg[3] / 2 ^ (3 - bit)
     let bit = bit + 1
   end
-  let q_split[$code] = q_code
+  let q_split = vector(64)
+  foreach code 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+    let q_code = fixed
+    let bit = 0
+    while bit < 6
+      if floor($code / 2 ^ bit) - 2 * floor($code / 2 ^ (bit + 1)) = 1
+        let q_code = q_code + leg[bit]
+      end
+      let bit = bit + 1
+    end
+    let q_split[$code] = q_code
+  end
+  foreach fired_code $codes
+    let q_split[$fired_code] = q_state[$fired_code]
+  end
+  if $state = 0
+    let split0 = q_split
+  else
+    let split1 = q_split
+  end
 end
 foreach code 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-  let q_code = q_split[$code]
-  foreach fired_code $codes
-    if $code = $fired_code
-      let q_code = q_fired[$code]
-    end
-  end
-  echo "pump_q $code $&q_code"
+  let q_code0 = split0[$code]
+  let q_code1 = split1[$code]
+  echo "pump_q $code $&q_code0 $&q_code1"
 end
+
+* code 12 from the split of the mean charges
+let fixed = q_fired[8] + q_fired[16] - q_fired[24]
+let leg3 = q_fired[8] - fixed
+let q12 = fixed + leg3 + leg3 / 2
 
 let t_x = tap_width - on_width
 let t_x_ns = t_x * 1e9
 let tap_width_ns = tap_width * 1e9
-let split_error_fc = (q_split[12] - q_fired[12]) * 1e15
+let split_error_fc = (q12 - q_fired[12]) * 1e15
 echo "t_x $&t_x"
 echo "t_x_ns = $&t_x_ns"
 echo "tap_width_ns = $&tap_width_ns"
 foreach code $codes
   let q_fc = q_fired[$code] * 1e15
+  let line_fc = (q_swap0[$code] - q_swap1[$code]) / 2 * 1e15
   echo "net_charge_fc_$code = $&q_fc"
+  echo "line_charge_fc_$code = $&line_fc"
 end
 let dummy_error_mv = dummy_error * 1e3
 echo "dummy_error_mv = $&dummy_error_mv"

@@ -20,6 +20,14 @@ xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18
 xo n y vdd vss pump_inv
 .ends pump_and
 
+.subckt pump_pick a b sel sel_n y vdd vss
+xan m sel_n a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xap m sel a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xbn m sel b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xbp m sel_n b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xo m y vdd vss pump_buf
+.ends pump_pick
+
 .subckt pump_buf a y vdd vss
 x1 a m vdd vss pump_inv
 x2 m y vdd vss pump_inv

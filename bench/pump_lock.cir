@@ -17,15 +17,16 @@ cout_p outp 0 200f
 cout_n outn 0 200f
 
 * PFD with ref and div together
-* Both inputs come from one edge, so each firing has the lock width of this corner. Up is passed
-* on to tap 0 of line A while fire is high and to tap 4 while fire4 is high, down likewise to
-* line B while fire_b or fire4 is high.
+* Both inputs come from one edge, so each firing has the lock width of this corner. While route
+* is low, up is passed on to tap 0 of line A while fire is high and to tap 4 while fire4 is high,
+* down likewise to line B while fire_b or fire4 is high. Route high crosses them over, as the
+* slot lines' input crossbar does with swap.
 xref ref_in ref vdd 0 pump_inv
 xdiv ref_in div vdd 0 pump_inv
 xpfd ref div ibd up dn vdd 0 pfd
 cw_up up 0 5f
 cw_dn dn 0 5f
-xgate up fire up_g vdd 0 pump_and
+xgate req_a fire up_g vdd 0 pump_and
 
 * taps 0 and 4 of each line, through the lines' own tap buffer
 * A tap 0 is held high through its gate for the static currents, so the steering switch stays on
@@ -68,13 +69,19 @@ xcp a0 idle idle idle a4 idle_b idle_b idle_b b0 idle idle idle b4 idle_b idle_b
 cw_vctl vctl 0 15f
 
 * down to tap 0 of line B, and both to tap 4
-xgate_b dn fire_b dn_g vdd 0 pump_and
+xgate_b req_b fire_b dn_g vdd 0 pump_and
 xb_line dn_g b_hold b_mid vdd 0 pump_nor
-xgate_a4 up fire4 up_g4 vdd 0 pump_and
+xgate_a4 req_a fire4 up_g4 vdd 0 pump_and
 xa4_line up_g4 0 a4_mid vdd 0 pump_nor
 xa4_tap a4_mid a4 vdd 0 slots_tap
-xgate_b4 dn fire4 dn_g4 vdd 0 pump_and
+xgate_b4 req_b fire4 dn_g4 vdd 0 pump_and
 xb4_line dn_g4 0 b4_mid vdd 0 pump_nor
 xb4_tap b4_mid b4 vdd 0 slots_tap
 cw_a4 a4 0 5f
 cw_b4 b4 0 5f
+
+* input crossbar of the lines
+xroute route_in route vdd 0 pump_buf
+xroute_n route route_n vdd 0 pump_inv
+xpick_a up dn route route_n req_a vdd 0 pump_pick
+xpick_b dn up route route_n req_b vdd 0 pump_pick

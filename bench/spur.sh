@@ -6,7 +6,7 @@ bench_spur() {
   model_parameters
   firing_width
   forward pump mismatch_pct mismatch_code mismatch_vctl
-  forward pump_offset offset_ps offset_code
+  forward pump_offset offset_ps offset_code line_offset_ps line_offset_code
   forward pump_fire dummy_error_mv dummy_error_code
   model_run spur spur --params "$params"
 }
