@@ -245,47 +245,51 @@ cw6 gate_dn_dummy vss 3f
 * units keep the mismatch of a leg within about 0.3 % at code 8 and need about 0.25 V of headroom.
 * A leg that the code leaves out is steered to the rail (dump switch) rather than turned off, so its
 * units stay in saturation and a code change leaves the gate charge on ibp and vbp alone.
-xdn_sw0 ndac c0 dn_leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few mV across it at full current
-xdn_dump0 vdd c0_n dn_leg0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xdn_sw0
+xdn_sw0 ndac c0 dn_leg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ narrow, because every leg's drain loads ndac (see the steering); about 2 mV across it at full current
+xdn_dump0 vdd c0_n dn_leg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xdn_sw0
 xdn_cs0 dn_leg0 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ 4 units, 1 LSB
-xdn_sw1 ndac c1 dn_leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ scaled with its leg
-xdn_dump1 vdd c1_n dn_leg1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ as xdn_sw1
+xdn_sw1 ndac c1 dn_leg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2  $ scaled with its leg
+xdn_dump1 vdd c1_n dn_leg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2  $ as xdn_sw1
 xdn_cs1 dn_leg1 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ 2 LSB
-xdn_sw2 ndac c2 dn_leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ scaled with its leg
-xdn_dump2 vdd c2_n dn_leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ as xdn_sw2
+xdn_sw2 ndac c2 dn_leg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4  $ scaled with its leg
+xdn_dump2 vdd c2_n dn_leg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4  $ as xdn_sw2
 xdn_cs2 dn_leg2 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ 4 LSB
-xdn_sw3 ndac c3 dn_leg3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  $ scaled with its leg
-xdn_dump3 vdd c3_n dn_leg3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8  $ as xdn_sw3
+xdn_sw3 ndac c3 dn_leg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8  $ scaled with its leg
+xdn_dump3 vdd c3_n dn_leg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8  $ as xdn_sw3
 xdn_cs3 dn_leg3 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32  $ 8 LSB
-xdn_sw4 ndac c4 dn_leg4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  $ scaled with its leg
-xdn_dump4 vdd c4_n dn_leg4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  $ as xdn_sw4
+xdn_sw4 ndac c4 dn_leg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16  $ scaled with its leg
+xdn_dump4 vdd c4_n dn_leg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16  $ as xdn_sw4
 xdn_cs4 dn_leg4 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64  $ 16 LSB
-xdn_sw5 ndac c5 dn_leg5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32  $ scaled with its leg
-xdn_dump5 vdd c5_n dn_leg5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32 mult=32  $ as xdn_sw5
+xdn_sw5 ndac c5 dn_leg5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32  $ scaled with its leg
+xdn_dump5 vdd c5_n dn_leg5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32  $ as xdn_sw5
 xdn_cs5 dn_leg5 ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=128 mult=128  $ 32 LSB
-xup_sw0 pdac c0_n up_leg0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few mV across it at full current
-xup_dump0 vss c0 up_leg0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xup_sw0
+xup_sw0 pdac c0_n up_leg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ narrow like xdn_sw0; about 3 mV across it at full current
+xup_dump0 vss c0 up_leg0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xup_sw0
 xup_cs0 up_leg0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4  $ 4 units, 1 LSB
-xup_sw1 pdac c1_n up_leg1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ scaled with its leg
-xup_dump1 vss c1 up_leg1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ as xup_sw1
+xup_sw1 pdac c1_n up_leg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ scaled with its leg
+xup_dump1 vss c1 up_leg1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2  $ as xup_sw1
 xup_cs1 up_leg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=8 mult=8  $ 2 LSB
-xup_sw2 pdac c2_n up_leg2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ scaled with its leg
-xup_dump2 vss c2 up_leg2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xup_sw2
+xup_sw2 pdac c2_n up_leg2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ scaled with its leg
+xup_dump2 vss c2 up_leg2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4  $ as xup_sw2
 xup_cs2 up_leg2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=16 mult=16  $ 4 LSB
-xup_sw3 pdac c3_n up_leg3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ scaled with its leg
-xup_dump3 vss c3 up_leg3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8  $ as xup_sw3
+xup_sw3 pdac c3_n up_leg3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ scaled with its leg
+xup_dump3 vss c3 up_leg3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8  $ as xup_sw3
 xup_cs3 up_leg3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32 mult=32  $ 8 LSB
-xup_sw4 pdac c4_n up_leg4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ scaled with its leg
-xup_dump4 vss c4 up_leg4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ as xup_sw4
+xup_sw4 pdac c4_n up_leg4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ scaled with its leg
+xup_dump4 vss c4 up_leg4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ as xup_sw4
 xup_cs4 up_leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=64 mult=64  $ 16 LSB
-xup_sw5 pdac c5_n up_leg5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32  $ scaled with its leg
-xup_dump5 vss c5 up_leg5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32  $ as xup_sw5
+xup_sw5 pdac c5_n up_leg5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32  $ scaled with its leg
+xup_dump5 vss c5 up_leg5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32  $ as xup_sw5
 xup_cs5 up_leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=128 mult=128  $ 32 LSB
 cw7 ndac vss 3f
 cw8 pdac vss 3f
 
 * steering switches
-* Both pairs have the same gate area, so their drivers see the same load.
+* Both pairs have the same gate area, so their drivers see the same load. The source node of a pair
+* sits a little higher or lower with the vctl switch on than with the dummy switch on, by the two
+* switches' threshold mismatch. That node's charge goes out through the vctl switch as a firing
+* starts and through the dummy switch as it ends, so every firing leaves the capacitance of ndac or
+* pdac times that mismatch on vctl. The code switches on those nodes are therefore kept narrow.
 xst_dv vctl gate_dn_vctl ndac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ lvt like the up pair, so it conducts as early in its gate swing
 xst_dd dummy gate_dn_dummy ndac vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ as xst_dv
 xst_uv vctl gate_up_vctl pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ lvt for headroom at vctl 1.3 V, gate area of xst_dv
@@ -294,13 +298,13 @@ xst_ud dummy gate_up_dummy pdac vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.
 * mirror references
 * ibp sinks into 15 units. The up side takes a copy of 60 units through an nfet mirror and a pfet
 * diode of 60 units, four times the reference, because their mismatch is the up path's alone.
-xrn_sw rn_mid vdd rn_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ copy of a code switch, as in a 16-unit leg
+xrn_sw rn_mid vdd rn_leg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4  $ copy of a code switch, as in a 16-unit leg
 xrn_cs rn_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 15 units take the 5 uA of ibp
 xrn_st ibp vcn rn_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ steering switch at the same current density
-xrc_sw rc_mid vdd rc_leg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
+xrc_sw rc_mid vdd rc_leg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrc_cs rc_leg ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 60 units, 20 uA
 xrc_st vbp vcn rc_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
-xrp_sw rp_mid vss rp_leg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
+xrp_sw rp_mid vss rp_leg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16  $ copy of a code switch, as in a 64-unit leg
 xrp_cs rp_leg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=60 mult=60  $ 60 units, 20 uA
 xrp_st vbp vcp rp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ steering switch at the same current density
 

@@ -367,6 +367,14 @@ bench_pump() {
     charge_offset_ps t_x_ns tap_width_ns hold_r_ohm
 }
 
+# The pump part of the spur bench without the model
+bench_pump_part() {
+  pump_run
+  pump_offset
+  forward pump mismatch_pct
+  forward pump_fire dummy_error_mv
+}
+
 # Lock-like firings alone, on the static currents of an earlier pump run in this folder
 # (pump.log). bench/pump_attribution runs it on edited copies of a spur sample's netlist.
 bench_pump_firings() {

@@ -340,15 +340,33 @@ single 25 ns step at tt (code 9, vctl near 0.77 V, no edge near) moved code bits
 to 1 at once. At the default `trtol` the same run holds its code. The static deck now keeps the
 default, which takes it from about 30 to 52 CPU seconds at ss.
 
-**Open: the pump's offset with mismatch.** On nominal devices `offset_ps` is +16.1, -20.5 and
--7.8 ps (tt, ss, ff), but with mismatch it runs from -164 to +191 ps at tt, -115 to +166 ps at ss
-and -192 to +171 ps at ff over seeds 1 to 5 (pump part by hand, schematic, sample headers as
-signoff writes them). The steering is not the cause. At tt seed 3, code 32, `up_on` is 2.156 ns
-wide and `dn_on` 1.958 ns before either reaches a driver, so the width that the up and down lines
-and their narrowing cells deliver differs by about 200 ps. The dummy stays within 16 mV of vctl in
-all these runs. With the PFD's shorter lock pulse the offset on nominal devices moved to +37.0,
-+69.0 and -12.2 ps, and with mismatch it runs from -102 to +408.5 ps (model and spur benches of the
-clean-clone CI of b11f793).
+**The pump part held the swap.** On nominal devices `offset_ps` was +16.1, -20.5 and -7.8 ps (tt,
+ss, ff), but with mismatch it ran from -164 to +191 ps at tt, -115 to +166 ps at ss and -192 to
++171 ps at ff over seeds 1 to 5 (pump part by hand, schematic, sample headers as signoff writes
+them), and later from -102 to +408.5 ps (spur bench of the clean-clone CI of b11f793). At tt seed 3,
+code 32, `up_on` was 2.156 ns wide and `dn_on` 1.958 ns before either reached a driver: the two
+lines and the pump's two narrowing cells, which sit ahead of the output crossbar, differ in width.
+The pump part fired every code in one swap state, up through line A and down through line B, so
+that difference counted in full. The loop turns the swap every period or two, and there it reaches
+vctl with alternating sign and leaves the static error alone. The pump part now fires each code
+once in each swap state, its requests crossed over as the lines' input crossbar does,
+`offset_ps` is the mean of the two states and `line_offset_ps` half their difference, and the
+model takes each state's charge for the firings made in that state. On the netlists of the
+clean-clone CI of 33b0f36 the mean ran from +22 to +191 ps and half the difference from -137 to
++199 ps (the firing deck of e9409e6, run by hand on that run's spur samples).
+
+**Steering mismatch left charge on vctl.** With the line difference out, the offset with mismatch
+still ran 30 to 90 ps above the nominal one. The source node of a steering pair (ndac or pdac)
+sits lower or higher with the vctl switch on than with the dummy switch on, by the two switches'
+threshold mismatch (some 6.5 mV for the up pair and 3.3 mV for the down pair, one sigma, from the
+kit's figures). As a firing starts, the node moves to its new level through the vctl switch, and
+as it ends it moves back through the dummy switch, so every firing leaves the node's capacitance
+times that mismatch on vctl. `bench/pump_attribution` on tt sample 5 of that run gives 1.230 fC at
+code 8 as drawn, 0.117 fC with both pairs' mismatch taken out and -0.950 fC with each pair's
+switches trading places (+110.8, +12.5 and -85.6 ps), so the share is linear in the mismatch and
+both pairs carry it. Most of the node's capacitance was the drains of the code switches, which
+were 2 um (nfet) and 4 um (pfet) wide for each LSB of their leg, for a few mV across them. They are
+now a quarter of that width, for about 2 and 3 mV at full current.
 
 **PFD left set by the operating point.** In one mismatch sample (tt, sample 5 of the spur bench)
 the first lock-like firing at code 8 netted -26 fC, because down had started 5 ns before up. A hand
