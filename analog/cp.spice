@@ -70,7 +70,6 @@ xm0n sel_n s1n y01 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xm0p sel_n s1 y01 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
 xm1n sel_n s1 y23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
 xm1p sel_n s1n y23 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
-cw1 sel_n vss 2f
 .ends cp_select
 
 * Narrowing by T_x: narrow rises T_x after sel_n falls and follows its rising edge at once.
@@ -100,8 +99,6 @@ xdbn dn swap_n lb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xdbp dn swap lb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
 xdan dn swap la vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum pass gate
 xdap dn swap_n la vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pass gate, twice the nfet
-cw1 up vss 2f
-cw2 dn vss 2f
 .ends cp_cross
 
 * Both groups merged and gated by stop, then split into on and on_n. The pass gate stands in for
@@ -119,8 +116,6 @@ xtn on vdd req vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 xtp on vss req vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as xtn
 xip on_n req vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives two gate drivers
 xin on_n req vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xip
-cw1 on vss 3f
-cw2 on_n vss 3f
 .ends cp_merge
 
 * Delay of a steering release, with the third stage brought out for the held pull-on
@@ -129,9 +124,9 @@ x1 a n1 vdd vss cp_inv  $ minimum inverter
 x2 n1 n2 vdd vss cp_inv  $ minimum inverter
 x3 n2 third vdd vss cp_inv  $ minimum inverter
 x4 third y vdd vss cp_inv  $ minimum inverter
-cw1 n1 vss 2f
-cw2 n2 vss 2f
-cw3 third vss 2f
+xcw1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ gate as the 2 fF stage load, 3.6 fC over the swing at tt
+xcw2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
+xcw3 vss third vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
 .ends cp_late
 
 * Steering gate drivers
@@ -172,8 +167,6 @@ xck2p rqd rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xck2n rqd rqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck2p
 xck3p rqx rqd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.1 ps=7.1  $ drives rqb through the pass gate
 xck3n rqx rqd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as xck3p
-cw1 rq vss 6f
-cw2 rqb vss 6f
 
 * group A registers, falling refq
 * s is taken only with ppm, so without PPM the groups fall back to taps 0 and 4. The release of
@@ -235,10 +228,6 @@ xdu_v up_on up_on_n gate_up_vctl vcp vdd vss cp_drive_up  $ up driver to vctl sw
 xdu_d up_on_n up_on gate_up_dummy vcp vdd vss cp_drive_up  $ up driver to dummy switch
 xdd_v dn_on dn_on_n gate_dn_vctl vcn vdd vss cp_drive_dn  $ down driver to vctl switch
 xdd_d dn_on_n dn_on gate_dn_dummy vcn vdd vss cp_drive_dn  $ down driver to dummy switch
-cw3 gate_up_vctl vss 3f
-cw4 gate_up_dummy vss 3f
-cw5 gate_dn_vctl vss 3f
-cw6 gate_dn_dummy vss 3f
 
 * current DAC, code x LSB
 * A unit is 1 x 6 um (nfet) or 3 x 6 um (pfet) at about 0.33 uA, in moderate inversion. The long
@@ -281,8 +270,6 @@ xup_cs4 up_leg4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6
 xup_sw5 pdac c5_n up_leg5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32  $ scaled with its leg
 xup_dump5 vss c5 up_leg5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32  $ as xup_sw5
 xup_cs5 up_leg5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=128 mult=128  $ 32 LSB
-cw7 ndac vss 3f
-cw8 pdac vss 3f
 
 * steering switches
 * Both pairs have the same gate area, so their drivers see the same load.
@@ -309,7 +296,7 @@ xrp_st vbp vcp rp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16
 xrt_src vbt ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18 mult=18  $ 6 uA, sets T_x = 2.6 ns
 xrt_sw rt_top vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ copy of the ramp switch drop
 xrt_cs vbt vbt rt_top vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=15 mult=15  $ diode, sets the ramp current with xrsrc
-xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF against the ramp kicks
+xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4  $ about 2 pF against the ramp kicks
 
 * cascode biases
 * vcn is fed from the vcp diode, not from vbp, because vbp needs vcn to exist. Every firing draws
@@ -321,8 +308,8 @@ xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0
 xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.26 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
 * of vcn or vcp moves ndac or pdac with it, and part of that DAC drain charge then goes to vctl.
-xc_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=90 l=90  $ about 16 pF, keeps the step near 1 mV a firing
-xc_vcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=90 l=90  $ about 16 pF, as xc_vcn
+xc_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9  $ about 16 pF, keeps the step near 1 mV a firing
+xc_vcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=9  $ about 16 pF, as xc_vcn
 xc_vbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF beside the DAC gates
 xc_ibp ibp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ about 0.5 pF beside the DAC gates
 
@@ -338,8 +325,8 @@ xba_l2 ba_o1 ba_d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 p
 xba_t ba_tail ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15 mult=15  $ 5 uA tail
 xba_o dummy ba_o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 mult=10  $ sources both sinks and a full down current at vctl 1.35 V, where the native pair leaves ba_o1 little room
 xba_s dummy ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60 mult=60  $ 20 uA standing sink, so the output stage never starves
-xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=28 l=28  $ about 1.6 pF, compensation
-xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71  $ about 10 pF, holds the dummy while the buffer answers a firing of one side
+xc_miller ba_o1 dummy sky130_fd_pr__cap_mim_m3_1 w=14 l=14 m=4  $ about 1.6 pF, compensation
+xc_dummy dummy vss sky130_fd_pr__cap_mim_m3_1 w=23.65 l=23.65 m=9  $ about 10 pF, holds the dummy while the buffer answers a firing of one side
 
 * code sink of the buffer
 * The sink follows the code's upper three bits, so the buffer can take a full up current while
