@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model unit test lock settle-check pump-attribution ring slotline plots clean
+.PHONY: all setup measure model cp-gds unit test lock settle-check pump-attribution ring slotline plots clean
 
-all: measure cosim cosim-logic model
+all: measure cosim cosim-logic model cp-gds
 
 include tb/Makefile.inc
 
@@ -22,6 +22,16 @@ setup:
 
 measure:
 	$(MAKE) -C measure measure
+
+# Drawn charge pump, a few seconds of Magic
+cp-gds: build/gds/cp.gds
+
+build/gds/cp.gds: layout/cp.tcl analog/cp.spice
+	@mkdir -p build/layout build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl < /dev/null \
+	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "cp-gds: Magic wrote no $@" >&2; exit 1; }
 
 # Loop model and logic bench around the Verilated logic
 model:

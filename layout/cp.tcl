@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set out [expr {[info exists env(CP_OUT)] ? $env(CP_OUT) : "$root/build/layout"}]
 set gds [expr {[info exists env(CP_GDS)] ? $env(CP_GDS) : "$root/build/gds/cp.gds"}]
 file mkdir $out [file dirname $gds]
+file delete {*}[glob -nocomplain -directory $out *.mag *.ext]
 cd $out
 snap internal
 drc off
@@ -163,6 +164,9 @@ proc device {model w l nf} {
     set handle [open $cell.mag]
     foreach line [split [read $handle] "\n"] {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> x1 y1]} {
+            set anchor [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}]]
+        }
         if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
         set box [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
         if {$section ne "checkpaint"} {
@@ -178,6 +182,7 @@ proc device {model w l nf} {
         }
     }
     close $handle
+    if {![info exists anchor]} { set anchor [lrange $outline 0 1] }
     set strips {}
     set gates {}
     if {$channel ne {}} {
@@ -193,7 +198,7 @@ proc device {model w l nf} {
         }
         set strips [lsort -real -index 0 $strips]
     }
-    set geometry($key) [dict create cell $cell outline $outline strips $strips gates $gates \
+    set geometry($key) [dict create cell $cell outline $outline anchor $anchor strips $strips gates $gates \
         via3 $via3s mimtop $mimtop]
     return $geometry($key)
 }
@@ -219,23 +224,45 @@ proc units {devices} {
     return $result
 }
 
+# Magic puts a cell's fixed outline, or else its bounding box, at the box corner.
+proc place {cell anchor ox oy} {
+    lassign $anchor ax ay
+    box values [grid [expr {$ox + $ax}]] [grid [expr {$oy + $ay}]] \
+        [grid [expr {$ox + $ax}]] [grid [expr {$oy + $ay}]]
+    getcell $cell
+}
+
 proc is_pfet {model} { return [string match "*pfet*" $model] }
 
 # ---------------------------------------------------------------------------
 # Row cell: taps, one row of devices, and above them one metal2 track per net. Every
 # terminal rises on its own metal1 column to the track of its net.
 
-proc tap {group x1 x2} {
+proc tap {group x1 x2 {y 0.3}} {
+    set y2 [expr {$y + 0.34}]
     if {$group eq "p"} {
-        rect nsd $x1 0.3 $x2 0.64
-        rect nsc [expr {$x1 + 0.15}] 0.385 [expr {$x2 - 0.15}] 0.555
+        rect nsd $x1 $y $x2 $y2
+        rect nsc [expr {$x1 + 0.15}] [expr {$y + 0.085}] [expr {$x2 - 0.15}] [expr {$y2 - 0.085}]
     } else {
-        rect psd $x1 0.3 $x2 0.64
-        rect psc [expr {$x1 + 0.15}] 0.385 [expr {$x2 - 0.15}] 0.555
+        rect psd $x1 $y $x2 $y2
+        rect psc [expr {$x1 + 0.15}] [expr {$y + 0.085}] [expr {$x2 - 0.15}] [expr {$y2 - 0.085}]
     }
-    rect locali $x1 0.3 $x2 0.64
+    rect locali $x1 $y $x2 $y2
+}
+
+# Bottom tap with its metal1 strip, and for devices taller than 12 um a second tap strip
+# above them (latch-up keeps every diffusion within 15 um of a tap). The upper strip is left
+# on local interconnect under the columns and meets metal1 only at the tap column.
+proc taps {group x1 x2 column top} {
+    tap $group $x1 $x2
     rect viali [expr {$x1 + 0.15}] 0.385 [expr {$x2 - 0.15}] 0.555
     rect metal1 $x1 0.33 $x2 0.61
+    if {$top - 1.4 <= 12} { return $top }
+    set y [expr {$top + 0.6}]
+    tap $group $x1 $x2 $y
+    rect viali [expr {$column - 0.085}] [expr {$y + 0.085}] [expr {$column + 0.085}] [expr {$y + 0.255}]
+    rect metal1 [expr {$column - 0.145}] [expr {$y + 0.025}] [expr {$column + 0.145}] [expr {$y + 0.315}]
+    return [expr {$y + 0.34}]
 }
 
 proc row_cell {name units} {
@@ -256,6 +283,7 @@ proc row_cell {name units} {
         }
         if {$members eq {}} continue
         set start $x
+        set group_top $device_y
         lappend columns [list [expr {$x + 0.4}] 0.47 [expr {$group eq "p" ? "vdd" : "vss"}]]
         set x [expr {$x + 0.9}]
         foreach member $members {
@@ -269,12 +297,10 @@ proc row_cell {name units} {
             set ox [expr {$left + $margin - $bx1}]
             set oy [expr {$device_y - $by1}]
             set right [expr {$ox + $bx2 + $margin}]
-            box values [grid [expr {$ox + $bx1}]] [grid [expr {$oy + $by1}]] \
-                [grid [expr {$ox + $bx1}]] [grid [expr {$oy + $by1}]]
-            getcell [dict get $shape cell]
+            place [dict get $shape cell] [dict get $shape anchor] $ox $oy
             set strips [dict get $shape strips]
             set gates [dict get $shape gates]
-            set top [expr {max($top, $oy + $by2)}]
+            set group_top [expr {max($group_top, $oy + $by2)}]
             if {$nf == 1} {
                 lassign [lindex $strips 0] sx sy1 sy2
                 rect metal1 [expr {$left - 0.1}] [expr {$oy + $sy1}] [expr {$ox + $sx}] [expr {$oy + $sy2}]
@@ -323,7 +349,7 @@ proc row_cell {name units} {
             set x [expr {$right + 0.4}]
         }
         set end [expr {$x - 0.2}]
-        tap $group $start $end
+        set top [expr {max($top, [taps $group $start $end [expr {$start + 0.4}] $group_top])}]
         if {$group eq "p"} { lappend wells [list [expr {$start - 0.3}] [expr {$end + 0.3}]] }
         set x [expr {$x + 2.0}]
     }
@@ -382,3 +408,315 @@ proc subcircuit_cell {name} {
     row_cell $name [units [cell_devices $name]]
     label_ports $name
 }
+
+# Devices of the top cell in rows of at most max_width, as cells base_0, base_1 and so on
+proc group_cells {base names {max_width 150}} {
+    set list {}
+    set part {}
+    set width 0
+    foreach unit [units [top_devices $names]] {
+        lassign $unit model w l nf nets
+        lassign [dict get [device $model $w $l $nf] outline] x1 y1 x2 y2
+        set unit_width [expr {$x2 - $x1 + 1.6}]
+        if {$part ne {} && $width + $unit_width > $max_width} {
+            lappend list [row_cell "${base}_[llength $list]" $part]
+            set part {}
+            set width 0
+        }
+        lappend part $unit
+        set width [expr {$width + $unit_width}]
+    }
+    lappend list [row_cell "${base}_[llength $list]" $part]
+    return $list
+}
+
+# ---------------------------------------------------------------------------
+# Top cell
+
+# Instance of a subcircuit cell: its ports on the top cell's nets
+proc instance_of {name} {
+    global subckt ports placed
+    foreach words $subckt(cp) {
+        if {[lindex $words 0] ne $name} continue
+        set model [lindex $words end]
+        set netmap {}
+        foreach port $ports($model) node [lrange $words 1 end-1] { dict set netmap $port $node }
+        lappend placed $name
+        return [list $model $netmap]
+    }
+    error "no instance $name in cp"
+}
+
+proc group {base names {max_width 150}} {
+    global placed
+    lappend placed {*}$names
+    set list {}
+    foreach cell [group_cells $base $names $max_width] { lappend list [list $cell {}] }
+    return $list
+}
+
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    set box [box values]
+    return [list [expr {[lindex $box 0] * 0.005}] [expr {[lindex $box 1] * 0.005}] \
+        [expr {[lindex $box 2] * 0.005}] [expr {[lindex $box 3] * 0.005}]]
+}
+
+# Rows of a left and a right cell, the right one mirrored, from the top down
+proc assemble {rows mims} {
+    global cells ports track_height column_pitch
+
+    # outlines
+    set left_width 0
+    set right_width 0
+    foreach row $rows {
+        lassign $row left right
+        foreach side {left right} spec [list $left $right] {
+            if {$spec eq {}} continue
+            set box [cell_box [lindex $spec 0]]
+            dict set cells([lindex $spec 0]) box $box
+            set width [expr {[lindex $box 2] - [lindex $box 0]}]
+            set ${side}_width [expr {max([set ${side}_width], $width)}]
+        }
+    }
+
+    # nets of every placed track, and the count of cells on each
+    set connections {}
+    set uses {}
+    set y 0
+    set placements {}
+    foreach row $rows {
+        set height 0
+        foreach spec $row {
+            if {$spec eq {}} continue
+            set box [dict get $cells([lindex $spec 0]) box]
+            set height [expr {max($height, [lindex $box 3] - [lindex $box 1])}]
+        }
+        set y [expr {$y - $height - 1.5}]
+        lappend placements [list $row $y]
+    }
+    set bottom $y
+
+    set nets $ports(cp)
+    foreach placement $placements {
+        lassign $placement row y
+        foreach side {left right} spec $row {
+            if {$spec eq {}} continue
+            lassign $spec cell netmap
+            foreach {net track} [dict get $cells($cell) tracks] {
+                if {$netmap ne {} && ![dict exists $netmap $net]} continue
+                set top_net [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+                dict lappend uses $top_net $cell
+                if {$top_net ni $nets} { lappend nets $top_net }
+            }
+        }
+    }
+    set mim_nets {}
+    foreach mim $mims {
+        foreach net [lindex [lindex $mim 0] 5] {
+            if {$net ni $mim_nets} { lappend mim_nets $net }
+        }
+    }
+
+    # spine of metal3 columns, one per net that leaves its cell
+    set spine_start [expr {$left_width + 1.5}]
+    set x $spine_start
+    set columns {}
+    foreach net $nets {
+        if {$net in $ports(cp) || $net in $mim_nets || [llength [dict get $uses $net]] > 1} {
+            set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
+            set x [expr {$x + $half}]
+            dict set columns $net $x
+            set x [expr {$x + $half + $column_pitch - 0.4}]
+        }
+    }
+    set right_start [expr {$x + 1.5}]
+
+    foreach mim $mims {
+        lassign [lindex $mim 0] name model w l m
+        device $model $w $l [expr {int(sqrt($m) + 0.5)}]
+    }
+
+    load cp
+    set reach {}
+    foreach placement $placements {
+        lassign $placement row y
+        foreach side {left right} spec $row {
+            if {$spec eq {}} continue
+            lassign $spec cell netmap
+            lassign [dict get $cells($cell) box] bx1 by1 bx2 by2
+            set width [dict get $cells($cell) width]
+            if {$side eq "left"} {
+                set x0 [expr {$spine_start - 1.5 - ($bx2 - $bx1)}]
+            } else {
+                set x0 $right_start
+            }
+            box values [grid $x0] [grid $y] [grid $x0] [grid $y]
+            set instance [getcell $cell]
+            if {$side eq "right"} {
+                select cell $instance
+                sideways
+            }
+            foreach {net track} [dict get $cells($cell) tracks] {
+                set top_net [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+                if {$netmap ne {} && ![dict exists $netmap $net]} continue
+                if {![dict exists $columns $top_net]} continue
+                set cx [dict get $columns $top_net]
+                set ty [expr {$y - $by1 + $track}]
+                set h [expr {$track_height / 2}]
+                if {$side eq "left"} {
+                    rect metal2 [expr {$x0 - $bx1 + $width - 0.5}] [expr {$ty - $h}] $cx [expr {$ty + $h}]
+                    via2 $cx $ty
+                } else {
+                    set stack [expr {$right_start - 0.8}]
+                    set end [expr {$right_start + ($bx2 - $bx1) - $width + 0.5}]
+                    rect metal2 $stack [expr {$ty - $h}] $end [expr {$ty + $h}]
+                    via2 $stack $ty
+                    via3 $stack $ty
+                    rect metal3 [expr {$stack - 0.35}] [expr {$ty - 0.2}] [expr {$stack + 0.35}] [expr {$ty + 0.2}]
+                    rect metal4 $cx [expr {$ty - 0.16}] $stack [expr {$ty + 0.16}]
+                    via3 $cx $ty
+                }
+                dict lappend reach $top_net $ty
+            }
+        }
+    }
+
+    # capacitors below the rows, wired through metal5 lanes
+    set lane_y [expr {$bottom - 4}]
+    set lanes {}
+    foreach net $mim_nets {
+        dict set lanes $net $lane_y
+        dict lappend reach $net $lane_y
+        set lane_y [expr {$lane_y - 3.6}]
+    }
+    set mim_top [expr {$lane_y - 2}]
+    set left_x [expr {$spine_start - 3}]
+    set right_x [expr {$right_start + 3}]
+    set straps {}
+    foreach mim $mims {
+        lassign $mim device side
+        lassign $device name model w l m nets
+        set shape [device $model $w $l [expr {int(sqrt($m) + 0.5)}]]
+        lassign [dict get $shape outline] ox1 oy1 ox2 oy2
+        set oy [expr {$mim_top - $oy2}]
+        if {$side eq "left"} {
+            set ox [expr {$left_x - $ox2}]
+            set left_x [expr {$left_x - ($ox2 - $ox1) - 4}]
+        } else {
+            set ox [expr {$right_x - $ox1}]
+            set right_x [expr {$right_x + ($ox2 - $ox1) + 4}]
+        }
+        place [dict get $shape cell] [dict get $shape anchor] $ox $oy
+        # The generator joins the units of a column only, so every column gets its own straps.
+        lassign $nets top_plate bottom_plate
+        foreach net [list $top_plate $bottom_plate] layer {mimtop via3} {
+            set boxes [dict get $shape $layer]
+            set top_row [tcl::mathfunc::max {*}[lmap box $boxes {lindex $box 3}]]
+            foreach box $boxes {
+                lassign $box x1 y1 x2 y2
+                if {$y2 < $top_row - 0.01} continue
+                set sx [expr {$ox + ($x1 + $x2) / 2}]
+                set ly [dict get $lanes $net]
+                rect metal4 [expr {$sx - 0.4}] [expr {$oy + $y2 - 0.5}] [expr {$sx + 0.4}] $ly
+                via4 $sx $ly
+                dict lappend straps $net $sx
+            }
+        }
+    }
+    foreach net $mim_nets {
+        set ly [dict get $lanes $net]
+        set cx [dict get $columns $net]
+        set xs [concat [dict get $straps $net] $cx]
+        rect metal5 [expr {min([tcl::mathfunc::min {*}$xs], $cx) - 0.8}] [expr {$ly - 0.8}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$ly + 0.8}]
+        via3 $cx $ly
+        via4 $cx $ly
+    }
+
+    # columns and port labels
+    set index 1
+    foreach {net x} $columns {
+        set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
+        set ys [dict get $reach $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        if {$net in $ports(cp)} { set y2 2.0 }
+        rect metal3 [expr {$x - $half}] [expr {$y1 - 0.2}] [expr {$x + $half}] [expr {$y2 + 0.2}]
+    }
+    foreach net $ports(cp) {
+        set x [dict get $columns $net]
+        box values [grid [expr {$x - 0.15}]] [grid 1.7] [grid [expr {$x + 0.15}]] [grid 2.2]
+        label $net c metal3
+        port make $index
+        incr index
+    }
+    save cp
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+
+read_schematic "$root/analog/cp.spice"
+set placed {}
+
+foreach cell {cp_flop cp_latch cp_code_drive cp_select cp_narrow cp_cross cp_merge cp_drive_up cp_drive_dn} {
+    subcircuit_cell $cell
+}
+
+# Group A and the up path on the left, group B and the down path mirrored on the right
+set rows {}
+lappend rows [list [lindex [group cp_clock {xck1 xck2p xck2n xck3p xck3n xck4p xck4n xck5n xck5p}] 0] \
+    [lindex [group cp_control {xgbp0 xgbp1 xgbn0 xgbn1 xstp0 xstp1 xstn0 xstn1 xstop xholdn}] 0]]
+
+set registers {xra_s0 xra_s1 xra_swap xra_pr xra_run xra_c0 xra_c1 xra_c2 xra_c3 xra_c4 xra_c5}
+set latches {xrb_s0 xrb_s1 xrb_swap xrb_pr xdc0 xdc1 xdc2 xdc3 xdc4 xdc5}
+foreach left $registers right $latches {
+    lappend rows [list [instance_of $left] [expr {$right eq "" ? {} : [instance_of $right]}]]
+}
+
+foreach {left right} {xga_la xgb_la xga_lb xgb_lb xna_la xnb_la xna_lb xnb_lb xxa xxb
+        xmu xmd xdu_v xdd_v xdu_d xdd_d} {
+    lappend rows [list [instance_of $left] [instance_of $right]]
+}
+
+lappend rows [list [lindex [group cp_steer_up {xst_uv xst_ud}] 0] [lindex [group cp_steer_dn {xst_dv xst_dd}] 0]]
+
+set up_legs {}
+set dn_legs {}
+foreach bit {0 1 2 3 4 5} {
+    lappend up_legs xup_sw$bit xup_dump$bit xup_cs$bit
+    lappend dn_legs xdn_sw$bit xdn_dump$bit xdn_cs$bit
+}
+foreach left [group cp_dac_up $up_legs] right [group cp_dac_dn $dn_legs] {
+    lappend rows [list $left $right]
+}
+
+set bias_up [group cp_bias_up {xrp_sw xrp_cs xrp_st xbp_src xbp_dio xrt_src xrt_sw xrt_cs}]
+set bias_dn [group cp_bias_dn {xrn_sw xrn_cs xrn_st xrc_sw xrc_cs xrc_st xbn_src xbn_dio}]
+foreach left $bias_up right $bias_dn { lappend rows [list $left $right] }
+
+# The native pair sits in a row of its own, away from the thin-oxide devices.
+set buffer [group cp_buffer {xbi_vn xbi_vp xbi_hn xbi_hp xba_l1 xba_l2 xba_t xba_o xba_s xhold_swn xhold_swp}]
+set sink [group cp_sink {xbs_src xbs_dio xbs_sw3 xbs_cs3 xbs_sw4 xbs_cs4 xbs_sw5 xbs_cs5}]
+foreach left $buffer right $sink { lappend rows [list $left $right] }
+lappend rows [list [lindex [group cp_pair {xba_fb xba_in}] 0] {}]
+
+set mims {}
+foreach {name side} {xc_vcp left xc_vbp left xc_vbt left xc_miller left
+        xc_vcn right xc_ibp right xc_dummy right xc_vbs right} {
+    lappend placed $name
+    lappend mims [list [lindex [top_devices $name] 0] $side]
+}
+
+foreach words $subckt(cp) {
+    if {[lindex $words 0] ni $placed} { error "[lindex $words 0] is not placed" }
+}
+
+assemble $rows $mims
+load cp
+select top cell
+puts "cp outline [box values]"
+gds write $gds
+quit -noprompt
