@@ -482,7 +482,6 @@ proc assemble {rows mims} {
     }
 
     # nets of every placed track, and the count of cells on each
-    set connections {}
     set uses {}
     set y 0
     set placements {}
@@ -498,7 +497,7 @@ proc assemble {rows mims} {
     }
     set bottom $y
 
-    set nets $ports(cp)
+    set nets {}
     foreach placement $placements {
         lassign $placement row y
         foreach side {left right} spec $row {
@@ -507,10 +506,13 @@ proc assemble {rows mims} {
             foreach {net track} [dict get $cells($cell) tracks] {
                 if {$netmap ne {} && ![dict exists $netmap $net]} continue
                 set top_net [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
-                dict lappend uses $top_net $cell
+                dict lappend uses $top_net $side
                 if {$top_net ni $nets} { lappend nets $top_net }
             }
         }
+    }
+    foreach net $ports(cp) {
+        if {$net ni $nets} { error "port $net reaches no cell" }
     }
     set mim_nets {}
     foreach mim $mims {
@@ -519,17 +521,61 @@ proc assemble {rows mims} {
         }
     }
 
-    # spine of metal3 columns, one per net that leaves its cell
+    # Spine of metal3 columns, one per net that leaves its cell. Nets of the left cells only
+    # fill slots from the left edge and those of the right cells from the right edge, row by
+    # row, so a pair of mirrored cells gets mirrored wires. Shared nets take the middle in the
+    # same way, and nets that both cells of a row bring in sit at the centre.
+    set seen {}
+    foreach part {outer_left inner_left centre inner_right outer_right} { set $part {} }
+    foreach placement $placements {
+        set fresh [dict create left {} right {}]
+        foreach side {left right} spec [lindex $placement 0] {
+            if {$spec eq {}} continue
+            lassign $spec cell netmap
+            foreach {net track} [dict get $cells($cell) tracks] {
+                if {$netmap ne {} && ![dict exists $netmap $net]} continue
+                set top_net [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
+                if {!($top_net in $ports(cp) || $top_net in $mim_nets
+                        || [llength [dict get $uses $top_net]] > 1)} continue
+                if {$top_net in $seen} continue
+                dict lappend fresh $side $top_net
+            }
+        }
+        set row_parts [dict create outer_left {} inner_left {} centre {} inner_right {} outer_right {}]
+        foreach side {left right} {
+            foreach net [dict get $fresh $side] {
+                if {$net in $seen} continue
+                lappend seen $net
+                set sides [lsort -unique [dict get $uses $net]]
+                if {$net in [dict get $fresh left] && $net in [dict get $fresh right]} {
+                    dict lappend row_parts centre $net
+                } elseif {[llength $sides] == 1} {
+                    dict lappend row_parts outer_$side $net
+                } else {
+                    dict lappend row_parts inner_$side $net
+                }
+            }
+        }
+        lappend centre {*}[dict get $row_parts centre]
+        foreach part {outer inner} {
+            set left_part [dict get $row_parts ${part}_left]
+            set right_part [dict get $row_parts ${part}_right]
+            set count [expr {max([llength $left_part], [llength $right_part])}]
+            for {set k 0} {$k < $count} {incr k} {
+                lappend ${part}_left [lindex $left_part $k]
+                lappend ${part}_right [lindex $right_part $k]
+            }
+        }
+    }
+    set slots [concat $outer_left $inner_left $centre [lreverse $inner_right] [lreverse $outer_right]]
     set spine_start [expr {$left_width + 1.5}]
     set x $spine_start
     set columns {}
-    foreach net $nets {
-        if {$net in $ports(cp) || $net in $mim_nets || [llength [dict get $uses $net]] > 1} {
-            set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
-            set x [expr {$x + $half}]
-            dict set columns $net $x
-            set x [expr {$x + $half + $column_pitch - 0.4}]
-        }
+    foreach net $slots {
+        set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
+        set x [expr {$x + $half}]
+        if {$net ne ""} { dict set columns $net $x }
+        set x [expr {$x + $half + $column_pitch - 0.4}]
     }
     set right_start [expr {$x + 1.5}]
 
