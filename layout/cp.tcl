@@ -353,7 +353,7 @@ proc row_cell {name units} {
         if {$group eq "p"} { lappend wells [list [expr {$start - 0.3}] [expr {$end + 0.3}]] }
         set x [expr {$x + 2.0}]
     }
-    set width [expr {$x - 1.7}]
+    set width [expr {$x - 1.9}]
 
     # tracks in order of first use, supplies last
     set nets {}
@@ -455,6 +455,11 @@ proc group {base names {max_width 150}} {
     return $list
 }
 
+# A placement is {cell netmap} or {cell netmap copies}
+proc copies {spec} {
+    return [expr {[llength $spec] > 2 ? [lindex $spec 2] : 1}]
+}
+
 proc cell_box {cell} {
     load $cell
     select top cell
@@ -476,7 +481,7 @@ proc assemble {rows mims} {
             if {$spec eq {}} continue
             set box [cell_box [lindex $spec 0]]
             dict set cells([lindex $spec 0]) box $box
-            set width [expr {[lindex $box 2] - [lindex $box 0]}]
+            set width [expr {([lindex $box 2] - [lindex $box 0]) * [copies $spec]}]
             set ${side}_width [expr {max([set ${side}_width], $width)}]
         }
     }
@@ -598,11 +603,15 @@ proc assemble {rows mims} {
             } else {
                 set x0 $right_start
             }
-            box values [grid $x0] [grid $y] [grid $x0] [grid $y]
-            set instance [getcell $cell]
-            if {$side eq "right"} {
-                select cell $instance
-                sideways
+            # copies abut outwards, so that their tracks run on as one
+            for {set copy 0} {$copy < [copies $spec]} {incr copy} {
+                set shift [expr {($side eq "left" ? -$copy : $copy) * ($bx2 - $bx1)}]
+                box values [grid [expr {$x0 + $shift}]] [grid $y] [grid [expr {$x0 + $shift}]] [grid $y]
+                set instance [getcell $cell]
+                if {$side eq "right"} {
+                    select cell $instance
+                    sideways
+                }
             }
             foreach {net track} [dict get $cells($cell) tracks] {
                 set top_net [expr {[dict exists $netmap $net] ? [dict get $netmap $net] : $net}]
@@ -707,8 +716,56 @@ proc assemble {rows mims} {
 read_schematic "$root/analog/cp.spice"
 set placed {}
 
-foreach cell {cp_flop cp_latch cp_code_drive cp_select cp_narrow cp_cross cp_merge cp_drive_up cp_drive_dn} {
+foreach cell {cp_flop cp_latch cp_code_drive cp_select cp_narrow cp_cross cp_merge cp_late} {
     subcircuit_cell $cell
+}
+
+# Gate drivers without their delay, which is a cell of its own
+foreach cell {cp_drive_up cp_drive_dn} {
+    set netmap {}
+    foreach port $ports($cell) { dict set netmap $port $port }
+    row_cell ${cell}_core [units [flatten [lsearch -all -inline -not -index 0 $subckt($cell) xlate] "" $netmap]]
+}
+
+proc driver {name} {
+    global subckt ports
+    lassign [instance_of $name] model netmap
+    set words [lsearch -inline -index 0 $subckt($model) xlate]
+    set delay {}
+    foreach port $ports(cp_late) node [lrange $words 1 end-1] {
+        if {![dict exists $netmap $node]} { dict set netmap $node "$name/$node" }
+        dict set delay $port [dict get $netmap $node]
+    }
+    return [list [list cp_late $delay] [list ${model}_core $netmap]]
+}
+
+# One DAC unit of 1 LSB. The leg of bit k is 2^k units side by side, four to a row.
+proc dac_legs {side} {
+    global placed
+    set cell cp_dac_${side}_unit
+    row_cell $cell [units [top_devices [list x${side}_sw0 x${side}_dump0 x${side}_cs0]]]
+    set unit [top_devices [list x${side}_sw0 x${side}_cs0]]
+    set rows {}
+    foreach bit {0 1 2 3 4 5} {
+        set count [expr {1 << $bit}]
+        set leg [top_devices [list x${side}_sw$bit x${side}_cs$bit]]
+        foreach device $leg base $unit {
+            lassign $device name model w l m
+            if {[list $model $w $l $m] ne [lreplace [lrange $base 1 4] 3 3 [expr {[lindex $base 4] * $count}]]} {
+                error "$name is not $count units of [lindex $base 0]"
+            }
+        }
+        lappend placed x${side}_sw$bit x${side}_dump$bit x${side}_cs$bit
+        set rename [dict create c0 c$bit c0_n c${bit}_n ${side}_leg0 ${side}_leg$bit]
+        set netmap {}
+        foreach {net track} [dict get $::cells($cell) tracks] {
+            dict set netmap $net [expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}]
+        }
+        for {set done 0} {$done < $count} {incr done 4} {
+            lappend rows [list $cell $netmap [expr {min(4, $count - $done)}]]
+        }
+    }
+    return $rows
 }
 
 # Group A and the up path on the left, group B and the down path mirrored on the right
@@ -722,20 +779,19 @@ foreach left $registers right $latches {
     lappend rows [list [instance_of $left] [expr {$right eq "" ? {} : [instance_of $right]}]]
 }
 
-foreach {left right} {xga_la xgb_la xga_lb xgb_lb xna_la xnb_la xna_lb xnb_lb xxa xxb
-        xmu xmd xdu_v xdd_v xdu_d xdd_d} {
+foreach {left right} {xga_la xgb_la xga_lb xgb_lb xna_la xnb_la xna_lb xnb_lb xxa xxb xmu xmd} {
     lappend rows [list [instance_of $left] [instance_of $right]]
+}
+
+foreach {left right} {xdu_v xdd_v xdu_d xdd_d} {
+    lassign [driver $left] left_delay left_core
+    lassign [driver $right] right_delay right_core
+    lappend rows [list $left_delay $right_delay] [list $left_core $right_core]
 }
 
 lappend rows [list [lindex [group cp_steer_up {xst_uv xst_ud}] 0] [lindex [group cp_steer_dn {xst_dv xst_dd}] 0]]
 
-set up_legs {}
-set dn_legs {}
-foreach bit {0 1 2 3 4 5} {
-    lappend up_legs xup_sw$bit xup_dump$bit xup_cs$bit
-    lappend dn_legs xdn_sw$bit xdn_dump$bit xdn_cs$bit
-}
-foreach left [group cp_dac_up $up_legs] right [group cp_dac_dn $dn_legs] {
+foreach left [dac_legs up] right [dac_legs dn] {
     lappend rows [list $left $right]
 }
 
