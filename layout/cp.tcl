@@ -795,15 +795,16 @@ foreach left [dac_legs up] right [dac_legs dn] {
     lappend rows [list $left $right]
 }
 
-set bias_up [group cp_bias_up {xrp_sw xrp_cs xrp_st xbp_src xbp_dio xrt_src xrt_sw xrt_cs}]
+set bias_up [group cp_bias_up {xrp_sw xrp_cs xrp_st xbp_src xbp_dio}]
 set bias_dn [group cp_bias_dn {xrn_sw xrn_cs xrn_st xrc_sw xrc_cs xrc_st xbn_src xbn_dio}]
 foreach left $bias_up right $bias_dn { lappend rows [list $left $right] }
 
 # The native pair sits in a row of its own, away from the thin-oxide devices.
 set buffer [group cp_buffer {xbi_vn xbi_vp xbi_hn xbi_hp xba_l1 xba_l2 xba_t xba_o xba_s xhold_swn xhold_swp}]
-set sink [group cp_sink {xbs_src xbs_dio xbs_sw3 xbs_cs3 xbs_sw4 xbs_cs4 xbs_sw5 xbs_cs5}]
+set sink [concat [group cp_pair {xba_fb xba_in}] \
+    [group cp_sink {xbs_src xbs_dio xbs_sw3 xbs_cs3 xbs_sw4 xbs_cs4 xbs_sw5 xbs_cs5}] \
+    [group cp_ramp {xrt_src xrt_sw xrt_cs}]]
 foreach left $buffer right $sink { lappend rows [list $left $right] }
-lappend rows [list [lindex [group cp_pair {xba_fb xba_in}] 0] {}]
 
 set mims {}
 foreach {name side} {xc_vcp left xc_vbp left xc_vbt left xc_miller left
