@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model cp-gds unit test lock settle-check pump-attribution ring slotline plots clean
+.PHONY: all setup measure model cp-gds cp-png unit test lock settle-check pump-attribution ring slotline plots clean
 
 all: measure cosim cosim-logic model cp-gds
 
@@ -14,7 +14,7 @@ include tb/Makefile.inc
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends g++ make gnuplot-nox rsync > /dev/null
-	@for tool in ngspice iverilog vvp verilator yosys $(SIGNOFF); do \
+	@for tool in ngspice iverilog vvp verilator yosys magic $(SIGNOFF); do \
 	  command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@[ -f /usr/local/lib/ngspice/ivlng.so ] || { echo "setup: ngspice's ivlng.so (d_cosim for Icarus) is missing" >&2; exit 1; }
@@ -32,6 +32,10 @@ build/gds/cp.gds: layout/cp.tcl analog/cp.spice
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl < /dev/null \
 	  > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "cp-gds: Magic wrote no $@" >&2; exit 1; }
+
+# Picture of the drawn pump for the documents
+cp-png: cp-gds
+	$$PYTHON_EXE doc/plots/layout.py build/gds/cp.gds doc/cp_layout.png
 
 # Loop model and logic bench around the Verilated logic
 model:

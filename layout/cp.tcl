@@ -26,7 +26,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Square pads of 0.32 (0.085 around a via1 cut) and contact areas of the kit's minimum
+# Vias with square pads that hold the kit's widest enclosure on every side
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -72,8 +72,8 @@ proc read_schematic {file} {
             set name ""
         } elseif {$name ne "" && [string index $key 0] eq "x"} {
             lappend subckt($name) $words
-        } elseif {$name ne "" && [string index $key 0] eq "c"} {
-            error "ideal capacitor $line in $name"
+        } elseif {$name ne ""} {
+            error "$name: no layout for the element $line"
         }
     }
     close $handle
@@ -197,13 +197,14 @@ proc device {model w l nf} {
             }
         }
         set strips [lsort -real -index 0 $strips]
+        if {[llength $strips] != $nf + 1 || $gates eq {}} { error "$cell: contacts not found" }
     }
     set geometry($key) [dict create cell $cell outline $outline anchor $anchor strips $strips gates $gates \
         via3 $via3s mimtop $mimtop]
     return $geometry($key)
 }
 
-# A schematic device as drawn units {model w l nf nets}: long devices of 1 um or more as
+# A schematic device as drawn units {model w l nf nets}: long devices at least 1 um wide as
 # fingers of one diffusion, every other device as single-finger units side by side
 proc units {devices} {
     set result {}
@@ -254,10 +255,11 @@ proc tap {group x1 x2 {y 0.3}} {
 # above them (latch-up keeps every diffusion within 15 um of a tap). The upper strip is left
 # on local interconnect under the columns and meets metal1 only at the tap column.
 proc taps {group x1 x2 column top} {
+    global device_y
     tap $group $x1 $x2
     rect viali [expr {$x1 + 0.15}] 0.385 [expr {$x2 - 0.15}] 0.555
     rect metal1 $x1 0.33 $x2 0.61
-    if {$top - 1.4 <= 12} { return $top }
+    if {$top - $device_y <= 12} { return $top }
     set y [expr {$top + 0.6}]
     tap $group $x1 $x2 $y
     rect viali [expr {$column - 0.085}] [expr {$y + 0.085}] [expr {$column + 0.085}] [expr {$y + 0.255}]
@@ -377,14 +379,13 @@ proc row_cell {name units} {
         rect metal1 [expr {$cx - $column_width / 2}] $cy [expr {$cx + $column_width / 2}] $y
         via1 $cx $y
     }
-    set height [expr {$base + $index * $track_pitch}]
     if {[info exists wells]} {
         foreach well $wells {
             rect nwell [lindex $well 0] 0 [lindex $well 1] [expr {$top + 0.3}]
         }
     }
     save $name
-    set cells($name) [dict create width $width height $height tracks $tracks]
+    set cells($name) [dict create width $width tracks $tracks]
     return $name
 }
 
@@ -486,7 +487,7 @@ proc assemble {rows mims} {
         }
     }
 
-    # nets of every placed track, and the count of cells on each
+    # rows from the top down, and the sides that use each net
     set uses {}
     set y 0
     set placements {}
