@@ -267,7 +267,7 @@ proc taps {group x1 x2 column top} {
     return [expr {$y + 0.34}]
 }
 
-proc row_cell {name units} {
+proc row_cell {name units {abut 0}} {
     global track_pitch track_height column_width device_y cells
     set shapes {}
     foreach unit $units {
@@ -357,20 +357,26 @@ proc row_cell {name units} {
     }
     set width [expr {$x - 1.9}]
 
-    # tracks in order of first use, supplies last
+    # Tracks in order of first use, supplies last. A track starts at its first column and runs
+    # to the right edge, where the spine is met, or across the cell where copies abut.
     set nets {}
+    set starts {}
     foreach column $columns {
-        set net [lindex $column 2]
+        lassign $column cx cy net
         if {$net ni {vdd vss} && $net ni $nets} { lappend nets $net }
+        if {![dict exists $starts $net] || $cx < [dict get $starts $net]} { dict set starts $net $cx }
     }
-    lappend nets vdd vss
+    foreach net {vdd vss} {
+        if {[dict exists $starts $net]} { lappend nets $net }
+    }
     set base [expr {$top + 0.9}]
     set tracks {}
     set index 0
     foreach net $nets {
         set y [expr {$base + $index * $track_pitch}]
         dict set tracks $net $y
-        rect metal2 0 [expr {$y - $track_height / 2}] $width [expr {$y + $track_height / 2}]
+        set start [expr {$abut ? 0 : [dict get $starts $net] - 0.16}]
+        rect metal2 $start [expr {$y - $track_height / 2}] $width [expr {$y + $track_height / 2}]
         incr index
     }
     foreach column $columns {
@@ -389,7 +395,7 @@ proc row_cell {name units} {
     return $name
 }
 
-# Ports of a subcircuit cell, labelled on their tracks at the left edge
+# Ports of a subcircuit cell, labelled on their tracks at the right edge
 proc label_ports {name} {
     global cells ports
     load $name
@@ -397,7 +403,8 @@ proc label_ports {name} {
     set index 1
     foreach port $ports($name) {
         set y [dict get $tracks $port]
-        box values 0 [grid [expr {$y - 0.1}]] [grid 0.2] [grid [expr {$y + 0.1}]]
+        set x [dict get $cells($name) width]
+        box values [grid [expr {$x - 0.2}]] [grid [expr {$y - 0.1}]] [grid $x] [grid [expr {$y + 0.1}]]
         label $port c metal2
         port make $index
         incr index
@@ -740,17 +747,22 @@ proc driver {name} {
     return [list [list cp_late $delay] [list ${model}_core $netmap]]
 }
 
-# One DAC unit of 1 LSB. The leg of bit k is 2^k units side by side, four to a row.
+# The DAC in units of 1 LSB, each drawn once: a switch pair (code switch and dump) and a
+# current source of four long fingers. Bit k takes 2^k of each, side by side in rows that
+# share their tracks. The switch rows come first, so the DAC drain node (ndac, pdac) stays
+# within a few rows next to the steering pair.
 proc dac_legs {side} {
-    global placed
-    set cell cp_dac_${side}_unit
-    row_cell $cell [units [top_devices [list x${side}_sw0 x${side}_dump0 x${side}_cs0]]]
-    set unit [top_devices [list x${side}_sw0 x${side}_cs0]]
-    set rows {}
+    global placed cells
+    set switch cp_dac_${side}_switch
+    set source cp_dac_${side}_source
+    row_cell $switch [units [top_devices [list x${side}_sw0 x${side}_dump0]]] 1
+    row_cell $source [units [top_devices [list x${side}_cs0]]] 1
+    set unit [top_devices [list x${side}_sw0 x${side}_dump0 x${side}_cs0]]
+    set switch_rows {}
+    set source_rows {}
     foreach bit {0 1 2 3 4 5} {
         set count [expr {1 << $bit}]
-        set leg [top_devices [list x${side}_sw$bit x${side}_cs$bit]]
-        foreach device $leg base $unit {
+        foreach device [top_devices [list x${side}_sw$bit x${side}_dump$bit x${side}_cs$bit]] base $unit {
             lassign $device name model w l m
             if {[list $model $w $l $m] ne [lreplace [lrange $base 1 4] 3 3 [expr {[lindex $base 4] * $count}]]} {
                 error "$name is not $count units of [lindex $base 0]"
@@ -758,15 +770,18 @@ proc dac_legs {side} {
         }
         lappend placed x${side}_sw$bit x${side}_dump$bit x${side}_cs$bit
         set rename [dict create c0 c$bit c0_n c${bit}_n ${side}_leg0 ${side}_leg$bit]
-        set netmap {}
-        foreach {net track} [dict get $::cells($cell) tracks] {
-            dict set netmap $net [expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}]
-        }
-        for {set done 0} {$done < $count} {incr done 4} {
-            lappend rows [list $cell $netmap [expr {min(4, $count - $done)}]]
+        foreach cell [list $switch $source] per_row {16 4} {
+            set netmap {}
+            foreach {net track} [dict get $cells($cell) tracks] {
+                dict set netmap $net [expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}]
+            }
+            for {set done 0} {$done < $count} {incr done $per_row} {
+                lappend [expr {$cell eq $switch ? "switch_rows" : "source_rows"}] \
+                    [list $cell $netmap [expr {min($per_row, $count - $done)}]]
+            }
         }
     }
-    return $rows
+    return [concat $switch_rows $source_rows]
 }
 
 # Group A and the up path on the left, group B and the down path mirrored on the right
