@@ -789,9 +789,12 @@ set rows {}
 lappend rows [list [lindex [group cp_clock {xck1 xck2p xck2n xck3p xck3n xck4p xck4n xck5n xck5p}] 0] \
     [lindex [group cp_control {xgbp0 xgbp1 xgbn0 xgbn1 xstp0 xstp1 xstn0 xstn1 xstop xholdn}] 0]]
 
-set registers {xra_s0 xra_s1 xra_swap xra_pr xra_run xra_c0 xra_c1 xra_c2 xra_c3 xra_c4 xra_c5}
-set latches {xrb_s0 xrb_s1 xrb_swap xrb_pr xdc0 xdc1 xdc2 xdc3 xdc4 xdc5}
-foreach left $registers right $latches {
+# Every register and latch sits on the clock's side, so rq and rqb reach them from the edge of
+# the spine instead of across it.
+set registers {xra_s0 xra_s1 xra_swap xra_pr xra_run xrb_s0 xrb_s1 xrb_swap xrb_pr
+    xra_c0 xra_c1 xra_c2 xra_c3 xra_c4 xra_c5}
+set drivers {{} {} {} {} {} {} {} {} {} xdc0 xdc1 xdc2 xdc3 xdc4 xdc5}
+foreach left $registers right $drivers {
     lappend rows [list [instance_of $left] [expr {$right eq "" ? {} : [instance_of $right]}]]
 }
 
