@@ -476,8 +476,9 @@ proc cell_box {cell} {
         [expr {[lindex $box 2] * 0.005}] [expr {[lindex $box 3] * 0.005}]]
 }
 
-# Rows of a left and a right cell, the right one mirrored, from the top down
-proc assemble {rows mims} {
+# Rows of a left and a right cell, the right one mirrored, from the top down. The rows listed
+# in first take the spine slots nearest to the cells.
+proc assemble {rows mims first} {
     global cells ports track_height column_pitch
 
     # outlines
@@ -540,7 +541,12 @@ proc assemble {rows mims} {
     # same way, and nets that both cells of a row bring in sit at the centre.
     set seen {}
     foreach part {outer_left inner_left centre inner_right outer_right} { set $part {} }
+    set order {}
+    foreach index $first { lappend order [lindex $placements $index] }
     foreach placement $placements {
+        if {$placement ni $order} { lappend order $placement }
+    }
+    foreach placement $order {
         set fresh [dict create left {} right {}]
         foreach side {left right} spec [lindex $placement 0] {
             if {$spec eq {}} continue
@@ -786,6 +792,8 @@ proc dac_legs {side} {
 
 # Group A and the up path on the left, group B and the down path mirrored on the right
 set rows {}
+# Clock and pulse path rows get the shortest reach into the spine.
+set first {0}
 lappend rows [list [lindex [group cp_clock {xck1 xck2p xck2n xck3p xck3n xck4p xck4n xck5n xck5p}] 0] \
     [lindex [group cp_control {xgbp0 xgbp1 xgbn0 xgbn1 xstp0 xstp1 xstn0 xstn1 xstop xholdn}] 0]]
 
@@ -799,15 +807,18 @@ foreach left $registers right $drivers {
 }
 
 foreach {left right} {xga_la xgb_la xga_lb xgb_lb xna_la xnb_la xna_lb xnb_lb xxa xxb xmu xmd} {
+    lappend first [llength $rows]
     lappend rows [list [instance_of $left] [instance_of $right]]
 }
 
 foreach {left right} {xdu_v xdd_v xdu_d xdd_d} {
     lassign [driver $left] left_delay left_core
     lassign [driver $right] right_delay right_core
+    lappend first [llength $rows] [expr {[llength $rows] + 1}]
     lappend rows [list $left_delay $right_delay] [list $left_core $right_core]
 }
 
+lappend first [llength $rows]
 lappend rows [list [lindex [group cp_steer_up {xst_uv xst_ud}] 0] [lindex [group cp_steer_dn {xst_dv xst_dd}] 0]]
 
 foreach left [dac_legs up] right [dac_legs dn] {
@@ -836,7 +847,7 @@ foreach words $subckt(cp) {
     if {[lindex $words 0] ni $placed} { error "[lindex $words 0] is not placed" }
 }
 
-assemble $rows $mims
+assemble $rows $mims $first
 load cp
 select top cell
 puts "cp outline [box values]"
