@@ -412,8 +412,19 @@ proc label_ports {name} {
     save $name
 }
 
-proc subcircuit_cell {name} {
-    row_cell $name [units [cell_devices $name]]
+# Devices on the nets in last go to the end of their group, next to the spine, which keeps
+# those tracks short.
+proc subcircuit_cell {name {last {}}} {
+    set early {}
+    set late {}
+    foreach unit [units [cell_devices $name]] {
+        set touches 0
+        foreach net [lindex $unit 4] {
+            if {$net in $last} { set touches 1 }
+        }
+        lappend [expr {$touches ? "late" : "early"}] $unit
+    }
+    row_cell $name [concat $early $late]
     label_ports $name
 }
 
@@ -730,7 +741,9 @@ proc assemble {rows mims first} {
 read_schematic "$root/analog/cp.spice"
 set placed {}
 
-foreach cell {cp_flop cp_latch cp_code_drive cp_select cp_narrow cp_cross cp_merge cp_late} {
+subcircuit_cell cp_flop {ck ckn}
+subcircuit_cell cp_latch {ck ckn}
+foreach cell {cp_code_drive cp_select cp_narrow cp_cross cp_merge cp_late} {
     subcircuit_cell $cell
 }
 
