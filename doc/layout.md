@@ -58,7 +58,9 @@ the same height. The rows, from the top down:
 | last | pfet references and the vcp bias, replica buffer and hold switches | nfet references and the vcn bias, native pair, code sink, ramp bias |
 
 The registers and latches all sit on the left, next to the clock splitter, so that rq and rqb take
-the spine slots at the left edge and reach every register across a few microns. The DAC switch rows
+the spine slots at the left edge and reach every register across a few microns. Inside a register
+the clocked pass gates are the last devices of their groups, next to the spine, to keep the clock
+tracks short. The DAC switch rows
 come before the current sources, which keeps ndac and pdac within a few rows of the steering pairs.
 
 The MIM capacitors form a block of their own below the stacks, the up side's (`xc_vcp`, `xc_vbp`,
@@ -90,7 +92,7 @@ some mirrored pairs:
 | `up_on` | 38.4 | `dn_on` | 46.3 |
 | `gate_up_vctl` | 25.1 | `gate_dn_vctl` | 32.2 |
 | `pdac` | 236.3 | `ndac` | 200.2 |
-| `rq` | 174.6 | `rqb` | 161.2 |
+| `rq` | 139.9 | `rqb` | 142.1 |
 
 The identical cells of the two groups agree within about 3 fF, and the rest of the difference
 between up and down comes from their drivers, which are different circuits. Note that every one of
