@@ -709,14 +709,13 @@ proc assemble {rows mims first} {
         set ly [dict get $lanes $net]
         set cx [dict get $columns $net]
         set xs [concat [dict get $straps $net] $cx]
-        rect metal5 [expr {min([tcl::mathfunc::min {*}$xs], $cx) - 0.8}] [expr {$ly - 0.8}] \
+        rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$ly - 0.8}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$ly + 0.8}]
         via3 $cx $ly
         via4 $cx $ly
     }
 
     # columns and port labels
-    set index 1
     foreach {net x} $columns {
         set half [expr {$net in {vdd vss} ? 0.5 : 0.2}]
         set ys [dict get $reach $net]
@@ -725,6 +724,7 @@ proc assemble {rows mims first} {
         if {$net in $ports(cp)} { set y2 2.0 }
         rect metal3 [expr {$x - $half}] [expr {$y1 - 0.2}] [expr {$x + $half}] [expr {$y2 + 0.2}]
     }
+    set index 1
     foreach net $ports(cp) {
         set x [dict get $columns $net]
         box values [grid [expr {$x - 0.15}]] [grid 1.7] [grid [expr {$x + 0.15}]] [grid 2.2]
