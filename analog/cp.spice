@@ -4,6 +4,9 @@
 * mismatch for an instance and scales it by 1/sqrt(l w mult), so without mult an array of 128
 * units would mismatch like a single unit.
 
+* MIM capacitors are arrays of equal units with m, because the kit's generator draws at most
+* 30 um a side.
+
 .subckt cp_inv a y vdd vss
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the nfet for even edges
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
@@ -124,7 +127,7 @@ x1 a n1 vdd vss cp_inv  $ minimum inverter
 x2 n1 n2 vdd vss cp_inv  $ minimum inverter
 x3 n2 third vdd vss cp_inv  $ minimum inverter
 x4 third y vdd vss cp_inv  $ minimum inverter
-xcw1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ gate as the 2 fF stage load, 3.6 fC over the swing at tt
+xcw1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ 2 fF stage load on average, 3.6 fC over a full swing at tt
 xcw2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
 xcw3 vss third vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
 .ends cp_late
