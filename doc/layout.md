@@ -4,7 +4,7 @@ The pump `cp` is drawn by one Magic script, `layout/cp.tcl`, which places the ki
 devices (`magic::gencell_makecell` on the `sky130::` procedures) and wires them by coordinates. The
 script reads every device, size and net from `analog/cp.spice`, so the layout cannot drift away from
 the schematic, and it stops with an error on any element it has no drawing for. It writes the cells
-to `build/layout/` and the flat GDS to `build/gds/cp.gds`.
+to `build/layout/` and the GDS to `build/gds/cp.gds`.
 
 ![cp layout](cp_layout.png)
 
@@ -13,7 +13,8 @@ to `build/layout/` and the flat GDS to `build/gds/cp.gds`.
 Every cell is a row cell. Its nfets sit in a row on the left and its pfets in one n-well on the right,
 with a tap strip below each group. Above the devices runs one metal2 track per net, and every device
 terminal rises on its own metal1 column to the track of its net. A track starts at the first column
-that uses it and runs to the right edge of the cell, where the spine picks it up. Devices under
+that uses it and runs to the right edge of the cell, where the spine picks it up. In the DAC cells,
+whose copies abut, every track crosses the whole cell. Devices under
 0.26 um long or under 1 um wide are drawn as single-finger units side by side (an `m = 4` switch is
 four units), and longer devices as fingers of one diffusion whose sources and drains are joined by
 metal2 bars across the fingers. Devices taller than 12 um get a second tap strip above them to keep
