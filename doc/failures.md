@@ -384,6 +384,36 @@ and so does the earlier pump. This looks like the same weak register as the lost
 sample 4. The longer nfet keepers of the registers (above, a write of 1 lost to the keeper) cured it: every spur sample
 passes the pump part's register check in the clean-clone CI of b11f793.
 
+## Pump layout
+
+**MIM arrays placed off their spot.** Magic places a cell by its fixed outline, and the kit's MIM
+generator sets that outline to the last unit of an array only, so the capacitor arrays landed away
+from their lanes. The script now takes a cell's anchor from its fixed outline.
+
+**MIM units left open.** The generator joins the units of one column only, so LVS found the other
+columns unconnected. Every column now has its own metal4 strap to the net's metal5 lane.
+
+**A stale top cell.** Magic loaded the previous run's `cp.mag` from `build/layout`, and the script
+drew over it. The script now empties its output folder first.
+
+**Metal3 notches and small areas at the via stacks.** The spine columns are 0.4 um wide and the right
+side's via stacks have a metal3 pad.
+
+**Latch-up distance on tall pfets.** The 16 um steering and DAC pfets had diffusion beyond 15 um of
+a tap (LU.3). Devices taller than 12 um get a second tap strip above them.
+
+**An n-well gap between abutted DAC cells.** Abutted DAC cells left 0.2 um between their n-wells
+(nwell.2a). A DAC cell now ends at its n-well's edge.
+
+**Open: the drawn wiring is far above the schematic's loads.** The extracted pump carries 140 and
+142 fF on rq and rqb, 200 and 236 fF on ndac and pdac, 38 and 46 fF on up_on and dn_on and 25 and
+32 fF on the vctl steering gates, against the 3 to 6 fF that the schematic once put there
+(`signoff extract signoff/cp.toml cp`, capacitance only). The clock splitter was sized for 6 fF, so
+on the drawn pump rq and rqb switch far slower and no longer cross together. The DAC nodes' wiring
+adds to the capacitance that turns the steering pairs' mismatch into charge (see the charge pump).
+Both must be mended before the extracted pump enters the loop, and no bench has run on the
+extracted pump yet.
+
 ## Dividers
 
 **Swapped flop outputs.** The first counter draft had the true and complement outputs of its
