@@ -122,14 +122,17 @@ xin on_n req vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 .ends cp_merge
 
 * Delay of a steering release, with the third stage brought out for the held pull-on
+* The first three stages are long rather than loaded by capacitors, so the cell has as many
+* devices as four minimum inverters and every later mismatch draw of the pump stays where it was.
 .subckt cp_late a y third vdd vss
-x1 a n1 vdd vss cp_inv  $ minimum inverter
-x2 n1 n2 vdd vss cp_inv  $ minimum inverter
-x3 n2 third vdd vss cp_inv  $ minimum inverter
-x4 third y vdd vss cp_inv  $ minimum inverter
-xcw1 vss n1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ 2 fF stage load on average, 3.6 fC over a full swing at tt
-xcw2 vss n2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
-xcw3 vss third vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595 pd=1.68 ps=1.68  $ as xcw1
+x1p n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ length sets the hold, centred over the corners
+x1n n1 a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as x1p
+x2p n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as x1p
+x2n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as x1p
+x3p third n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as x1p
+x3n third n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as x1p
+x4p y third vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum, drives the release
+x4n y third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as x4p
 .ends cp_late
 
 * Steering gate drivers
@@ -137,8 +140,8 @@ xcw3 vss third vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.55 ad=0.1595 as=0.1595
 * cp_late delay before it is let go. Both switches of a pair sit at the same gate level while they
 * overlap, so the hand-over is the same at both edges and for both pairs, and the released gate
 * reaches its rail well within the shortest firing. The overlap moves ndac and pdac by a few mV,
-* and its length sets how the two edges balance. At 2 fF a stage the offset of a lock-like firing on
-* nominal devices is centred over the corners, and each fF more moves it by about +20 ps.
+* and its length sets how the two edges balance, so the delay's stage length is chosen to centre the
+* offset of a lock-like firing on nominal devices over the corners.
 .subckt cp_drive_up on on_n gate vcp vdd vss
 xlate on late late_n vdd vss cp_late  $ hold and release delay
 xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet pass, keeps the gate from being kicked past vcp
