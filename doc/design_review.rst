@@ -283,19 +283,21 @@ reading of the work planned from them gave R28 to R31.
      - row fails (``phase_error`` at ss)
      - Both pairs hand over alike; the offset is judged as time.
      - All four steering switches have the same driver (pulled on at once, held at the cascode
-       level through a short delay, then let go) and both pairs are lvt. ``offset_ps`` on nominal
-       devices is +37.0, +69.0 and -12.2 ps at tt, ss and ff (model bench of the clean-clone CI of
-       b11f793), and the loop bench's ``phase_error`` is 4.4, 35.5 and 12.4 ps in that run. The
-       row ``pump_offset`` still misses, at ss on nominal devices and with mismatch from the width
-       difference of the two lines before the steering (listed).
+       level through a short delay, then let go) and both pairs are lvt. The pump part fires every
+       code in both swap states, and ``offset_ps`` is their mean, as the loop sees it. The code
+       switches on ndac and pdac are narrow and the delay centres the nominal offset, which is
+       +11.6, +19.2 and -18.3 ps at tt, ss and ff (model bench of the clean-clone CI of 0078580), and the loop bench's
+       ``phase_error`` is 16.8, 5.0 and 26.7 ps in that run. With mismatch the offset spreads by about 50 ps one
+       sigma (steering-pair mismatch on the DAC nodes, ``bench/pump_attribution``), so the row
+       ``pump_offset`` is listed.
    * - R23
      - The model's firing charges came from firings of up and down apart, so the model and the
        settling run disagreed by 30 to 37% of the step.
      - row fails (``model_agreement``)
-     - ``pump_q`` is the net charge of a lock-like firing, and the model adds half of it to each
-       firing of a pair.
-     - ``bench/pump_fire.cir`` in the pump part, the model's unit tests on ``pump_q``, and
-       ``model_agreement`` in the loop bench.
+     - ``pump_q`` is the net charge of a lock-like firing in each swap state, and the model adds
+       half of that state's charge to each firing of a pair.
+     - ``bench/pump_fire.cir`` in the pump part, the model's unit tests on ``pump_q`` (both states,
+       both orders), and ``model_agreement`` in the loop bench.
    * - R24
      - The settling run was not converged in time step (30 to 40 ps jumps, about 25% less charge a
        firing).

@@ -12,6 +12,41 @@ because it has three runs and the quarter-Cz fault reruns it alone. The spur ben
 run. Every figure below is wall time under the load of the whole run, measured from the start of
 `.ci/run`, and CPU minutes are ngspice's own count as the bench prints them.
 
+## Clean-clone CI of commit 0078580
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-22 03:05, ended SIGNOFF FAIL after
+69.4 minutes. Unlike the runs below it did not have the machine to itself: three other workers ran
+short ngspice and Icarus jobs beside it for most of its first 45 minutes (load average 11 to 15), and
+every bench's CPU count rose with that load. The settling runs did as much work as before (387111
+iterations and 114979 time points at tt, against about 380000 and 113000) in 56.2, 54.2 and 60.5 CPU
+minutes instead of 32, and the count runs took 27.4, 25.3 and 29.7 CPU minutes instead of 13 to 17.
+The ff settling run is now 2.9 us long, with 452933 iterations. The run failed on two items that
+`signoff/pending` did not match: `spur_reduction` at ff sample 3, and the row of
+`static_phase_error`, which every sample met.
+
+| bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
+|---|---|---|---|---|---|
+| loop | 3 | 2 | 56.3 to 63.1 | 1.5 | 64.6 |
+| spur | 15 | 1 | 10.4 to 15.5 | 1.5 | 41.3 |
+| model | 3 | up to 8 | 5.2 to 5.5 | 38.8 | 45.2 |
+| ring | 6 | 1 | 0.9 to 2.1 | 40.0 | 44.8 |
+| logic, reset | 2 | 1 | under 0.1 | 44.1 | 44.1 |
+| slotline | 3 | 1 | 1.2 to 1.5 | 44.1 | 46.2 |
+| sampler | 3 | 1 | 0.4 to 0.5 | 44.8 | 45.7 |
+| divider | 6 | 1 | 0.1 | 45.6 | 45.8 |
+| faults (swap_stuck, cz_quarter, pr_after_trim_fail) | 7 | 1, model up to 8 | 4.9 for all | 64.6 | 69.4 |
+
+| loop part, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 2.02 | 2.00 | 2.34 |
+| settling run, 25 ps step (2.6, 2.6 and 2.9 us) | 56.2 | 54.2 | 60.5 |
+| divider-phase run | 2.89 | 3.14 | 3.59 |
+| count run, 12.5 periods | 27.4 | 25.3 | 29.7 |
+| block parts, one after another (wall) | 13.8 | 13.0 | 17.4 |
+
+The spur runs now fire the pump in both swap states, which adds a second lock-like firing deck to
+each. The times of this run are not a measure of CI on a quiet machine.
+
 ## Clean-clone CI of commit 33b0f36
 
 `.ci/run` in a fresh clone with an empty HOME, started 2026-12-21 22:30 with nothing else on the

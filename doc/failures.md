@@ -330,10 +330,22 @@ down, and the first lock-like firing of a one-code run netted +3.2, +2.8 and +2.
 **The overlap sets the balance.** While both switches of a pair conduct, ndac rises and pdac falls
 by a few mV, and the two edges do not restore them alike. With 1 fF on each delay stage the
 lock-like firing netted -1.8 to -2.7 fC at code 32 and with 8 fF +1.7 to +1.9 fC, the same at all
-three corners, because the delay and the switches track. 5 fF gives -0.07 to -0.29 fC at code 32
-and an `offset_ps` of +16.1, -20.5 and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices,
-schematic). The delay is a logic delay, so it tracks the corners, but it should be looked at again
-after layout.
+three corners, because the delay and the switches track. 5 fF gave an `offset_ps` of +16.1, -20.5
+and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices, schematic) with the swap held. With
+both swap states, the narrow code switches and the drawn pump's schematic (no wire loads) the
+balance moved, and the delay's first three stages are now 0.25 um long instead of loaded by
+capacitors, which centres the nominal offset over the corners. The delay is a logic delay, so it
+tracks the corners, but it should be looked at again on the extracted pump.
+
+**Capacitor devices moved the mismatch draws again.** For LVS the drawn pump needs real devices in
+place of the delay's ideal capacitors, and three MOS capacitors were added to `cp_late`. That cell
+sits in the gate drivers, ahead of the DAC in the netlist, so every DAC draw moved, and
+`pump_match` came to 2.005 % at tt sample 3 and 2.17 % at ff sample 3, against at most 1.43 % over
+thirteen tt samples before (spur bench of a clean-clone CI of 82de824, stopped once the spur runs had
+ended, and `signoff sim signoff/pll.toml pump_part --samples 13` of 7bc1682). The delay now takes
+its length from longer stages, with as many devices as before, and the same samples give 1.13 % or
+less at tt and ff (pump_part, samples 1 to 3 of 0078580). The pump's margin on `pump_match` is
+smaller than its five samples suggest.
 
 **Registers flipped under a loose truncation error.** With `trtol = 20` in the static pump deck, a
 single 25 ns step at tt (code 9, vctl near 0.77 V, no edge near) moved code bits 2, 4 and 5 from 0
