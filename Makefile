@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model cp-gds cp-png unit test lock settle-check pump-attribution ring slotline plots clean
+.PHONY: all setup measure model cp-gds cp-png unit test lock settle-check pump-attribution ring slotline plots crossings clean
 
 all: measure cosim cosim-logic model cp-gds
 
@@ -90,6 +90,38 @@ slotline: all
 plots:
 	gnuplot -e "trace='$(SIM).loop/spec/loop/tt/loop_trace.csv'; label='loop bench settling run, tt, schematic'" doc/plots/lock.gp
 	gnuplot -e "curves='$(SIM).ring/spec/ring/tt_temp_-40/ring_curves.csv'; label='ring bench, tt 1.8 V -40 C, schematic'" doc/plots/tuning.gp
+
+# Block benches at the crossings of process, supply, temperature and passives that the three
+# corners leave out (doc/crossings.md). Supply and temperature move an existing corner with --at;
+# the passive crossings are corners of bench/crossings.toml, which CI never runs. Every run keeps
+# its folder and log in build/crossings. make -j2 crossings keeps to three cores, because a ring
+# run simulates two decks side by side.
+CROSSING_BENCHES := ring slotline pump_part sampler divider
+CROSSINGS := ss_n40C_1v71 ff_125C_1v71 ss_rclow_125C_1v71 ff_rchigh_n40C_1v89
+crossing_ss_n40C_1v71 := signoff/pll.toml BENCH --corner ss_125C_1v71 --at temp=-40
+crossing_ff_125C_1v71 := signoff/pll.toml BENCH --corner ff_n40C_1v89 --at vdd=1.71 --at temp=125
+crossing_ss_rclow_125C_1v71 := bench/crossings.toml BENCH --corner ss_rclow_125C_1v71
+crossing_ff_rchigh_n40C_1v89 := bench/crossings.toml BENCH --corner ff_rchigh_n40C_1v89
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(crossing)/$(bench)))
+
+.PHONY: $(CROSSING_RUNS)
+
+crossings: all
+	@rm -rf build/crossings
+	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
+	status=$$?; \
+	echo "== crossings"; \
+	for run in $(CROSSING_RUNS); do \
+	  bench=$${run##*/}; \
+	  grep -E "^($$bench |row )" build/crossings/$${run#crossing/}.log || echo "$$run: no figures"; \
+	done; \
+	exit $$status
+
+$(CROSSING_RUNS): crossing/%:
+	@mkdir -p build/crossings/$(*D)
+	@echo "== $(SIGNOFF) sim $(subst BENCH,$(*F),$(crossing_$(*D)))"
+	@$(SIGNOFF) sim $(subst BENCH,$(*F),$(crossing_$(*D))) --out build/crossings/$* > build/crossings/$*.log 2>&1 || \
+	  { tail -5 build/crossings/$*.log >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -64,14 +64,60 @@ slotline_pulse() {
   [ "$(grep -c '^timed [ab][0-8] \|^timed xslots' "$1.log")" -eq 18 ] || { echo "bench/run: $1 timed too few taps" >&2; exit 1; }
 }
 
-# Trims of each corner as trim leaves them, 5.00 ns a cell, which the loop bench presets too
+# Trims of each corner as trim leaves them, 5.00 ns a cell, which the loop bench presets too. The
+# presets hold only at their corner's own process, supply, temperature and passives, so a run
+# anywhere else (signoff sim --at, bench/crossings.toml) searches for its trims instead.
 lock_trims() {
-  case ${SIGNOFF_CORNER:?} in
-    tt)           echo 29 29 ;;
-    ss_125C_1v71) echo 56 56 ;;
-    ff_n40C_1v89) echo 13 13 ;;
-    *) echo "bench/run: no lock trims for corner $SIGNOFF_CORNER" >&2; exit 2 ;;
+  local conditions
+  conditions=$(awk -v p="${SIGNOFF_PROCESS:?}" -v v="${SIGNOFF_VDD:?}" -v t="${SIGNOFF_TEMP:?}" -v r="${SIGNOFF_RES:-typ}" \
+    'BEGIN { printf "%s %.2f %g %s", p, v, t, r }')
+  case "${SIGNOFF_CORNER:?} $conditions" in
+    "tt tt 1.80 27 typ")                echo 29 29 ;;
+    "ss_125C_1v71 ss 1.71 125 high")   echo 56 56 ;;
+    "ff_n40C_1v89 ff 1.89 -40 low")    echo 13 13 ;;
+    *) trim_search ;;
   esac
+}
+
+# Code of each line nearest 5.00 ns a cell, by bisection on the first edge's cell delay from
+# delay runs, which fall with the code. The first edge runs about 1 % slow, well under a trim
+# step. A line that cannot reach 5.00 ns at either end of the code is a trim failure.
+trim_search() {
+  local target=5e-9 line low high run=0
+  declare -A cell low_code high_code middle
+  slotline_delay search_top 63 63
+  for line in a b; do
+    cell[${line}0]=$(cell_delay step0 "$line")
+    cell[${line}63]=$(cell_delay search_top "$line")
+    awk -v slow="${cell[${line}0]}" -v fast="${cell[${line}63]}" -v t=$target 'BEGIN { exit !(slow >= t && fast <= t) }' || {
+      echo "bench/run: line $line spans ${cell[${line}0]} to ${cell[${line}63]} s a cell, which misses 5.00 ns" >&2
+      exit 1
+    }
+    low_code[$line]=0
+    high_code[$line]=63
+  done
+
+  while [ $((high_code[a] - low_code[a])) -gt 1 ] || [ $((high_code[b] - low_code[b])) -gt 1 ]; do
+    run=$((run + 1))
+    for line in a b; do middle[$line]=$(( (low_code[$line] + high_code[$line]) / 2 )); done
+    slotline_delay "search$run" "${middle[a]}" "${middle[b]}"
+    for line in a b; do
+      [ $((high_code[$line] - low_code[$line])) -gt 1 ] || continue
+      cell[$line${middle[$line]}]=$(cell_delay "search$run" "$line")
+      if awk -v d="${cell[$line${middle[$line]}]}" -v t=$target 'BEGIN { exit !(d > t) }'; then
+        low_code[$line]=${middle[$line]}
+      else
+        high_code[$line]=${middle[$line]}
+      fi
+    done
+  done
+
+  for line in a b; do
+    low=${low_code[$line]}
+    high=${high_code[$line]}
+    awk -v low="$low" -v high="$high" -v slow="${cell[$line$low]}" -v fast="${cell[$line$high]}" -v t=$target \
+      'BEGIN { print (slow - t < t - fast) ? low : high }'
+  done | paste -sd ' '
 }
 
 bench_slotline() {
