@@ -104,6 +104,13 @@ crossing_ss_rclow_125C_1v71 := bench/crossings.toml BENCH --corner ss_rclow_125C
 crossing_ff_rchigh_n40C_1v89 := bench/crossings.toml BENCH --corner ff_rchigh_n40C_1v89
 CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(crossing)/$(bench)))
 
+# Figures that the rows read, for the closing summary
+figures_ring := f_low_mhz f_high_mhz overlap_min_pct top_ratio_min top_ratio_max kvco_lock_min_per_v kvco_lock_max_per_v
+figures_slotline := trim_step_pct swap_width_diff_ps code_a code_b cell_a_ns pfd_up_ns
+figures_pump_part := mismatch_pct offset_ps offset_code dummy_error_mv
+figures_sampler := offset_ps window_ps
+figures_divider := swing_mvpp buffer_power_mw
+
 .PHONY: $(CROSSING_RUNS)
 
 crossings: all
@@ -111,10 +118,8 @@ crossings: all
 	@$(MAKE) --no-print-directory -k $(CROSSING_RUNS); \
 	status=$$?; \
 	echo "== crossings"; \
-	for run in $(CROSSING_RUNS); do \
-	  bench=$${run##*/}; \
-	  grep -E "^($$bench |row )" build/crossings/$${run#crossing/}.log || echo "$$run: no figures"; \
-	done; \
+	$(foreach run,$(CROSSING_RUNS),tools/figures $(subst crossing/,,$(run)) \
+	  build/crossings/$(subst crossing/,,$(run))/spec/$(notdir $(run))/*/command.log $(figures_$(notdir $(run)));) \
 	exit $$status
 
 $(CROSSING_RUNS): crossing/%:

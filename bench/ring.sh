@@ -32,9 +32,12 @@ ring_staircase() {
 # band 0 at the first step at the corner's slowest temperature, and 6 ns are left to settle.
 # The staircase from 0.7 V runs at the corner's own temperature only, with 10% to spare on the
 # window. Its step into 0.9 V is twice the others, and the ring's control mirror settles with a
-# time constant of 3.5 to 4.5 ns, so 6 to 8 ns are left to settle.
+# time constant of 3.5 to 4.5 ns, so 6 to 8 ns are left to settle. A corner with high capacitors
+# takes the ss windows, because they slow band 0 at any process.
 ring_dwell() {
-  case ${SIGNOFF_CORNER:?}:$1 in
+  local timing=${SIGNOFF_CORNER:?}
+  [ "${SIGNOFF_CAP:-typ}" != high ] || timing=ss
+  case $timing:$1 in
     ss*:0.9) echo 21 15 ;;
     ss*:0.7) echo 22 14 ;;
     ff*:0.9) echo 14 8 ;;
