@@ -384,6 +384,20 @@ and so does the earlier pump. This looks like the same weak register as the lost
 sample 4. The longer nfet keepers of the registers (above, a write of 1 lost to the keeper) cured it: every spur sample
 passes the pump part's register check in the clean-clone CI of b11f793.
 
+**Open: the up steering switch turns on late at ss and -40 C.** At ss, 1.71 V and -40 C every
+lock-like firing leaves about 1.4 ns of down current on vctl, an offset of -1481 ps at code 16
+(`signoff sim signoff/pll.toml pump_part --corner ss_125C_1v71 --at temp=-40`, schematic, nominal
+devices, `doc/crossings.md`). The up switch's gate reaches vcp only through the pfet pass of
+`cp_drive_up`, which has little overdrive near vcp when the pfet thresholds are high, so the gate
+creeps down over some 2 ns of the firing. An nfet half beside that pass brought one firing at code
+16 from -33.5 fC to +2.6 fC (hand deck on the crossing's netlist), but it moves the hand-over balance
+at every corner and is not in the design yet.
+
+**Open: the up DAC's headroom at ff, 125 C and 1.71 V.** There the up current at code 32 falls to
+42.9 uA at vctl 1.3 V against 44.0 uA down, a mismatch of 2.59 % against the 2 % of pump_match
+(`signoff sim signoff/pll.toml pump_part --corner ff_n40C_1v89 --at vdd=1.71 --at temp=125`,
+schematic, nominal devices).
+
 ## Pump layout
 
 **MIM arrays placed off their spot.** Magic places a cell by its fixed outline, and the kit's MIM

@@ -1,0 +1,127 @@
+# Corner crossings
+
+The three sign-off corners pair each process extreme with one end of supply, temperature and
+passives: ss devices at 1.71 V, 125 C with high resistors and capacitors, and ff devices at 1.89 V,
+-40 C with low ones. The specification allows any supply from 1.71 to 1.89 V and any temperature
+from -40 to 125 C at either process, and the kit's resistors and capacitors move independently of
+the transistors. A block can be at its worst where the paired corners never go. For example, the
+pump's up DAC has the least headroom at the lowest supply with the largest current (fast and hot),
+and thresholds are highest on slow devices in the cold. We therefore run every block's shortest
+bench once at the four crossings below, outside CI, with nominal devices.
+
+| crossing | devices | supply | temperature | resistors and capacitors | how it is run |
+|---|---|---|---|---|---|
+| ss_n40C_1v71 | ss | 1.71 V | -40 C | high | `signoff sim signoff/pll.toml BENCH --corner ss_125C_1v71 --at temp=-40` |
+| ff_125C_1v71 | ff | 1.71 V | 125 C | low | `signoff sim signoff/pll.toml BENCH --corner ff_n40C_1v89 --at vdd=1.71 --at temp=125` |
+| ss_rclow_125C_1v71 | ss | 1.71 V | 125 C | low | `signoff sim bench/crossings.toml BENCH --corner ss_rclow_125C_1v71` |
+| ff_rchigh_n40C_1v89 | ff | 1.89 V | -40 C | high | `signoff sim bench/crossings.toml BENCH --corner ff_rchigh_n40C_1v89` |
+
+Supply and temperature are moved on an existing corner with `--at`, which keeps that corner's
+passives. The passive crossings need corners of their own, so they live in `bench/crossings.toml`.
+That file lists the same cells and benches as `signoff/pll.toml` but includes no locked file and
+holds no rows, and it sits outside `signoff/`, so CI never runs it. Its figures are judged by hand
+below. Note that the ring and divider rows already run at ss, 1.71 V and -40 C in CI, because their
+`at` temperatures apply to the ss corner too, so the first crossing only repeats them there.
+
+`make crossings` runs all twenty (`make -j2 crossings` keeps to three cores, because a ring run
+simulates two decks side by side) and closes with the figures that the rows read. Each run keeps
+its folder and log in `build/crossings/CROSSING/BENCH`.
+
+## Checking that the conditions reach the deck
+
+The `header.spice` of every run shows what signoff gave the deck. At ss_n40C_1v71 it holds the ss
+sections, `res_high__cap_high`, `.temp -40.0` and `vdd=1.71`. At ff_125C_1v71 it holds the ff
+sections with `res_low__cap_low`, `.temp 125.0` and `vdd=1.71`. The two passive crossings hold
+`parameters_fet_ss` with `res_low__cap_low` and `parameters_fet_ff` with `res_high__cap_high`.
+The benches also see the moved supply, because signoff sets `SIGNOFF_VDD` from `--at`, so the
+sampler deck's tap source swings to 1.71 V at ff_125C_1v71.
+
+To see that the passive corners change real devices, a `res_high_po` of w = 0.35 um and l = 100 um
+and a 10 by 10 um `cap_mim_m3_1` were simulated under each run's header (hand deck, model files of
+the kit):
+
+| header | resistor | capacitor |
+|---|---|---|
+| ss_125C_1v71 at 125 C (high) | 117.4 kOhm | 234 fF |
+| ss_rclow_125C_1v71 (low) | 87.9 kOhm | 180 fF |
+| ff_n40C_1v89 at -40 C (low) | 86.1 kOhm | 180 fF |
+| ff_rchigh_n40C_1v89 (high) | 115.0 kOhm | 234 fF |
+
+## Bench changes for the crossings
+
+The slot-line bench presets the lock trims of the three corners (29, 56 and 13, the codes that give
+5.00 ns cells). Those presets now hold only at their own corner's process, supply, temperature and
+passives. Anywhere else the bench bisects each line's code on the first edge's cell delay. The
+first edge runs about 1 % slow, so the search lands about one code fast. The steady cells at the
+codes found come out 4.94 to 4.98 ns. At tt's own conditions the search finds code 30, with 4.938 ns
+cells, against the preset 29 (slotline bench at a copy of the tt corner under another name, by
+hand, commit 07f32fc).
+
+The ring bench sizes its windows to hold two periods of band 0 at each corner. With high
+capacitors at ff, band 0 ran too slowly for the ff window (one rising edge in 8 ns), so any corner
+with high capacitors now takes the ss windows. The three sign-off corners keep their own.
+
+## Results
+
+Every figure below is from the schematic with nominal devices (no mismatch samples), made by
+`make -j2 crossings` on commit 07f32fc. The ring run at ff_rchigh_n40C_1v89 failed there for its
+window and was rerun with `make crossing/ff_rchigh_n40C_1v89/ring` on commit 34f3b15. The pump's
+figures come from `pump_part`, the pump part of the spur bench, which is the pump's shortest bench
+and prints the figures that the pump rows read from the spur bench. Its `firing_width` row also
+needs the lines part and was not run.
+
+| block | crossing | figures | rows | result |
+|---|---|---|---|---|
+| ring | ss_n40C_1v71 | f_low 147.5 MHz, f_high 864.2 MHz, overlap 38.8 %, top ratio 32 to 32, K_vco/f 0.631 to 0.769 per volt | range_low, range_high, band_overlap, divider_top_short, divider_top_long, kvco_lock_low, kvco_lock_high | met |
+| ring | ff_125C_1v71 | f_low 329.6 MHz, f_high 1269.0 MHz, overlap 62.9 %, top ratio 32 to 32, K_vco/f 0.716 to 0.757 per volt | as above | met |
+| ring | ss_rclow_125C_1v71 | f_low 256.2 MHz, f_high 1026.5 MHz, overlap 60.3 %, top ratio 32 to 32, K_vco/f 0.657 to 0.736 per volt | as above | met |
+| ring | ff_rchigh_n40C_1v89 | f_low 204.6 MHz, f_high 1215.7 MHz, overlap 52.7 %, top ratio 32 to 32, K_vco/f 0.915 to 1.058 per volt | as above | met |
+| slot lines | ss_n40C_1v71 | trim step 1.91 %, swap width difference 4.26 ps (trims 40 and 40, cells 4.950 ns) | trim_step, swap_width_diff | met |
+| slot lines | ff_125C_1v71 | trim step 2.04 %, swap width difference 1.98 ps (trims 32 and 32, cells 4.963 ns) | trim_step, swap_width_diff | met |
+| slot lines | ss_rclow_125C_1v71 | trim step 1.71 %, swap width difference 3.84 ps (trims 33 and 33, cells 4.977 ns) | trim_step, swap_width_diff | met |
+| slot lines | ff_rchigh_n40C_1v89 | trim step 2.02 %, swap width difference 2.62 ps (trims 32 and 32, cells 4.935 ns) | trim_step, swap_width_diff | met |
+| pump | ss_n40C_1v71 | mismatch 1.27 %, offset -1481 ps (code 16), dummy error 9.47 mV | pump_match, pump_offset, dummy_error | pump_offset missed |
+| pump | ff_125C_1v71 | mismatch 2.59 % (code 32, vctl 1.3 V), offset +57.9 ps (code 32), dummy error 7.50 mV | pump_match, pump_offset, dummy_error | pump_match and pump_offset missed |
+| pump | ss_rclow_125C_1v71 | mismatch 1.62 %, offset +9.6 ps (code 32), dummy error 8.50 mV | pump_match, pump_offset, dummy_error | met |
+| pump | ff_rchigh_n40C_1v89 | mismatch 0.79 %, offset -15.1 ps (code 16), dummy error 6.12 mV | pump_match, pump_offset, dummy_error | met |
+| sampler | ss_n40C_1v71 | offset -5.05 ps, window 3.1 ps | sampler_offset, sampler_window | met |
+| sampler | ff_125C_1v71 | offset -4.75 ps, window 2.1 ps | sampler_offset, sampler_window | met |
+| sampler | ss_rclow_125C_1v71 | offset -5.1 ps, window 2.0 ps | sampler_offset, sampler_window | met |
+| sampler | ff_rchigh_n40C_1v89 | offset -3.4 ps, window 2.0 ps | sampler_offset, sampler_window | met |
+| dividers, CML buffer | ss_n40C_1v71 | swing 928 mV, buffer power 1.42 mW, div delay 0.771 ns | cml_swing, cml_power | met |
+| dividers, CML buffer | ff_125C_1v71 | swing 756 mV, buffer power 1.42 mW, div delay 0.544 ns | cml_swing, cml_power | met |
+| dividers, CML buffer | ss_rclow_125C_1v71 | swing 825 mV, buffer power 1.52 mW, div delay 0.774 ns | cml_swing, cml_power | met |
+| dividers, CML buffer | ff_rchigh_n40C_1v89 | swing 941 mV, buffer power 1.60 mW, div delay 0.455 ns | cml_swing, cml_power | met |
+
+The rows are those of `signoff/pll.toml` and `signoff/pll.limits.toml` that hold each figure at the
+three corners. The dividers' count at the fastest ring is the ring bench's top ratio
+(divider_top_short and divider_top_long). The sampler at the first two crossings had given -7.2
+and -1.0 ps by hand on an earlier tree, and gives -5.05 and -4.75 ps here.
+
+Two figures outside the rows stand out. The PFD's lock pulse is 5.95 ns at ss_n40C_1v71, against
+the 4.98 ns at ss and 125 C that `signoff/pending` gives, so the pump fires some 2.1 ns there. The lines' width difference
+of the pump's firings (`line_offset_ps`) is -120.8 ps there, against under 7 ps at the other three
+crossings.
+
+## Open misses
+
+**The up steering switch turns on late at ss and -40 C.** Every lock-like firing at
+ss_n40C_1v71 leaves about 1.4 ns of down current on vctl (-13.8 fC at code 8 to -54.2 fC at code 32),
+which is the -1481 ps offset. The up switch's gate is pulled to its cascode level vcp only through
+the pfet pass of `cp_drive_up`. At ss and -40 C that pass has little overdrive near vcp, so the gate
+creeps from about 1.1 V to 0.95 V over some 2 ns. In that time the up switch carries little of its
+DAC's current, while the down switch carries all of its own. A hand run of one lock-like firing at code 16 (schematic,
+nominal devices, the crossing's own header and netlist) gave -33.5 fC, and -0.1 fC at 125 C. With an
+nfet half beside that pass, as the down driver has, it gave +2.6 fC at -40 C and -0.6 fC at 125 C.
+That change moves the hand-over balance that centres the pump's offset at every corner, so it was
+not made here. It needs its own pass over the three corners and the spur samples.
+
+**The up DAC runs out of headroom at ff, 125 C and 1.71 V.** The up current at code 32 falls from
+43.9 uA at vctl 0.5 V to 42.9 uA at 1.3 V while down holds 44.0 uA, which is the 2.59 % mismatch.
+At this crossing the DAC carries its largest current with the least supply. It is the same
+headroom that the cascode of `signoff/pending` lacks (pump_offset). Whether the same crossing's
+offset of +57.9 ps at code 32 shares the cause was not checked.
+
+## Band search in co-simulation
+
+This section is filled in from `make cosim-band`.
