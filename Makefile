@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/pll.sim
 
-.PHONY: all setup measure model cp-gds cp-png unit test lock settle-check pump-attribution ring slotline plots clean
+.PHONY: all setup measure model cp-gds cp-png unit test lock settle-check cosim-band pump-attribution ring slotline plots clean
 
 all: measure cosim cosim-logic model cp-gds
 
@@ -74,6 +74,17 @@ settle-check: all
 	@grep -E '^(settle|fine)_' build/settle-check/$(CORNER)/spec/loop/$(CORNER)/command.log || \
 	  { tail -20 build/settle-check/$(CORNER).log >&2; exit 1; }
 	@grep -q '^settle_converged = 1$$' build/settle-check/$(CORNER)/spec/loop/$(CORNER)/command.log
+
+# Band search, trim and lock on the transistor loop at tt, restarted from a forced band one below the
+# right one. It takes about 6 hours on one core, so start it in the background.
+cosim-band: all cosim-band-image
+	@mkdir -p build/cosim-band
+	$(SIGNOFF) sim signoff/pll.toml band_search --corner tt --out build/cosim-band/tt \
+	  > build/cosim-band/tt.log 2>&1 || true
+	@grep -E '^[a-z_]+ = ' build/cosim-band/tt/spec/band_search/tt/command.log || \
+	  { tail -20 build/cosim-band/tt.log >&2; exit 1; }
+	@grep -q '^locked = 1$$' build/cosim-band/tt/spec/band_search/tt/command.log || \
+	  { tail -5 build/cosim-band/tt/spec/band_search/tt/command.log >&2; exit 1; }
 
 # The steering pairs' share of the pump's offset in one sample of a spur run
 # (make pump-attribution SAMPLE=build/signoff/pll/spec/spur/tt_sample_1)

@@ -4,7 +4,7 @@ LOGIC_SOURCES := rtl/lfsr15.sv rtl/modulator.sv rtl/regs.sv rtl/band_search.sv r
                  rtl/lock_detect.sv rtl/sequencer.sv rtl/pll_logic.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: logic-tb cosim cosim-logic
+.PHONY: logic-tb cosim cosim-logic cosim-band-image
 
 logic-tb: build/tb/tb_modulator.vvp build/tb/tb_pll_logic.vvp
 	@status=0; \
@@ -34,3 +34,10 @@ cosim-logic: build/rtl/cosim_logic.vvp
 build/rtl/cosim_logic.vvp: rtl/cosim_top.sv $(LOGIC_SOURCES)
 	mkdir -p build/rtl
 	$(LOGIC_IVERILOG) -s cosim_top -o $@ $^
+
+# The same logic, with the band-search run's report of what calibration chose
+cosim-band-image: build/rtl/cosim_band.vvp
+
+build/rtl/cosim_band.vvp: tb/cosim_band.sv rtl/cosim_top.sv $(LOGIC_SOURCES)
+	mkdir -p build/rtl
+	$(LOGIC_IVERILOG) -s cosim_band -o $@ $^

@@ -129,7 +129,9 @@ make test     # unit tests, then signoff run on every configuration in signoff/ 
 `make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone
 (about a minute after the build). `make ring` and `make slotline` run those benches at tt, and
 `make plots` redraws the plots from the last runs. `make settle-check CORNER=...` holds the settling
-run against the same run at a quarter of its step. `.ci/run` calls `make setup`, builds
+run against the same run at a quarter of its step. `make cosim-band` restarts the transistor loop at
+tt from a forced band one below the right one and lets band search, trim and lock run through
+`d_cosim` (about 6 hours on one core). `.ci/run` calls `make setup`, builds
 everything and calls `make test`. `doc/ci_time.md` gives each bench's minutes in a whole run.
 
 ## Layout
