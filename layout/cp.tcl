@@ -185,33 +185,47 @@ proc device {model w l nf} {
     if {![info exists anchor]} { set anchor [lrange $outline 0 1] }
     set strips {}
     set gates {}
+    set low_gates {}
     if {$channel ne {}} {
         set top [lindex [lindex $channel 0] 3]
-        foreach box $channel { set top [expr {max($top, [lindex $box 3])}] }
+        set bottom [lindex [lindex $channel 0] 1]
+        foreach box $channel {
+            set top [expr {max($top, [lindex $box 3])}]
+            set bottom [expr {min($bottom, [lindex $box 1])}]
+        }
         foreach box $contacts {
             lassign $box x1 y1 x2 y2
-            if {($y1 + $y2) / 2.0 < $top} {
-                lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
-            } else {
+            set y [expr {($y1 + $y2) / 2.0}]
+            if {$y > $top} {
                 lappend gates $box
+            } elseif {$y < $bottom} {
+                lappend low_gates $box
+            } else {
+                lappend strips [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
             }
         }
         set strips [lsort -real -index 0 $strips]
         if {[llength $strips] != $nf + 1 || $gates eq {}} { error "$cell: contacts not found" }
     }
     set geometry($key) [dict create cell $cell outline $outline anchor $anchor strips $strips gates $gates \
-        via3 $via3s mimtop $mimtop]
+        low_gates $low_gates via3 $via3s mimtop $mimtop]
     return $geometry($key)
 }
 
-# A schematic device as drawn units {model w l nf nets}: long devices at least 1 um wide as
-# fingers of one diffusion, every other device as single-finger units side by side
+# A schematic device as drawn units {model w l nf nets}: long devices at least 1 um wide and
+# the devices named in fingered as fingers of one diffusion, every other device as single-finger
+# units side by side
+set fingered {}
+
 proc units {devices} {
+    global fingered
     set result {}
     foreach device $devices {
         lassign $device name model w l m nets
         if {[string match "*cap_mim*" $model]} continue
-        if {$l >= 0.26 && $w >= 1 && $m > 1} {
+        if {$name in $fingered} {
+            lappend result [list $model $w $l $m $nets]
+        } elseif {$l >= 0.26 && $w >= 1 && $m > 1} {
             set most [expr {max(1, min(16, int(50.0 / ($l + 0.5))))}]
             while {$m > 0} {
                 set nf [expr {min($m, $most)}]
@@ -267,8 +281,16 @@ proc taps {group x1 x2 column top} {
     return [expr {$y + 0.34}]
 }
 
-proc row_cell {name units {abut 0}} {
+# Options: abut 1 for copies that abut, inner {nets} for tracks that end at their last column,
+# direct 1 for long fingers whose sources fall straight to the tap and whose drains rise on
+# metal2 to the lowest track, pitch for the track pitch.
+proc row_cell {name units {options {}}} {
     global track_pitch track_height column_width device_y cells
+    set abut 0
+    set inner {}
+    set direct 0
+    set pitch $track_pitch
+    dict for {key value} $options { set $key $value }
     set shapes {}
     foreach unit $units {
         lassign $unit model w l nf nets
@@ -311,6 +333,78 @@ proc row_cell {name units {abut 0}} {
                 rect metal1 [expr {$ox + $sx}] [expr {$oy + $sy1}] [expr {$right + 0.1}] [expr {$oy + $sy2}]
                 lappend columns [list $right [expr {$oy + ($sy1 + $sy2) / 2}] $drain]
                 lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+                lappend columns [list [expr {$ox + ($gx1 + $gx2) / 2}] [expr {$oy + ($gy1 + $gy2) / 2}] $gate]
+            } elseif {[dict get $shape low_gates] ne {}} {
+                # Short fingers get their gate contacts above and below the diffusion in turn.
+                # Both rows are joined on metal1 at the right edge, and on metal2 the drains rise
+                # to a bar above the device and the sources fall to a bar below it.
+                set bars {}
+                foreach row [list $gates [dict get $shape low_gates]] {
+                    set gx1 1e9
+                    set gx2 -1e9
+                    foreach g $row {
+                        set gx1 [expr {min($gx1, [lindex $g 0])}]
+                        set gx2 [expr {max($gx2, [lindex $g 2])}]
+                        set gy1 [expr {$oy + [lindex $g 1] - 0.03}]
+                        set gy2 [expr {$oy + [lindex $g 3] + 0.03}]
+                    }
+                    rect metal1 [expr {$ox + $gx1 - 0.03}] $gy1 [expr {$right + 0.1}] $gy2
+                    lappend bars [list [expr {$ox + $gx1}] $gy1 $gy2]
+                }
+                lassign $bars high low
+                rect metal1 [expr {$right - 0.1}] [lindex $low 1] [expr {$right + 0.1}] [lindex $high 2]
+                set yd [expr {[lindex $high 2] + 0.36}]
+                set ys [expr {[lindex $low 1] - 0.36}]
+                set last_even 0
+                set first_odd ""
+                set index 0
+                foreach strip $strips {
+                    lassign $strip sx sy1 sy2
+                    set sx [expr {$ox + $sx}]
+                    set cy [expr {$oy + ($sy1 + $sy2) / 2}]
+                    via1 $sx $cy
+                    if {$index % 2 == 0} {
+                        rect metal2 [expr {$sx - 0.1}] $ys [expr {$sx + 0.1}] $cy
+                        set last_even $sx
+                    } else {
+                        rect metal2 [expr {$sx - 0.1}] $cy [expr {$sx + 0.1}] $yd
+                        if {$first_odd eq ""} { set first_odd $sx }
+                    }
+                    incr index
+                }
+                rect metal2 [expr {$left - 0.16}] [expr {$ys - 0.16}] [expr {$last_even + 0.16}] [expr {$ys + 0.16}]
+                via1 $left $ys
+                lappend columns [list $left $ys $source]
+                rect metal2 [expr {$first_odd - 0.16}] [expr {$yd - 0.16}] [expr {$right + 0.16}] [expr {$yd + 0.16}]
+                via1 $right $yd
+                lappend columns [list $right $yd $drain]
+                set gate_x [expr {([lindex $high 0] + $right) / 2}]
+                lappend columns [list $gate_x [expr {([lindex $high 1] + [lindex $high 2]) / 2}] $gate]
+                set group_top [expr {max($group_top, $yd + 0.16)}]
+            } elseif {$direct && $source eq $bulk} {
+                set index 0
+                foreach strip $strips {
+                    lassign $strip sx sy1 sy2
+                    set sx [expr {$ox + $sx}]
+                    if {$index % 2 == 0} {
+                        rect metal1 [expr {$sx - 0.115}] 0.33 [expr {$sx + 0.115}] [expr {$oy + $sy1}]
+                    } else {
+                        set cy [expr {$oy + ($sy1 + $sy2) / 2}]
+                        via1 $sx $cy
+                        lappend columns [list $sx $cy $drain metal2]
+                    }
+                    incr index
+                }
+                set gx1 1e9
+                set gx2 -1e9
+                foreach g $gates {
+                    set gx1 [expr {min($gx1, [lindex $g 0])}]
+                    set gx2 [expr {max($gx2, [lindex $g 2])}]
+                    set gy1 [lindex $g 1]
+                    set gy2 [lindex $g 3]
+                }
+                rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] \
+                    [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
                 lappend columns [list [expr {$ox + ($gx1 + $gx2) / 2}] [expr {$oy + ($gy1 + $gy2) / 2}] $gate]
             } else {
                 lassign [lindex $strips 0] sx sy1 sy2
@@ -358,13 +452,16 @@ proc row_cell {name units {abut 0}} {
     set width [expr {$x - 1.9}]
 
     # Tracks in order of first use, supplies last. A track starts at its first column and runs
-    # to the right edge, where the spine is met, or across the cell where copies abut.
+    # to the right edge, where the spine is met, or across the cell where copies abut. The
+    # tracks of inner nets, which never leave the cell, end at their last column.
     set nets {}
     set starts {}
+    set ends {}
     foreach column $columns {
         lassign $column cx cy net
         if {$net ni {vdd vss} && $net ni $nets} { lappend nets $net }
         if {![dict exists $starts $net] || $cx < [dict get $starts $net]} { dict set starts $net $cx }
+        if {![dict exists $ends $net] || $cx > [dict get $ends $net]} { dict set ends $net $cx }
     }
     foreach net {vdd vss} {
         if {[dict exists $starts $net]} { lappend nets $net }
@@ -373,15 +470,21 @@ proc row_cell {name units {abut 0}} {
     set tracks {}
     set index 0
     foreach net $nets {
-        set y [expr {$base + $index * $track_pitch}]
+        set y [expr {$base + $index * $pitch}]
         dict set tracks $net $y
         set start [expr {$abut ? 0 : [dict get $starts $net] - 0.16}]
-        rect metal2 $start [expr {$y - $track_height / 2}] $width [expr {$y + $track_height / 2}]
+        set end [expr {$net in $inner ? [dict get $ends $net] + 0.16 : $width}]
+        rect metal2 $start [expr {$y - $track_height / 2}] $end [expr {$y + $track_height / 2}]
         incr index
     }
     foreach column $columns {
-        lassign $column cx cy net
+        lassign $column cx cy net layer
         set y [dict get $tracks $net]
+        if {$layer eq "metal2"} {
+            if {$net ne [lindex $nets 0]} { error "$name: $net rises on metal2 past a lower track" }
+            rect metal2 [expr {$cx - $column_width / 2}] $cy [expr {$cx + $column_width / 2}] $y
+            continue
+        }
         rect metal1 [expr {$cx - $column_width / 2}] $cy [expr {$cx + $column_width / 2}] $y
         via1 $cx $y
     }
@@ -766,19 +869,14 @@ proc driver {name} {
     return [list [list cp_late $delay] [list ${model}_core $netmap]]
 }
 
-# The DAC in units of 1 LSB, each drawn once: a switch pair (code switch and dump) and a
-# current source of four long fingers. Bit k takes 2^k of each, side by side in rows that
-# share their tracks. The switch rows come first, so the DAC drain node (ndac, pdac) stays
-# within a few rows next to the steering pair.
-proc dac_legs {side} {
-    global placed cells
-    set switch cp_dac_${side}_switch
-    set source cp_dac_${side}_source
-    row_cell $switch [units [top_devices [list x${side}_sw0 x${side}_dump0]]] 1
-    row_cell $source [units [top_devices [list x${side}_cs0]]] 1
+# The DAC beside its steering pair. Each bit's code switch and dump are one diffusion of 2^k
+# fingers, and they share a row with the steering pair, so the DAC drain node (ndac, pdac)
+# joins six switches and the pair within that row and never reaches the spine. The dumps sit
+# at the far end, where only the legs run past them. The current sources are 1 LSB cells of
+# four long fingers, 2^k of them for bit k in abutted rows of four.
+proc dac {side node steer} {
+    global placed cells fingered
     set unit [top_devices [list x${side}_sw0 x${side}_dump0 x${side}_cs0]]
-    set switch_rows {}
-    set source_rows {}
     foreach bit {0 1 2 3 4 5} {
         set count [expr {1 << $bit}]
         foreach device [top_devices [list x${side}_sw$bit x${side}_dump$bit x${side}_cs$bit]] base $unit {
@@ -787,20 +885,32 @@ proc dac_legs {side} {
                 error "$name is not $count units of [lindex $base 0]"
             }
         }
-        lappend placed x${side}_sw$bit x${side}_dump$bit x${side}_cs$bit
-        set rename [dict create c0 c$bit c0_n c${bit}_n ${side}_leg0 ${side}_leg$bit]
-        foreach cell [list $switch $source] per_row {16 4} {
-            set netmap {}
-            foreach {net track} [dict get $cells($cell) tracks] {
-                dict set netmap $net [expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}]
-            }
-            for {set done 0} {$done < $count} {incr done $per_row} {
-                lappend [expr {$cell eq $switch ? "switch_rows" : "source_rows"}] \
-                    [list $cell $netmap [expr {min($per_row, $count - $done)}]]
-            }
+        lappend placed x${side}_cs$bit
+    }
+
+    # Bit 3 carries the lowest fired code, so its dump is nearest the switches and its sources
+    # come first.
+    set names {}
+    foreach bit {5 4 1 0 2 3} { lappend names x${side}_dump$bit }
+    foreach bit {5 4 3 2 1 0} { lappend names x${side}_sw$bit }
+    lappend fingered {*}$names
+    lappend names {*}$steer
+    lappend placed {*}$names
+    set rows [list [list [row_cell cp_dac_$side [units [top_devices $names]] [list inner $node]] {}]]
+
+    set source cp_dac_${side}_source
+    row_cell $source [units [top_devices [list x${side}_cs0]]] {abut 1 direct 1 pitch 1.4}
+    foreach bit {3 2 4 5 1 0} {
+        set count [expr {1 << $bit}]
+        set netmap {}
+        foreach {net track} [dict get $cells($source) tracks] {
+            dict set netmap $net [expr {$net eq "${side}_leg0" ? "${side}_leg$bit" : $net}]
+        }
+        for {set done 0} {$done < $count} {incr done 4} {
+            lappend rows [list $source $netmap [expr {min(4, $count - $done)}]]
         }
     }
-    return [concat $switch_rows $source_rows]
+    return $rows
 }
 
 # Group A and the up path on the left, group B and the down path mirrored on the right
@@ -832,9 +942,7 @@ foreach {left right} {xdu_v xdd_v xdu_d xdd_d} {
 }
 
 lappend first [llength $rows]
-lappend rows [list [lindex [group cp_steer_up {xst_uv xst_ud}] 0] [lindex [group cp_steer_dn {xst_dv xst_dd}] 0]]
-
-foreach left [dac_legs up] right [dac_legs dn] {
+foreach left [dac up pdac {xst_uv xst_ud}] right [dac dn ndac {xst_dv xst_dd}] {
     lappend rows [list $left $right]
 }
 
