@@ -282,12 +282,14 @@ proc taps {group x1 x2 column top} {
 }
 
 # Options: abut 1 for copies that abut, inner {nets} for tracks that end at their last column,
-# direct 1 for long fingers whose sources fall straight to the tap and whose drains rise on
-# metal2 to the lowest track, pitch for the track pitch.
+# spaced {nets} for tracks with a free pitch on either side, direct 1 for long fingers whose
+# sources fall straight to the tap and whose drains rise on metal2 to the lowest track, pitch
+# for the track pitch.
 proc row_cell {name units {options {}}} {
     global track_pitch track_height column_width device_y cells
     set abut 0
     set inner {}
+    set spaced {}
     set direct 0
     set pitch $track_pitch
     dict for {key value} $options { set $key $value }
@@ -469,12 +471,16 @@ proc row_cell {name units {options {}}} {
     set base [expr {$top + 0.9}]
     set tracks {}
     set index 0
+    set free 1
     foreach net $nets {
+        if {$net in $spaced && !$free} { incr index }
+        set free [expr {$net in $spaced}]
         set y [expr {$base + $index * $pitch}]
         dict set tracks $net $y
         set start [expr {$abut ? 0 : [dict get $starts $net] - 0.16}]
         set end [expr {$net in $inner ? [dict get $ends $net] + 0.16 : $width}]
         rect metal2 $start [expr {$y - $track_height / 2}] $end [expr {$y + $track_height / 2}]
+        incr index $free
         incr index
     }
     foreach column $columns {
@@ -516,7 +522,7 @@ proc label_ports {name} {
 }
 
 # Devices on the nets in last go to the end of their group, next to the spine, which keeps
-# those tracks short.
+# those tracks short, and the tracks of those nets are spaced.
 proc subcircuit_cell {name {last {}}} {
     set early {}
     set late {}
@@ -527,7 +533,7 @@ proc subcircuit_cell {name {last {}}} {
         }
         lappend [expr {$touches ? "late" : "early"}] $unit
     }
-    row_cell $name [concat $early $late]
+    row_cell $name [concat $early $late] [list spaced $last]
     label_ports $name
 }
 
@@ -591,8 +597,9 @@ proc cell_box {cell} {
 }
 
 # Rows of a left and a right cell, the right one mirrored, from the top down. The rows listed
-# in first take the spine slots nearest to the cells.
-proc assemble {rows mims first} {
+# in first take the spine slots nearest to the cells, and the columns of the nets in spaced
+# have a free slot on either side.
+proc assemble {rows mims first spaced} {
     global cells ports track_height column_pitch
 
     # outlines
@@ -699,6 +706,22 @@ proc assemble {rows mims first} {
                 lappend ${part}_right [lindex $right_part $k]
             }
         }
+    }
+    # The register clocks get a free slot on either side, on both sides of the spine alike.
+    foreach part {outer inner} {
+        set left_part {}
+        set right_part {}
+        set free 1
+        foreach left [set ${part}_left] right [set ${part}_right] {
+            set wide [expr {$left in $spaced || $right in $spaced}]
+            if {$wide && !$free} { lappend left_part ""; lappend right_part "" }
+            lappend left_part $left
+            lappend right_part $right
+            if {$wide} { lappend left_part ""; lappend right_part "" }
+            set free $wide
+        }
+        set ${part}_left $left_part
+        set ${part}_right $right_part
     }
     set slots [concat $outer_left $inner_left $centre [lreverse $inner_right] [lreverse $outer_right]]
     set spine_start [expr {$left_width + 1.5}]
@@ -968,7 +991,7 @@ foreach words $subckt(cp) {
     if {[lindex $words 0] ni $placed} { error "[lindex $words 0] is not placed" }
 }
 
-assemble $rows $mims $first
+assemble $rows $mims $first {rq rqb}
 load cp
 select top cell
 puts "cp outline [box values]"
