@@ -12,6 +12,12 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width
 .ends cp_inv
 
+* Inverter of twice the minimum width, first stage of the refq clock splitter
+.subckt cp_inv2 a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice the nfet for even edges
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice minimum
+.ends cp_inv2
+
 * Register taken on the falling edge of ck, q = d and en
 .subckt cp_flop d en ck ckn q qn vdd vss
 xgpa dn d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ input nand, light load on the logic
@@ -168,11 +174,13 @@ xoff2 gate late_n rel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * rq and rqb both come from rqx, rq through an inverter and rqb through an always-on pass gate
 * of about the same delay, so the two cross together instead of an inverter delay apart. The
 * last stages sit at the end of the subcircuit with the code drivers (see there).
-xck1 refq rqn vdd vss cp_inv  $ minimum inverter, one gate load on refq
-xck2p rqd rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives the splitter
-xck2n rqd rqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck2p
-xck3p rqx rqd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.1 ps=7.1  $ drives rqb through the pass gate
-xck3n rqx rqd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as xck3p
+* The stages are sized for the drawn clock wiring, some 115 fF on each of rq and rqb with 28 fF
+* between them, and give the registers the edges that they had with 6 fF of wire.
+xck1 refq rqn vdd vss cp_inv2  $ a light load on refq
+xck2p rqd rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5 mult=5  $ drives the splitter
+xck2n rqd rqn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5  $ as xck2p
+xck3p rqx rqd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.1 ps=7.1 m=10 mult=10  $ drives rqb through the pass gate
+xck3n rqx rqd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=10 mult=10  $ as xck3p
 
 * group A registers, falling refq
 * s is taken only with ppm, so without PPM the groups fall back to taps 0 and 4. The release of
@@ -359,10 +367,10 @@ xhold_swp vctl hold_n dummy vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 
 * below all others, and every mismatch sample keeps its draws for the devices above.
 
 * refq clock splitter, last stages
-xck4p rq rqx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives 15 registers
-xck4n rq rqx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as xck4p
-xck5n rqb vdd rqx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, so rqb falls no sooner than rq rises
-xck5p rqb vss rqx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ rqb crosses rq within about 40 ps at every corner
+xck4p rq rqx vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8  $ drives 15 registers
+xck4n rq rqx vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8  $ as xck4p
+xck5n rqb vdd rqx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8  $ narrow units, so rqb falls no sooner than rq rises
+xck5p rqb vss rqx vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=8 mult=8  $ rqb crosses rq within about 40 ps at every corner
 
 * code drivers
 * The DAC switch gates (about 120 fF on bit 4 and 240 fF on bit 5) hang on drivers of their own.

@@ -940,6 +940,7 @@ proc dac {side node steer} {
 set rows {}
 # Clock and pulse path rows get the shortest reach into the spine.
 set first {0}
+lappend fingered xck2p xck2n xck3p xck3n xck4p xck4n xck5n xck5p
 lappend rows [list [lindex [group cp_clock {xck1 xck2p xck2n xck3p xck3n xck4p xck4n xck5n xck5p}] 0] \
     [lindex [group cp_control {xgbp0 xgbp1 xgbn0 xgbn1 xstp0 xstp1 xstn0 xstn1 xstop xholdn}] 0]]
 
