@@ -405,14 +405,21 @@ a tap (LU.3). Devices taller than 12 um get a second tap strip above them.
 **An n-well gap between abutted DAC cells.** Abutted DAC cells left 0.2 um between their n-wells
 (nwell.2a). A DAC cell now ends at its n-well's edge.
 
-**Open: the drawn wiring is far above the schematic's loads.** The extracted pump carries 140 and
-142 fF on rq and rqb, 200 and 236 fF on ndac and pdac, 38 and 46 fF on up_on and dn_on and 25 and
-32 fF on the vctl steering gates, against the 3 to 6 fF that the schematic once put there
-(`signoff extract signoff/cp.toml cp`, capacitance only). The clock splitter was sized for 6 fF, so
-on the drawn pump rq and rqb switch far slower and no longer cross together. The DAC nodes' wiring
-adds to the capacitance that turns the steering pairs' mismatch into charge (see the charge pump).
-Both must be mended before the extracted pump enters the loop, and no bench has run on the
-extracted pump yet.
+**Drawn clocks six times slower.** The refq clock splitter was sized for 6 fF of wire on rq and rqb,
+and the drawn pump put 140 fF on each, 47 fF of it between the two clocks, which swing in
+opposite directions. rq rose in 772 ps instead of 110 ps at tt (testbench of `cp` alone, extracted).
+The register clock tracks and the spine columns of rq and rqb now have a free pitch on either side,
+which leaves 123 fF with 28 fF between them, and the splitter is four to ten times wider in equal
+units, with the same device count and order. The edges at the registers are now as fast as on the
+schematic with 6 fF at every corner (`layout.md`).
+
+**DAC drain nodes of 170 fF.** The 1 LSB switch cells stood in rows of 16 below the steering pair, and
+the track of ndac or pdac crossed all seven rows, 169 and 175 fF. With the leg of bit 3 that is
+on at code 8, 258 fF moved with the steering pair's source node, which scales the offset that the
+pair's mismatch leaves. Each bit's code switch and dump are now one diffusion beside the steering
+pair in a row of their own, and the DAC sources drop their sources onto the tap and lift their
+drains straight into the lowest track. ndac and pdac are 43 and 49 fF, and 107 and 119 fF move with
+them at code 8 (`signoff extract signoff/cp.toml cp`, capacitance only).
 
 ## Dividers
 

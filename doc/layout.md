@@ -13,12 +13,21 @@ to `build/layout/` and the GDS to `build/gds/cp.gds`.
 Every cell is a row cell. Its nfets sit in a row on the left and its pfets in one n-well on the right,
 with a tap strip below each group. Above the devices runs one metal2 track per net, and every device
 terminal rises on its own metal1 column to the track of its net. A track starts at the first column
-that uses it and runs to the right edge of the cell, where the spine picks it up. In the DAC cells,
-whose copies abut, every track crosses the whole cell. Devices under
-0.26 um long or under 1 um wide are drawn as single-finger units side by side (an `m = 4` switch is
-four units), and longer devices as fingers of one diffusion whose sources and drains are joined by
-metal2 bars across the fingers. Devices taller than 12 um get a second tap strip above them to keep
-every diffusion within the 15 um latch-up distance of a tap.
+that uses it and runs to the right edge of the cell, where the spine picks it up. A net that never
+leaves its cell (`ndac`, `pdac`) has a track from its first to its last column only. In the DAC
+source cells, whose copies abut, every track crosses the whole cell.
+
+Devices under 0.26 um long or under 1 um wide are drawn as single-finger units side by side (an
+`m = 4` device is four units), and longer devices as fingers of one diffusion whose sources and
+drains are joined by metal2 bars across the fingers. Some short devices are drawn as fingers of one
+diffusion too, because their units would spread a sensitive net over a long row: the DAC code
+switches and dumps and the four larger stages of the refq clock splitter. The kit puts the gate
+contacts of such short fingers above and below the diffusion in turn, so we join both rows on
+metal1 at the device's right edge, take the drains up on metal2 to a bar above the device and the
+sources down to a bar below it. The DAC current sources have their sources on the tap's own net, so
+those strips drop straight onto the tap strip, and their drains rise on metal2 into the lowest
+track without any bar across the long fingers. Devices taller than 12 um get a second tap strip
+above them to keep every diffusion within the 15 um latch-up distance of a tap.
 
 A structure that repeats is drawn once and placed as often as needed.
 
@@ -33,10 +42,10 @@ A structure that repeats is drawn once and placed as often as needed.
 | `cp_merge` | merge of both groups | 2 |
 | `cp_late` | release delay of a gate driver | 4 |
 | `cp_drive_up_core`, `cp_drive_dn_core` | gate driver without its delay | 2 each |
-| `cp_dac_up_switch`, `cp_dac_dn_switch` | code switch and dump of 1 LSB | 63 each |
+| `cp_dac_up`, `cp_dac_dn` | code switches, dumps and steering pair | 1 each |
 | `cp_dac_up_source`, `cp_dac_dn_source` | current source of 1 LSB (four 6 um fingers) | 63 each |
 
-The rest of the top cell's own devices (clock splitter, control, steering pairs, mirror references,
+The rest of the top cell's own devices (clock splitter, control, mirror references,
 biases, replica buffer, code sink and ramp bias) are row cells of their own, cut into rows of at most
 150 um.
 
@@ -54,15 +63,27 @@ the same height. The rows, from the top down:
 | 17 to 21 | group A selects, narrowing cells and crossbar | the same for group B |
 | 22 | up merge | down merge |
 | 23 to 26 | up drivers, each a delay row and a driver row | down drivers |
-| 27 | up steering pair | down steering pair |
-| 28 onwards | up DAC switch rows, then up DAC sources | down DAC switch rows, then down DAC sources |
+| 27 | up DAC row: dumps, code switches, steering pair | down DAC row |
+| 28 onwards | up DAC sources, 4 LSB a row, bits 3, 2, 4, 5, 1, 0 | down DAC sources |
 | last | pfet references and the vcp bias, replica buffer and hold switches | nfet references and the vcn bias, native pair, code sink, ramp bias |
 
 The registers and latches all sit on the left, next to the clock splitter, so that rq and rqb take
 the spine slots at the left edge and reach every register across a few microns. Inside a register
 the clocked pass gates are the last devices of their groups, next to the spine, to keep the clock
-tracks short. The DAC switch rows
-come before the current sources, which keeps ndac and pdac within a few rows of the steering pairs.
+tracks short. Their tracks, and the spine columns of rq and rqb, have a free pitch on either side.
+The two clocks swing in opposite directions, so the capacitance between them counts twice on every
+edge. The free pitch takes it from 47 to 28 fF.
+
+The DAC is built around its drain node. A firing leaves on vctl the steering pair's threshold
+mismatch times the capacitance that moves with the pair's source node (see "Steering mismatch left
+charge on vctl" in `failures.md`). That is `ndac` or `pdac` itself, and also every leg whose bit is
+on, because a leg follows the drain node through its code switch within a few tens of ps. So the
+drain node must be small at every code, and a leg only needs to stay small per LSB. Each bit's code
+switch and dump are one diffusion of 2^k fingers, and all twelve share the DAC row with the steering
+pair. The pair sits next to the spine, the switches beside it and the dumps at the far end, where
+only the legs run past them. `ndac` and `pdac` thus join six switches and the pair inside that row
+and never reach the spine. Bit 3 alone makes code 8, the lowest fired code, so its dump is the one
+nearest the switches and its sources take the first rows under the DAC row.
 
 The MIM capacitors form a block of their own below the stacks, the up side's (`xc_vcp`, `xc_vbp`,
 `xc_vbt`, `xc_miller`) under the left stack and the down side's (`xc_vcn`, `xc_ibp`, `xc_dummy`,
@@ -85,19 +106,62 @@ some mirrored pairs:
 
 | left net | fF | right net | fF |
 |---|---|---|---|
-| `ga_la_sel` | 31.1 | `gb_la_sel` | 30.8 |
-| `ga_lb_sel` | 32.0 | `gb_lb_sel` | 33.4 |
-| `ga_la_narrow` | 24.6 | `gb_la_narrow` | 24.4 |
-| `fa_up` | 20.9 | `fb_dn` | 23.5 |
-| `fb_up` | 35.8 | `fa_dn` | 34.4 |
-| `up_on` | 38.4 | `dn_on` | 46.3 |
-| `gate_up_vctl` | 25.1 | `gate_dn_vctl` | 32.2 |
-| `pdac` | 236.3 | `ndac` | 200.2 |
-| `rq` | 139.9 | `rqb` | 142.1 |
+| `ga_la_sel` | 31.7 | `gb_la_sel` | 31.6 |
+| `ga_lb_sel` | 32.6 | `gb_lb_sel` | 34.1 |
+| `ga_la_narrow` | 25.2 | `gb_la_narrow` | 25.0 |
+| `fa_up` | 21.6 | `fb_dn` | 24.4 |
+| `fb_up` | 35.5 | `fa_dn` | 34.2 |
+| `up_on` | 38.1 | `dn_on` | 46.4 |
+| `gate_up_vctl` | 28.0 | `gate_dn_vctl` | 35.2 |
+| `pdac` | 48.7 | `ndac` | 43.0 |
+| `up_leg3` | 76.4 | `dn_leg3` | 68.3 |
+| `up_leg5` | 239.7 | `dn_leg5` | 201.5 |
+| `rq` | 122.9 | `rqb` | 123.3 |
 
 The identical cells of the two groups agree within about 3 fF, and the rest of the difference
-between up and down comes from their drivers, which are different circuits. Note that every one of
-these is far above the wire loads that the schematic carried before the layout (2 to 6 fF).
+between up and down comes from their drivers, which are different circuits. Note that most of
+these are far above the wire loads that the schematic carried before the layout (2 to 6 fF).
+
+For the steering mismatch, what counts is the capacitance from the drain node and the legs that are
+on to everything else, at each fired code. Here it is for three drawings of the DAC, in fF from the
+same extraction.
+
+| DAC drawing | `pdac` alone | code 8 | code 12 | code 16 | code 24 | code 32 |
+|---|---|---|---|---|---|---|
+| 1 LSB switch cells in rows of 16 | 175.3 | 258.0 | 294.8 | 331.5 | 402.4 | 474.0 |
+| switches beside the pair, sources with metal2 bars | 48.7 | 136.5 | 189.0 | 211.5 | 298.9 | 340.5 |
+| switches beside the pair, sources on the tap (drawn) | 48.7 | 119.2 | 163.4 | 178.1 | 248.1 | 272.1 |
+
+The down side is a little lower (`ndac` 43.0 fF, 106.7 fF at code 8). Per LSB of the fired code the
+drawn DAC leaves 14.9 fF at code 8 and 8.5 fF at code 32, against 32.2 and 14.8 fF before. About
+5 fF of each LSB is the leg's track across its source cell, to ibp and the substrate, and the rest
+at code 8 is the drain node and the legs' tracks in the DAC row.
+
+## Clock splitter for the drawn wiring
+
+The stages of the refq clock splitter were sized for 6 fF of wire on rq and rqb. With the drawn
+wiring, some 120 fF on each of which 28 fF lies between them, the edges at the registers were six
+times slower (rq rising in 772 ps at tt). The splitter is now four to ten times wider, in equal units: `xck1` is
+a `cp_inv2` of twice the minimum width, `xck2` 5 units, `xck3` 10 units, and `xck4` and the pass
+gate `xck5` 8 units each. The device count and order are the same as before, so no mismatch draw
+moves. The larger stages are single diffusions, which keeps rqx at 37 fF.
+
+Edges at the registers, 20 to 80 %, in ps, from a testbench of `cp` alone with refq switching and
+every other input static (nominal devices):
+
+| corner | netlist | rq rise | rq fall | rqb rise | rqb fall | refq to rq |
+|---|---|---|---|---|---|---|
+| tt | schematic with 6 fF on rq and rqb | 110 | 86 | 174 | 169 | 210 |
+| tt | extracted, old splitter | 772 | 593 | 1170 | 1192 | 913 |
+| tt | extracted, new splitter | 105 | 78 | 167 | 170 | 382 |
+| ss_125C_1v71 | schematic with 6 fF | 125 | 122 | 205 | 260 | 264 |
+| ss_125C_1v71 | extracted, new splitter | 117 | 113 | 195 | 261 | 484 |
+| ff_n40C_1v89 | schematic with 6 fF | 99 | 64 | 149 | 120 | 175 |
+| ff_n40C_1v89 | extracted, new splitter | 97 | 57 | 143 | 117 | 313 |
+
+rq and rqb still cross within about 30 ps of each other at every corner. The clock arrives some 200 ps
+later than before the layout, which is small against the quarter period between refq and the
+slot pulses.
 
 ## Schematic changes for LVS
 
@@ -134,6 +198,6 @@ simulate the drawn pump once its `cp` cell there names `build/gds/cp.gds` as its
 
 ## Area
 
-The outline is 581 x 895 um (0.52 mm²). The two stacks are about 150 um wide each with a 151 um
-spine between them and 756 um tall. The capacitor block and its lanes take the lowest 137 um, and
+The outline is 575 x 877 um (0.50 mm²). The two stacks are about 150 um wide each with a 144 um
+spine between them and 737 um tall. The capacitor block and its lanes take the lowest 137 um, and
 its width sets the outline's. Much of the outline is empty beside the narrow logic rows at the top.
