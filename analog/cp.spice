@@ -174,7 +174,7 @@ xoff2 gate late_n rel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * rq and rqb both come from rqx, rq through an inverter and rqb through an always-on pass gate
 * of about the same delay, so the two cross together instead of an inverter delay apart. The
 * last stages sit at the end of the subcircuit with the code drivers (see there).
-* The stages are sized for the drawn clock wiring, some 120 fF on each of rq and rqb with 28 fF
+* The stages are sized for the drawn clock wiring, some 120 fF on each of rq and rqb with 29 fF
 * between them, and give the registers the edges that they had with 6 fF of wire.
 xck1 refq rqn vdd vss cp_inv2  $ a light load on refq
 xck2p rqd rqn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=5 mult=5  $ drives the splitter

@@ -522,18 +522,22 @@ proc label_ports {name} {
 }
 
 # Devices on the nets in last go to the end of their group, next to the spine, which keeps
-# those tracks short, and the tracks of those nets are spaced.
+# those tracks short, and the tracks of those nets are spaced. Nets other than the ports are
+# inner nets.
 proc subcircuit_cell {name {last {}}} {
+    global ports
     set early {}
     set late {}
+    set inner {}
     foreach unit [units [cell_devices $name]] {
         set touches 0
         foreach net [lindex $unit 4] {
             if {$net in $last} { set touches 1 }
+            if {$net ni $ports($name) && $net ni $inner} { lappend inner $net }
         }
         lappend [expr {$touches ? "late" : "early"}] $unit
     }
-    row_cell $name [concat $early $late] [list spaced $last]
+    row_cell $name [concat $early $late] [list spaced $last inner $inner]
     label_ports $name
 }
 

@@ -409,9 +409,21 @@ a tap (LU.3). Devices taller than 12 um get a second tap strip above them.
 and the drawn pump put 140 fF on each, 47 fF of it between the two clocks, which swing in
 opposite directions. rq rose in 772 ps instead of 110 ps at tt (testbench of `cp` alone, extracted).
 The register clock tracks and the spine columns of rq and rqb now have a free pitch on either side,
-which leaves 123 fF with 28 fF between them, and the splitter is four to ten times wider in equal
+which leaves 121 fF with 29 fF between them, and the splitter is four to ten times wider in equal
 units, with the same device count and order. The edges at the registers are now as fast as on the
 schematic with 6 fF at every corner (`layout.md`).
+
+**Open: the drawn pulse path is three times slower.** On the extracted pump the lock-like firings of
+the pump part never reached `up_on` (`signoff sim signoff/pll.toml pump_part --corner tt` with the
+layout key, "a lock-like firing at code 8 was not found", and the same at ss). The select, narrowing,
+crossbar and merge cells were sized for 2 to 3 fF of wire and carry 21 to 46 fF on their outputs,
+and the narrowing ramp's node late_n carries 7 fF of wire against some 5 fF of devices. The ramp then
+reached only 0.63 V within the 4.25 ns tap, so the narrowed pulse never began. A hand run of that
+deck's first firing, with the ramp bias raised to 76 units (`xrt_src`) so that the pulse does
+begin, shows every stage slower than on the schematic: tap to sel_n falling 545 against 125 ps,
+narrow to fa_up 160 against 43 ps, fa_up to up_on 810 against 273 ps, and the falling edges alike.
+The ramp bias alone restores T_x only at some 90 units (about five times the bias current), so the
+four cells' output stages must be sized for the drawn loads first.
 
 **DAC drain nodes of 170 fF.** The 1 LSB switch cells stood in rows of 16 below the steering pair, and
 the track of ndac or pdac crossed all seven rows, 169 and 175 fF. With the leg of bit 3 that is

@@ -14,7 +14,8 @@ Every cell is a row cell. Its nfets sit in a row on the left and its pfets in on
 with a tap strip below each group. Above the devices runs one metal2 track per net, and every device
 terminal rises on its own metal1 column to the track of its net. A track starts at the first column
 that uses it and runs to the right edge of the cell, where the spine picks it up. A net that never
-leaves its cell (`ndac`, `pdac`) has a track from its first to its last column only. In the DAC
+leaves its cell (`ndac`, `pdac` and every net inside a subcircuit cell) has a track from its first to
+its last column only. In the DAC
 source cells, whose copies abut, every track crosses the whole cell.
 
 Devices under 0.26 um long or under 1 um wide are drawn as single-finger units side by side (an
@@ -72,7 +73,7 @@ the spine slots at the left edge and reach every register across a few microns. 
 the clocked pass gates are the last devices of their groups, next to the spine, to keep the clock
 tracks short. Their tracks, and the spine columns of rq and rqb, have a free pitch on either side.
 The two clocks swing in opposite directions, so the capacitance between them counts twice on every
-edge. The free pitch takes it from 47 to 28 fF.
+edge. The free pitch takes it from 47 to 29 fF.
 
 The DAC is built around its drain node. A firing leaves on vctl the steering pair's threshold
 mismatch times the capacitance that moves with the pair's source node (see "Steering mismatch left
@@ -106,21 +107,23 @@ some mirrored pairs:
 
 | left net | fF | right net | fF |
 |---|---|---|---|
-| `ga_la_sel` | 31.7 | `gb_la_sel` | 31.6 |
-| `ga_lb_sel` | 32.6 | `gb_lb_sel` | 34.1 |
-| `ga_la_narrow` | 25.2 | `gb_la_narrow` | 25.0 |
-| `fa_up` | 21.6 | `fb_dn` | 24.4 |
-| `fb_up` | 35.5 | `fa_dn` | 34.2 |
-| `up_on` | 38.1 | `dn_on` | 46.4 |
+| `ga_la_sel` | 30.4 | `gb_la_sel` | 30.3 |
+| `ga_lb_sel` | 31.3 | `gb_lb_sel` | 32.9 |
+| `ga_la_narrow` | 25.0 | `gb_la_narrow` | 24.8 |
+| `fa_up` | 21.2 | `fb_dn` | 24.3 |
+| `fb_up` | 35.4 | `fa_dn` | 33.8 |
+| `up_on` | 37.7 | `dn_on` | 46.0 |
 | `gate_up_vctl` | 28.0 | `gate_dn_vctl` | 35.2 |
 | `pdac` | 48.7 | `ndac` | 43.0 |
 | `up_leg3` | 76.4 | `dn_leg3` | 68.3 |
 | `up_leg5` | 239.7 | `dn_leg5` | 201.5 |
-| `rq` | 122.9 | `rqb` | 123.3 |
+| `rq` | 120.6 | `rqb` | 121.8 |
 
 The identical cells of the two groups agree within about 3 fF, and the rest of the difference
 between up and down comes from their drivers, which are different circuits. Note that most of
-these are far above the wire loads that the schematic carried before the layout (2 to 6 fF).
+these are far above the wire loads that the schematic carried before the layout (2 to 6 fF). The
+clock splitter is sized for its drawn load (below). The select, narrowing, crossbar and merge cells
+are not yet, and on the extracted pump their pulses are too slow to fire (see `failures.md`).
 
 For the steering mismatch, what counts is the capacitance from the drain node and the legs that are
 on to everything else, at each fired code. Here it is for three drawings of the DAC, in fF from the
@@ -140,7 +143,7 @@ at code 8 is the drain node and the legs' tracks in the DAC row.
 ## Clock splitter for the drawn wiring
 
 The stages of the refq clock splitter were sized for 6 fF of wire on rq and rqb. With the drawn
-wiring, some 120 fF on each of which 28 fF lies between them, the edges at the registers were six
+wiring, some 120 fF on each of which 29 fF lies between them, the edges at the registers were six
 times slower (rq rising in 772 ps at tt). The splitter is now four to ten times wider, in equal units: `xck1` is
 a `cp_inv2` of twice the minimum width, `xck2` 5 units, `xck3` 10 units, and `xck4` and the pass
 gate `xck5` 8 units each. The device count and order are the same as before, so no mismatch draw
@@ -153,11 +156,11 @@ every other input static (nominal devices):
 |---|---|---|---|---|---|---|
 | tt | schematic with 6 fF on rq and rqb | 110 | 86 | 174 | 169 | 210 |
 | tt | extracted, old splitter | 772 | 593 | 1170 | 1192 | 913 |
-| tt | extracted, new splitter | 105 | 78 | 167 | 170 | 382 |
+| tt | extracted, new splitter | 103 | 77 | 166 | 169 | 380 |
 | ss_125C_1v71 | schematic with 6 fF | 125 | 122 | 205 | 260 | 264 |
-| ss_125C_1v71 | extracted, new splitter | 117 | 113 | 195 | 261 | 484 |
+| ss_125C_1v71 | extracted, new splitter | 115 | 112 | 194 | 260 | 482 |
 | ff_n40C_1v89 | schematic with 6 fF | 99 | 64 | 149 | 120 | 175 |
-| ff_n40C_1v89 | extracted, new splitter | 97 | 57 | 143 | 117 | 313 |
+| ff_n40C_1v89 | extracted, new splitter | 95 | 56 | 142 | 116 | 312 |
 
 rq and rqb still cross within about 30 ps of each other at every corner. The clock arrives some 200 ps
 later than before the layout, which is small against the quarter period between refq and the
