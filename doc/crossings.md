@@ -124,4 +124,23 @@ offset of +57.9 ps at code 32 shares the cause was not checked.
 
 ## Band search in co-simulation
 
-This section is filled in from `make cosim-band`.
+`make cosim-band` runs band search, slot trim and lock on the whole transistor loop at tt
+(schematic, 800 MHz, N = 32) with `pll_logic` in `d_cosim`, through the `band_search` bench of
+`signoff/pll.toml`, which no row reads. The logic first runs with band 13 and trims 29 and 29
+forced, one band below the loop bench's band 14, from vctl at vhold. On the fifth reference edge a
+control write clears force_band and force_trim and sets restart, so band search and trim run on the
+transistor ring and lines, and the loop then acquires with a lock count of 32. The trims are not
+kept forced, because trim ends within band search's 100-period wait and costs no run time. The run
+is 444 reference periods (17.8 us) at a 25 ps step on one core. It prints the band kept, its count,
+the trims, the time from the restart edge to the release of hold and to `locked`, and `locked`, and
+it fails when no band is kept or the loop is not locked at the end. The count comes from an Icarus
+image of its own (`tb/cosim_band.sv` around `cosim_top`), because the bridge's 32 output bits have
+no room for it, and the same image lists every count window's band and count.
+
+A first piece of 32 reference periods (forced acquisition, restart and hold) took 23.8 CPU
+minutes, 17.6 CPU minutes a microsecond, with the restart taken at 0.210 us, hold raised at
+0.250 us and vctl back at 1.0998 V by 1.35 us (`BAND_SEARCH_PERIODS=28 signoff sim signoff/pll.toml
+band_search --corner tt`). The whole run on commit b91352f started on 2026-12-22 at 04:48 UTC and
+needs some 5.5 to 6 hours. It had not ended when this page was written, so no band, count or time
+to lock is recorded yet (listed as `band_search_cosim` in `signoff/pending`). The model of the
+test parameters puts lock about 12 us after the restart (band search 9.56 us), within the run.
