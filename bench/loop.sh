@@ -154,7 +154,7 @@ bench_loop() {
   # starts.
   case ${SIGNOFF_CORNER:?} in
     tt)           band=14; trim_a=29; trim_b=29; settle_stop_us=2.6 ;;
-    ss_125C_1v71) band=15; trim_a=56; trim_b=56; settle_stop_us=2.6 ;;
+    ss_125C_1v71) band=15; trim_a=56; trim_b=56; settle_stop_us=2.9 ;;
     ff_n40C_1v89) band=12; trim_a=13; trim_b=13; settle_stop_us=2.9 ;;
     *) echo "bench/run: no preset codes for corner $SIGNOFF_CORNER" >&2; exit 2 ;;
   esac
