@@ -27,18 +27,17 @@ faults met during bring-up.
 
 ## Results
 
-In the clean-clone run below 30 of the 39 rows were met, and the other 9 are listed in
-`signoff/pending`: spur_reduction (one of fifteen mismatch samples), pump_offset and
-static_phase_error (with mismatch), jitter and the five flow rows. The drawn pump, the OpenROAD flow
-and the jitter estimate are not built yet.
+Status: in the clean-clone run below 31 of the 39 rows were met, and the other 8 are listed in
+`signoff/pending`: pump_offset and spur_reduction (with mismatch), jitter and the five flow rows.
+The drawn pump is DRC and LVS clean but not yet back in the loop, so every transistor figure comes
+from the schematic. The OpenROAD flow and the jitter estimate are not built yet.
 
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
-figure comes from the clean-clone `.ci/run` of commit b11f793 (2026-12-21, 39 minutes, SIGNOFF
-OPEN, all three faults caught, `doc/ci_time.md`). The clean-clone run of 33b0f36, which changed only
-a comment in `analog/cp.spice` and documents, gave the same figures in 38 minutes. "Listed" rows are in `signoff/pending` with their
-reasons.
+figure comes from the clean-clone `.ci/run` of commit 0078580 (2026-12-22, SIGNOFF FAIL on the two
+pending rows that it did not match, since brought to its figures; `doc/ci_time.md`). "Listed" rows
+are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
@@ -47,27 +46,27 @@ reasons.
 | band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
 | kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.952 | ss -40 C, tt -40 C | ring (schematic) | met |
-| spur | at most -35 dBc | -69.4 dBc | ff sample 5 | spur (model) | met |
-| spur_reduction | at least 10 dB | 4.17 dB (11.5 dB or more in the other 14 samples) | ff sample 2 | spur (model) | listed |
-| static_phase_error | at most 100 ps | 407.1 ps | ss sample 5 | spur (model) | listed |
-| pump_match | at most 2 % | 1.15 % | ss sample 2 | spur, pump part (schematic) | met |
-| pump_offset | -50 to 50 ps | +408.5 ps (+37.0, +69.0, -12.2 ps on nominal devices) | ss sample 5 | spur, pump part (schematic) | listed |
-| dummy_error | at most 20 mV | 13.4 mV | ff sample 5 | spur, pump part (schematic) | met |
+| spur | at most -35 dBc | -65.4 dBc | ff sample 5 | spur (model) | met |
+| spur_reduction | at least 10 dB | -8.9 dB (17.6 dB or more in the other 14 samples) | ff sample 3 | spur (model) | listed |
+| static_phase_error | at most 100 ps | 93.3 ps | ss sample 1 | spur (model) | met |
+| pump_match | at most 2 % | 1.15 % | ss sample 1 | spur, pump part (schematic) | met |
+| pump_offset | -50 to 50 ps | +94.7 ps (+11.6, +19.2, -18.3 ps on nominal devices) | ss sample 1 | spur, pump part (schematic) | listed |
+| dummy_error | at most 20 mV | 14.3 mV | ff sample 5 | spur, pump part (schematic) | met |
 | firing_width | at least 0.8 ns | 1.05 ns | ff sample 5 | spur, lines and pump parts (schematic) | met |
 | phase_margin | at least 45 deg | 52.2 deg | ff | model (model) | met |
-| bandwidth_low | at least 0.4 MHz | 0.735 MHz | ss | model (model) | met |
+| bandwidth_low | at least 0.4 MHz | 0.734 MHz | ss | model (model) | met |
 | bandwidth_high | at most 2 MHz | 1.548 MHz | ff | model (model) | met |
-| lock_time | at most 30 us | 15.28 us | ss | model (model) | met |
+| lock_time | at most 30 us | 14.88 us | ss | model (model) | met |
 | hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
 | jitter | at most 15 ps | not built | | model | listed |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
 | lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
-| phase_error | at most 100 ps | 35.5 ps (4.4 at tt, 12.4 at ff) | ss | loop, settling run (schematic) | met |
-| settle_tail | at most 10 ps | 5.78 ps (4.34 at tt, 4.00 at ff) | ss | loop, settling run (schematic) | met |
-| power | at most 28 mW | 5.09 mW | tt | loop, count run (schematic) | met |
-| model_agreement | at most 20 % | 9.16 % (4.62 at tt, 8.13 at ss) | ff | loop, model against settling run | met |
+| phase_error | at most 100 ps | 26.7 ps (16.8 at tt, 5.0 at ss) | ff | loop, settling run (schematic) | met |
+| settle_tail | at most 10 ps | 9.66 ps (4.77 at tt, 5.60 at ff) | ss | loop, settling run (schematic) | met |
+| power | at most 28 mW | 5.10 mW | tt | loop, count run (schematic) | met |
+| model_agreement | at most 20 % | 9.05 % (5.48 at tt, 7.90 at ff) | ss | loop, model against settling run | met |
 | trim_step | at most 2.5 % | 1.97 % | tt | slotline (schematic) | met |
-| swap_width_diff | at most 10 ps | 4.99 ps | tt | slotline (schematic) | met |
+| swap_width_diff | at most 10 ps | 4.72 ps | tt | slotline (schematic) | met |
 | sampler_offset | -20 to 20 ps | -5.1 ps | ss | sampler (schematic) | met |
 | sampler_window | at most 20 ps | 2.0 ps | ss | sampler (schematic) | met |
 | cml_swing | at least 400 mV | 840 mV | ss 125 C | divider (schematic) | met |
@@ -75,25 +74,32 @@ reasons.
 | logic_bench | 0 failures | 0 | | logic (RTL and model) | met |
 | reset_test | 0 unknown outputs | 0 | | reset (RTL in Icarus) | met |
 | flow rows | | not built | | flow | listed |
+| cp current_match | at most 2 % | not run in CI | | pump_static of `signoff/cp.toml` (extracted) | listed |
 
-The static phase errors of the loop are the means of the settling runs' last 20 periods. On nominal
-devices the pump's lock-like firing nets +0.87, +1.72 and -0.33 fC at code 32 (tt, ss, ff, the
-model bench's pump part in the same run), since both steering pairs now hand over alike and the
-dummy's buffer sinks. With mismatch the two slot lines and their narrowing cells make the up and
-down firings differ in width by up to some 300 ps. The loop alternates the lines with the swap,
-which moves that difference to half the reference rate, but the pump part fires with the swap held,
-so pump_offset and the model's static phase error with mismatch carry it in full.
+The static phase errors of the loop are the means of the settling runs' last 20 periods. The pump
+part fires every code in both swap states, as the loop does, and `offset_ps` is the mean of the
+two. On nominal devices it stays within 20 ps at every corner. With mismatch it spreads by about
+50 ps one sigma, because the steering pairs' threshold mismatch, times the capacitance of the DAC
+nodes that they switch, is left on vctl at every firing (`make pump-attribution`). The model's
+static phase error with mismatch follows the offset of the same sample.
 
-Transistor figures come from the schematic (transistors with junction areas and estimated wire
-loads); nothing is extracted yet. Model figures come from the C++ model, whose parameters the same
-run's block benches measured at that corner.
+The pump is drawn (`layout/cp.tcl`, `doc/layout.md`), 575 x 877 um in outline (0.50 mm², a figure
+that binds nothing). `signoff/cp.toml` passes DRC in the kit's KLayout deck and Magic's full rules,
+LVS and pex, and its planted label swap is caught by LVS. The loop benches still simulate the
+pump's schematic, because the drawn pulse path does not yet fire on the extracted pump. Transistor
+figures come from the schematic (transistors with junction areas), and model figures from the C++
+model, whose parameters the same run's block benches measured at that corner.
+
+Every block's shortest bench has also run once at the corner crossings that the three corners
+skip (`make crossings`, `doc/crossings.md`). All blocks but the pump meet their rows there, and the
+pump's two misses are listed.
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes
 several CPU seconds a simulated nanosecond. The settling run keeps the bias, PFD, slot lines, pump,
 filter, sampler and logic on transistors and replaces the oscillator and dividers with a phase model
 fitted to the transistor oscillator at the same corner (`measure tune`). It starts 0.5 ns off at the
 fitted lock voltage with the lock detector's count set to 8, so PPM and PR turn on near period 12,
-and runs 2.6 us (2.5 us at ff) at a 25 ps largest step, which agrees with a 6.25 ps step
+and runs 2.6 us (2.9 us at ss and ff) at a 25 ps largest step, which agrees with a 6.25 ps step
 (`make settle-check`). It fits the slow tail from ten periods after
 that switch and takes the static phase error from the last 20 periods. The count run has every block
 on transistors for 12.5 periods started 0.5 ns off. It counts 32 clock cycles in every divider

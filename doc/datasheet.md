@@ -96,7 +96,8 @@ trim_fail the modulation stays off until restart.
 Each figure is the worst over the corners that the row runs at (tt; ss at 1.71 V and 125 C; ff at
 1.89 V and -40 C; the ring and divider rows also at -40 C and 125 C of each), from the sign-off run
 named in the README. Transistor figures are from the schematic, and model figures from the C++ model
-fed by the same run's block benches. Nothing is extracted yet.
+fed by the same run's block benches. The pump is drawn but no figure here comes from its extraction
+yet.
 
 | quantity | figure | corner | source |
 |---|---|---|---|
@@ -106,18 +107,25 @@ fed by the same run's block benches. Nothing is extracted yet.
 | phase margin, least over N | 52.2 deg | ff | model |
 | unity-gain bandwidth | 0.73 to 1.55 MHz | ss to ff | model |
 | cold start to 100 ps at 800 MHz | 15.28 us or less | ss | model |
-| reference spur at 800 MHz, PPM and PR on | -69.4 dBc or lower | 15 samples | model |
-| spur reduction by PPM and PR | 11.5 dB or more in 14 of 15 samples, 4.2 dB in ff sample 2 | 15 samples | model |
-| static phase error, transistor loop at N = 32 | 4.4, 35.5 and 12.4 ps (hold means) | tt, ss, ff | loop bench, schematic |
+| reference spur at 800 MHz, PPM and PR on | -65.4 dBc or lower | 15 samples | model |
+| spur reduction by PPM and PR | 17.6 dB or more in 14 of 15 samples, -8.9 dB in ff sample 3 (spur -91.1 dBc with both off) | 15 samples | model |
+| static phase error with mismatch, worst over N | 93.3 ps or less | 15 samples | model |
+| static phase error, transistor loop at N = 32 | 16.8, 5.0 and 26.7 ps (hold means) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The one that a user would notice
-first is the static phase error with mismatch. On nominal devices the pump's lock-like firing nets
-within 1.8 fC at code 32 at every corner, and the transistor loop holds 4.4 to 35.5 ps. With each
-mismatch sample the two slot lines and their narrowing cells make the up and down firings differ in
-width by up to some 300 ps. The loop's swap alternates the lines and moves that difference to half
-the reference rate, but the pump part measures it with the swap held, so the pump's offset reaches
-408 ps and the model settles up to 407 ps from zero phase error at its worst ratio.
+first is the pump's offset with mismatch. On nominal devices a lock-like firing, the mean of the two
+swap states, leaves +11.6, +19.2 and -18.3 ps of the firing's current (tt, ss, ff), and the
+transistor loop holds 5.0 to 26.7 ps. With mismatch the steering pairs' threshold mismatch leaves
+charge from the DAC nodes on vctl, which spreads the offset by about 50 ps one sigma, up to +94.7 ps
+in the fifteen samples, and the model settles up to 93.3 ps from zero phase error at its worst
+ratio. At ss devices, 1.71 V and -40 C, outside the three sign-off corners, the up steering switch
+turns on late and the offset reaches -1481 ps on nominal devices (`doc/crossings.md`).
+
+## Area
+
+The drawn pump is 575 x 877 um (0.50 mm²), DRC and LVS clean (`signoff/cp.toml`, a figure that binds
+nothing). The other blocks are not drawn yet.
 
 ## Power
 
