@@ -330,10 +330,22 @@ down, and the first lock-like firing of a one-code run netted +3.2, +2.8 and +2.
 **The overlap sets the balance.** While both switches of a pair conduct, ndac rises and pdac falls
 by a few mV, and the two edges do not restore them alike. With 1 fF on each delay stage the
 lock-like firing netted -1.8 to -2.7 fC at code 32 and with 8 fF +1.7 to +1.9 fC, the same at all
-three corners, because the delay and the switches track. 5 fF gives -0.07 to -0.29 fC at code 32
-and an `offset_ps` of +16.1, -20.5 and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices,
-schematic). The delay is a logic delay, so it tracks the corners, but it should be looked at again
-after layout.
+three corners, because the delay and the switches track. 5 fF gave an `offset_ps` of +16.1, -20.5
+and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices, schematic) with the swap held. With
+both swap states, the narrow code switches and the drawn pump's schematic (no wire loads) the
+balance moved, and the delay's first three stages are now 0.25 um long instead of loaded by
+capacitors, which centres the nominal offset over the corners. The delay is a logic delay, so it
+tracks the corners, but it should be looked at again on the extracted pump.
+
+**Capacitor devices moved the mismatch draws again.** For LVS the drawn pump needs real devices in
+place of the delay's ideal capacitors, and three MOS capacitors were added to `cp_late`. That cell
+sits in the gate drivers, ahead of the DAC in the netlist, so every DAC draw moved, and
+`pump_match` came to 2.005 % at tt sample 3 and 2.17 % at ff sample 3, against at most 1.43 % over
+thirteen tt samples before (spur bench of a clean-clone CI of 82de824, stopped once the spur runs had
+ended, and `signoff sim signoff/pll.toml pump_part --samples 13` of 7bc1682). The delay now takes
+its length from longer stages, with as many devices as before, and the same samples give 1.13 % or
+less at tt and ff (pump_part, samples 1 to 3 of 0078580). The pump's margin on `pump_match` is
+smaller than its five samples suggest.
 
 **Registers flipped under a loose truncation error.** With `trtol = 20` in the static pump deck, a
 single 25 ns step at tt (code 9, vctl near 0.77 V, no edge near) moved code bits 2, 4 and 5 from 0
@@ -383,6 +395,20 @@ check and runs at the current of the code with bit 3 set. The same run at `trtol
 and so does the earlier pump. This looks like the same weak register as the lost bit 4 at ff
 sample 4. The longer nfet keepers of the registers (above, a write of 1 lost to the keeper) cured it: every spur sample
 passes the pump part's register check in the clean-clone CI of b11f793.
+
+**Open: the up steering switch turns on late at ss and -40 C.** At ss, 1.71 V and -40 C every
+lock-like firing leaves about 1.4 ns of down current on vctl, an offset of -1481 ps at code 16
+(`signoff sim signoff/pll.toml pump_part --corner ss_125C_1v71 --at temp=-40`, schematic, nominal
+devices, `doc/crossings.md`). The up switch's gate reaches vcp only through the pfet pass of
+`cp_drive_up`, which has little overdrive near vcp when the pfet thresholds are high, so the gate
+creeps down over some 2 ns of the firing. An nfet half beside that pass brought one firing at code
+16 from -33.5 fC to +2.6 fC (hand deck on the crossing's netlist), but it moves the hand-over balance
+at every corner and is not in the design yet.
+
+**Open: the up DAC's headroom at ff, 125 C and 1.71 V.** There the up current at code 32 falls to
+42.9 uA at vctl 1.3 V against 44.0 uA down, a mismatch of 2.59 % against the 2 % of pump_match
+(`signoff sim signoff/pll.toml pump_part --corner ff_n40C_1v89 --at vdd=1.71 --at temp=125`,
+schematic, nominal devices).
 
 ## Pump layout
 
