@@ -148,21 +148,25 @@ x4n y third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * reaches its rail well within the shortest firing. The overlap moves ndac and pdac by a few mV,
 * and its length sets how the two edges balance, so the delay's stage length is chosen to centre the
 * offset of a lock-like firing on nominal devices over the corners.
+* Every pass is a full transmission gate, whose two halves cancel each other's kick. vcp and vcn sit
+* near mid-rail, where at ss, 1.71 V and -40 C standard devices have little drive left, so a pfet
+* pass alone let the up gate creep towards vcp for some 2 ns. The nfet halves are lvt, which also
+* keeps the down gate's approach to vcn short there.
 .subckt cp_drive_up on on_n gate vcp vdd vss
 xlate on late late_n vdd vss cp_late  $ hold and release delay
-xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet pass, keeps the gate from being kicked past vcp
+xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet half of the pass
+xonn gate on vcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same size as xon, so the two gate kicks cancel
 xhold gate late_n vcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the gate through the overlap
+xholdn gate late vcp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same size as xhold
 xoff1 rel on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cuts the release at once when the pulse starts
 xoff2 gate late rel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lets the gate go after the delay
 .ends cp_drive_up
 
-* The down pass is a full transmission gate, whose two halves cancel each other's kick as they
-* turn off.
 .subckt cp_drive_dn on on_n gate vcn vdd vss
 xlate on_n late_n late vdd vss cp_late  $ hold and release delay
-xon vcn on gate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ nfet half with its gate at vdd, keeps its drive all the way up to vcn
+xon vcn on gate vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ nfet half of the pass
 xonp vcn on_n gate vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same size as xon, so the two gate kicks cancel
-xhold vcn late gate vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the gate through the overlap
+xhold vcn late gate vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the gate through the overlap
 xholdp vcn late_n gate vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same size as xhold
 xoff1 rel on_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the release at once when the pulse starts
 xoff2 gate late_n rel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ lets the gate go after the delay
@@ -321,8 +325,8 @@ xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4  $ about 2 pF against th
 * some 100 fC from vcn and vcp for the steering gates, so both diodes run at 16 to 24 uA to keep
 * the cascodes from sagging under a steady firing rate.
 xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72 mult=72  $ 24 uA
-xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ sets pdac near vdd - 0.3 V through the steering switch
-xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8  $ two thirds of the vcp diode, 16 uA
+xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9  $ sets pdac near vdd - 0.33 V through the steering switch, for the up sources' headroom at ff, 125 C and 1.71 V
+xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6  $ two thirds of the vcp diode, 16 uA
 xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.26 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
 * of vcn or vcp moves ndac or pdac with it, and part of that DAC drain charge then goes to vctl.
