@@ -155,7 +155,7 @@ x4n y third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 .subckt cp_drive_up on on_n gate vcp vdd vss
 xlate on late late_n vdd vss cp_late  $ hold and release delay
 xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet half of the pass
-xonn gate on vcp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ same size as xon, so the two gate kicks cancel
+xonn gate on vcp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ narrower than xon, because near vcp the lvt half kicks the gate harder per width
 xhold gate late_n vcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds the gate through the overlap
 xholdn gate late vcp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same size as xhold
 xoff1 rel on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cuts the release at once when the pulse starts
@@ -325,7 +325,7 @@ xc_vbt vbt vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=4  $ about 2 pF against th
 * some 100 fC from vcn and vcp for the steering gates, so both diodes run at 16 to 24 uA to keep
 * the cascodes from sagging under a steady firing rate.
 xbp_src vcp ibp vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=72 mult=72  $ 24 uA
-xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9  $ sets pdac near vdd - 0.33 V through the steering switch, for the up sources' headroom at ff, 125 C and 1.71 V
+xbp_dio vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=9 mult=9  $ sets pdac through the steering switch, 0.32 V below vdd at ff, 125 C and 1.71 V, which leaves the up sources their headroom at vctl 1.3 V
 xbn_src vcn vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 mult=6  $ two thirds of the vcp diode, 16 uA
 xbn_dio vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 mult=12  $ long, sets ndac near 0.26 V under firing (code 32, tt)
 * Large decoupling here, because every firing charges the steering gates from vcn and vcp. A step
