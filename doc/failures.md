@@ -300,8 +300,9 @@ which took about 1 us to recover and moved the pump current and T_x after every 
 legs now keep running into dump switches.
 
 **The up gate kicked past vcp.** A native nfet pass turned on by `on` kicked the up steering gate
-away from vcp as a firing began and past vcp as it ended. The up pass is a pfet turned on by
-`on_n`.
+away from vcp as a firing began and past vcp as it ended. The up pass became a pfet turned on by
+`on_n`, and is now a transmission gate whose lvt nfet half, as wide as the pfet, cancels the
+pfet's kick (see "The up steering switch turned on late at ss and -40 C").
 
 **The dummy buffer could not sink.** The replica buffer's output device only sourced, over a fixed
 sink of 60 units (20 uA). With down steered to vctl and more than 60 units of up current (code 16
@@ -335,7 +336,12 @@ and -7.8 ps (tt, ss, ff, pump part by hand, nominal devices, schematic) with the
 both swap states, the narrow code switches and the drawn pump's schematic (no wire loads) the
 balance moved, and the delay's first three stages are now 0.25 um long instead of loaded by
 capacitors, which centres the nominal offset over the corners. The delay is a logic delay, so it
-tracks the corners, but it should be looked at again on the extracted pump.
+tracks the corners, but it should be looked at again on the extracted pump. With the transmission
+gate up pass and the lower vcp (below), 0.25 um still centres it, at +10.2, +22.5 and -29.9 ps (tt,
+ss, ff), +12.1 ps at ss and -40 C and +38.3 ps at ff and 125 C (pump part, schematic, nominal
+devices, commit 98f0f2d). A stage 0.05 um longer moves codes 12 to 32 by about +20 ps and code 8 by
+about -4 ps (hand runs of the firings at tt and ff), and ff is at -29 ps at code 8 already, so a
+longer delay would not gain.
 
 **Capacitor devices moved the mismatch draws again.** For LVS the drawn pump needs real devices in
 place of the delay's ideal capacitors, and three MOS capacitors were added to `cp_late`. That cell
@@ -396,19 +402,35 @@ and so does the earlier pump. This looks like the same weak register as the lost
 sample 4. The longer nfet keepers of the registers (above, a write of 1 lost to the keeper) cured it: every spur sample
 passes the pump part's register check in the clean-clone CI of b11f793.
 
-**Open: the up steering switch turns on late at ss and -40 C.** At ss, 1.71 V and -40 C every
-lock-like firing leaves about 1.4 ns of down current on vctl, an offset of -1481 ps at code 16
+**The up steering switch turned on late at ss and -40 C.** At ss, 1.71 V and -40 C every
+lock-like firing left about 1.4 ns of down current on vctl, an offset of -1480 ps at code 16
 (`signoff sim signoff/pll.toml pump_part --corner ss_125C_1v71 --at temp=-40`, schematic, nominal
-devices, `doc/crossings.md`). The up switch's gate reaches vcp only through the pfet pass of
+devices, `crossings.md`). The up switch's gate reached vcp only through the pfet pass of
 `cp_drive_up`, which has little overdrive near vcp when the pfet thresholds are high, so the gate
-creeps down over some 2 ns of the firing. An nfet half beside that pass brought one firing at code
-16 from -33.5 fC to +2.6 fC (hand deck on the crossing's netlist), but it moves the hand-over balance
-at every corner and is not in the design yet.
+crept down over some 2 ns of the firing. The up pass is now a full transmission gate like the down
+pass, with an nfet half beside `xon` and beside `xhold`. With standard nfet halves of the pfets'
+widths the same crossing came to +113 ps, because the down gate then lagged in the same way. It
+passes vcn at about 0.93 V, where both halves of a standard transmission gate are near their
+thresholds at ss and -40 C, and it took 0.5 ns to reach 90 % of its swing and 1.5 ns to reach 98 %
+(hand run of one lock-like firing at code 8). The nfet halves of both drivers are therefore lvt.
+Near vcp the lvt half kicks the up gate harder than the pfet of the same width: as the pulse ended,
+the gate moved by -19 mV with a 10 um nfet half beside the 10 um `xon` and by -9 mV with a 4 um one
+(tt, hand runs of the same firing). The 4 um half also took ff from -41.7 to -29.9 ps. The crossing
+now gives +12.1 ps, and the line difference (`line_offset_ps`) went from -119 to +8.5 ps with it.
+Note that the four added devices sit ahead of the DAC in the netlist, so every mismatch sample draws
+the DAC anew (see "Added devices moved every mismatch sample").
 
-**Open: the up DAC's headroom at ff, 125 C and 1.71 V.** There the up current at code 32 falls to
+**The up DAC's headroom at ff, 125 C and 1.71 V.** There the up current at code 32 fell to
 42.9 uA at vctl 1.3 V against 44.0 uA down, a mismatch of 2.59 % against the 2 % of pump_match
 (`signoff sim signoff/pll.toml pump_part --corner ff_n40C_1v89 --at vdd=1.71 --at temp=125`,
-schematic, nominal devices).
+schematic, nominal devices). The vcp diode put vcp at 1.19 V and pdac at 1.44 V at vctl 0.5 V. The
+short steering switch is a weak cascode, so pdac rose with vctl to 1.52 V at 1.3 V, which left
+0.18 V across the up sources (static deck of code 32 on that crossing's netlist). The vcp diode now
+has 9 units instead of 12, and the vcn source 6 instead of 8, so vcn keeps its 16 uA. That lowers
+vcp by 62 mV and pdac by 40 to 50 mV there. The crossing now gives 1.18 % and an offset of
++38.3 ps. With the transmission-gate drivers the lower vcp alone took that offset from +66 to
++31 ps (hand runs of the firings), so the offset shared the cause. The lower pdac also takes the
+mismatch at the three corners from about 1 % to 0.34 to 0.52 %.
 
 ## Pump layout
 
