@@ -148,10 +148,10 @@ x4n y third vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * reaches its rail well within the shortest firing. The overlap moves ndac and pdac by a few mV,
 * and its length sets how the two edges balance, so the delay's stage length is chosen to centre the
 * offset of a lock-like firing on nominal devices over the corners.
-* Every pass is a full transmission gate, whose two halves cancel each other's kick. vcp and vcn sit
-* near mid-rail, where at ss, 1.71 V and -40 C standard devices have little drive left, so a pfet
-* pass alone let the up gate creep towards vcp for some 2 ns. The nfet halves are lvt, which also
-* keeps the down gate's approach to vcn short there.
+* Every pass is a full transmission gate, whose two halves kick the gate in opposite directions.
+* vcp and vcn sit near mid-rail, where at ss, 1.71 V and -40 C standard devices have little drive
+* left, so a pfet pass alone let the up gate creep towards vcp for some 2 ns. The nfet halves are
+* lvt, which also keeps the down gate's approach to vcn short there.
 .subckt cp_drive_up on on_n gate vcp vdd vss
 xlate on late late_n vdd vss cp_late  $ hold and release delay
 xon gate on_n vcp vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pfet half of the pass
