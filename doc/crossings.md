@@ -99,10 +99,9 @@ three corners. The dividers' count at the fastest ring is the ring bench's top r
 and -1.0 ps by hand on an earlier tree, and gives -5.05 and -4.75 ps here.
 
 The pump's rows at the first two crossings were rerun after the two misses below were mended, with
-the commands of the table above plus `--schematic --samples 0`, on commit 98f0f2d. Since then
-`signoff/pll.toml` names the drawn pump's layout, so `make crossing/CROSSING/pump_part` would
-simulate the extracted pump, whose lock-like firings did not start at tt and ss (`failures.md`).
-The other two pump rows are from before the mends.
+the commands of the table above plus `--schematic --samples 0`, on commit 98f0f2d, where `signoff/pll.toml` named the drawn pump's layout for a while, hence the
+flag. The loop configuration is back on the pump's schematic, so `make crossings` runs it as the
+table does. The other two pump rows are from before the mends.
 
 One figure outside the rows stands out. The PFD's lock pulse is 5.95 ns at ss_n40C_1v71, against
 the 4.98 ns at ss and 125 C that `signoff/pending` gives, so the pump fires some 2.1 ns there. The
