@@ -301,8 +301,8 @@ legs now keep running into dump switches.
 
 **The up gate kicked past vcp.** A native nfet pass turned on by `on` kicked the up steering gate
 away from vcp as a firing began and past vcp as it ended. The up pass became a pfet turned on by
-`on_n`, and is now a transmission gate whose lvt nfet half, as wide as the pfet, cancels the
-pfet's kick (see "The up steering switch turned on late at ss and -40 C").
+`on_n`, and is now a transmission gate whose lvt nfet half, 4 um beside the 10 um pfet, comes
+close to cancelling the pfet's kick (see "The up steering switch turned on late at ss and -40 C").
 
 **The dummy buffer could not sink.** The replica buffer's output device only sourced, over a fixed
 sink of 60 units (20 uA). With down steered to vctl and more than 60 units of up current (code 16
