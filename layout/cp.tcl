@@ -285,6 +285,30 @@ proc taps {group x1 x2 column top} {
 # spaced {nets} for tracks with a free pitch on either side, direct 1 for long fingers whose
 # sources fall straight to the tap and whose drains rise on metal2 to the lowest track, pitch
 # for the track pitch.
+# Metal2 bars joining the sources (even strips) and drains (odd strips) of a multi-finger device
+proc finger_bars {left right ys yd last_even first_odd source drain} {
+    rect metal2 [expr {$left - 0.16}] [expr {$ys - 0.16}] [expr {$last_even + 0.16}] [expr {$ys + 0.16}]
+    via1 $left $ys
+    rect metal2 [expr {$first_odd - 0.16}] [expr {$yd - 0.16}] [expr {$right + 0.16}] [expr {$yd + 0.16}]
+    via1 $right $yd
+    return [list [list $left $ys $source] [list $right $yd $drain]]
+}
+
+# One metal1 bar over the gate contacts of a multi-finger device, and its column
+proc gate_bar {gates ox oy net} {
+    set gx1 1e9
+    set gx2 -1e9
+    foreach g $gates {
+        set gx1 [expr {min($gx1, [lindex $g 0])}]
+        set gx2 [expr {max($gx2, [lindex $g 2])}]
+        set gy1 [lindex $g 1]
+        set gy2 [lindex $g 3]
+    }
+    rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] \
+        [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
+    return [list [expr {$ox + ($gx1 + $gx2) / 2}] [expr {$oy + ($gy1 + $gy2) / 2}] $net]
+}
+
 proc row_cell {name units {options {}}} {
     global track_pitch track_height column_width device_y cells
     set abut 0
@@ -374,12 +398,7 @@ proc row_cell {name units {options {}}} {
                     }
                     incr index
                 }
-                rect metal2 [expr {$left - 0.16}] [expr {$ys - 0.16}] [expr {$last_even + 0.16}] [expr {$ys + 0.16}]
-                via1 $left $ys
-                lappend columns [list $left $ys $source]
-                rect metal2 [expr {$first_odd - 0.16}] [expr {$yd - 0.16}] [expr {$right + 0.16}] [expr {$yd + 0.16}]
-                via1 $right $yd
-                lappend columns [list $right $yd $drain]
+                lappend columns {*}[finger_bars $left $right $ys $yd $last_even $first_odd $source $drain]
                 set gate_x [expr {([lindex $high 0] + $right) / 2}]
                 lappend columns [list $gate_x [expr {([lindex $high 1] + [lindex $high 2]) / 2}] $gate]
                 set group_top [expr {max($group_top, $yd + 0.16)}]
@@ -397,17 +416,7 @@ proc row_cell {name units {options {}}} {
                     }
                     incr index
                 }
-                set gx1 1e9
-                set gx2 -1e9
-                foreach g $gates {
-                    set gx1 [expr {min($gx1, [lindex $g 0])}]
-                    set gx2 [expr {max($gx2, [lindex $g 2])}]
-                    set gy1 [lindex $g 1]
-                    set gy2 [lindex $g 3]
-                }
-                rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] \
-                    [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
-                lappend columns [list [expr {$ox + ($gx1 + $gx2) / 2}] [expr {$oy + ($gy1 + $gy2) / 2}] $gate]
+                lappend columns [gate_bar $gates $ox $oy $gate]
             } else {
                 lassign [lindex $strips 0] sx sy1 sy2
                 set ys [expr {$oy + $sy1 + 0.16}]
@@ -426,23 +435,8 @@ proc row_cell {name units {options {}}} {
                     }
                     incr index
                 }
-                rect metal2 [expr {$left - 0.16}] [expr {$ys - 0.16}] [expr {$last_even + 0.16}] [expr {$ys + 0.16}]
-                via1 $left $ys
-                lappend columns [list $left $ys $source]
-                rect metal2 [expr {$first_odd - 0.16}] [expr {$yd - 0.16}] [expr {$right + 0.16}] [expr {$yd + 0.16}]
-                via1 $right $yd
-                lappend columns [list $right $yd $drain]
-                set gx1 1e9
-                set gx2 -1e9
-                foreach g $gates {
-                    set gx1 [expr {min($gx1, [lindex $g 0])}]
-                    set gx2 [expr {max($gx2, [lindex $g 2])}]
-                    set gy1 [lindex $g 1]
-                    set gy2 [lindex $g 3]
-                }
-                rect metal1 [expr {$ox + $gx1 - 0.03}] [expr {$oy + $gy1 - 0.03}] \
-                    [expr {$ox + $gx2 + 0.03}] [expr {$oy + $gy2 + 0.03}]
-                lappend columns [list [expr {$ox + ($gx1 + $gx2) / 2}] [expr {$oy + ($gy1 + $gy2) / 2}] $gate]
+                lappend columns {*}[finger_bars $left $right $ys $yd $last_even $first_odd $source $drain]
+                lappend columns [gate_bar $gates $ox $oy $gate]
             }
             set x [expr {$right + 0.4}]
         }
