@@ -179,13 +179,17 @@ pump_schedule() {
     }'
 }
 
-# Static currents and the register check at every code 8 to 32, which the pump_match row needs,
-# then the lock-like firings in a run of their own with a tighter error control. The registers
-# take every code on refq edges, so no operating point has to find a register state.
-pump_run() {
+# Static currents and the register check at every code 8 to 32, which the pump_match row needs.
+# The registers take every code on refq edges, so no operating point has to find a register state.
+pump_static_run() {
   pump_schedule static $pump_codes_all > pump_schedule.cir
   deck pump "$root/bench/pump_gates.cir" "$root/bench/pump.cir" "$dir/pump_schedule.cir" "$root/bench/pump_measure.cir"
   simulate pump
+}
+
+# The static run, then the lock-like firings in a run of their own with a tighter error control
+pump_run() {
+  pump_static_run
   pump_schedule fire $pump_codes_fired > pump_fire_schedule.cir
   deck pump_fire "$root/bench/pump_gates.cir" "$root/bench/pump_lock.cir" "$dir/pump_fire_schedule.cir" \
     "$root/bench/pump_fire.cir"
@@ -365,6 +369,15 @@ bench_pump() {
   pump_long_run $pump_codes_all
   forward pump_long mismatch_pct mismatch_code mismatch_vctl charge_up_fc charge_dn_fc charge_diff_fc \
     charge_offset_ps t_x_ns tap_width_ns hold_r_ohm
+}
+
+# Static currents alone, for the drawn pump's current_match row in signoff/cp.toml
+bench_pump_static() {
+  pump_static_run
+  local lines
+  lines=$(grep -c '^pump_i ' pump.log || true)
+  [ "$lines" -eq 125 ] || { echo "bench/run: pump.spice printed $lines pump_i lines, not 125" >&2; exit 1; }
+  forward pump mismatch_pct mismatch_code mismatch_vctl
 }
 
 # The pump part of the spur bench without the model
