@@ -413,6 +413,19 @@ which leaves 121 fF with 29 fF between them, and the splitter is four to ten tim
 units, with the same device count and order. The edges at the registers are now as fast as on the
 schematic with 6 fF at every corner (`layout.md`).
 
+**Drawn registers lost their writes at ss.** On the extracted pump the static pump bench failed
+the register check at ss_125C_1v71 in three of five mismatch samples (`signoff sim
+signoff/cp.toml pump`), with bits 0, 1 and 3 keeping their old state at codes 10 to 32. Saving
+the register's nodes in a copy of the sample 2 deck showed why. The drawn register carries 14 and
+15 fF on m and mb (5 fF between them) and 42 fF on q, whose track crosses the spine to the code
+driver. Within the 1 ns `refq` pulse the master's minimum pass gate brought m only to 1.37 V, so its
+minimum inverter had not yet pulled mb down when the slave opened. q then shared its 42 fF of the
+old state with mb, and m and mb hung near 1 V for some 4 ns until the master fell back. Hand runs of samples 1 to 5 with fewer codes and shorter settling
+lost bits at samples 2 and 4. The master's
+pass gate is now twice as wide and its inverter and the slave's inverter are `cp_inv2`, with the
+device count and order unchanged. In the same hand run mb is at 0.14 V when the slave opens and q
+follows within 1.5 ns.
+
 **Open: the drawn pulse path is three times slower.** On the extracted pump the lock-like firings of
 the pump part never reached `up_on` (`signoff sim signoff/pll.toml pump_part --corner tt` with the
 layout key, "a lock-like firing at code 8 was not found", and the same at ss). The select, narrowing,

@@ -166,6 +166,17 @@ rq and rqb still cross within about 30 ps of each other at every corner. The clo
 later than before the layout, which is small against the quarter period between refq and the
 slot pulses.
 
+## Registers for the drawn wiring
+
+A drawn group A register carries 14 and 15 fF on its master nodes m and mb, 5 fF of it between the
+two, and a code register's q and qn carry 42 and 43 fF, because their tracks cross the spine to
+the code drivers in the right stack. With the minimum master pass gate and inverters that the
+schematic had, the master was not yet settled when the slave opened at the end of the 1 ns `refq`
+pulse, and at ss with mismatch the charge of q could pull it back (see `failures.md`). The master's
+pass gate is now twice as wide (nfet 0.84 um, pfet 1.68 um), and the master's and the slave's
+inverters are `cp_inv2`. The latches of group B keep their minimum devices. Device count and order
+are unchanged.
+
 ## Schematic changes for LVS
 
 LVS takes no ideal elements, so `analog/cp.spice` was changed in three ways.
