@@ -413,18 +413,32 @@ which leaves 121 fF with 29 fF between them, and the splitter is four to ten tim
 units, with the same device count and order. The edges at the registers are now as fast as on the
 schematic with 6 fF at every corner (`layout.md`).
 
-**Drawn registers lost their writes at ss.** On the extracted pump the static pump bench failed
-the register check at ss_125C_1v71 in three of five mismatch samples (`signoff sim
-signoff/cp.toml pump`), with bits 0, 1 and 3 keeping their old state at codes 10 to 32. Saving
-the register's nodes in a copy of the sample 2 deck showed why. The drawn register carries 14 and
-15 fF on m and mb (5 fF between them) and 42 fF on q, whose track crosses the spine to the code
-driver. Within the 1 ns `refq` pulse the master's minimum pass gate brought m only to 1.37 V, so its
-minimum inverter had not yet pulled mb down when the slave opened. q then shared its 42 fF of the
-old state with mb, and m and mb hung near 1 V for some 4 ns until the master fell back. Hand runs of samples 1 to 5 with fewer codes and shorter settling
-lost bits at samples 2 and 4. The master's
-pass gate is now twice as wide and its inverter and the slave's inverter are `cp_inv2`, with the
-device count and order unchanged. In the same hand run mb is at 0.14 V when the slave opens and q
-follows within 1.5 ns.
+**Drawn registers lost their writes at ss.** On the extracted pump the static pump bench failed the
+register check at ss_125C_1v71 in three of five mismatch samples (`signoff sim signoff/cp.toml
+pump`), with bits 0, 1 and 3 keeping their old state at codes 10 to 32. Saving the register's nodes
+in a copy of the sample 2 deck showed why. The drawn register carries 14 and 15 fF on m and mb (5 fF
+between them) and 42 fF on q, whose track crosses the spine to the code driver. Within the 1 ns
+`refq` pulse the master's minimum pass gate brought m only to 1.37 V, so its minimum inverter had
+not yet pulled mb down when the slave opened. q then shared its 42 fF of the old state with mb, and
+m and mb hung near 1 V for some 4 ns until the master fell back. Hand runs of samples 1 to 5 with
+fewer codes and shorter settling lost bits at samples 2 and 4. The master's pass gate is now twice
+as wide and its inverter and the slave's inverter are `cp_inv2`, with the device count and order
+unchanged. In the same hand run mb is at 0.14 V when the slave opens and q follows within 1.5 ns.
+Every sample now passes the register check of the same bench on the extracted pump.
+
+| corner | mismatch_pct, samples 1 to 5 |
+|---|---|
+| tt | 1.22, 0.87, 1.23, 1.31, 1.81 |
+| ss_125C_1v71 | 1.50, 0.85, 1.42, 1.18, 2.03 |
+| ff_n40C_1v89 | 1.24, 0.93, 1.19, 1.42, 1.82 |
+
+**Open: up against down at ss sample 5 of the extracted pump.** With the registers mended, sample 5
+at ss_125C_1v71 reads mismatch_pct 2.03 (code 32, vctl 1.3 V) against the limit of 2 (table above,
+`signoff sim signoff/cp.toml pump --corner C`, extracted layout). Down exceeds up at every code of
+that sample and most at vctl 1.3 V, where the up DAC has the least headroom. Note that the samples
+of the extracted pump cannot be compared across drawings. Magic lists the devices in an order of its
+own, the register change alone reordered all but 31 of the 1785, and the kit draws mismatch in
+netlist order, so sample 5 here is a different draw than before.
 
 **Open: the drawn pulse path is three times slower.** On the extracted pump the lock-like firings of
 the pump part never reached `up_on` (`signoff sim signoff/pll.toml pump_part --corner tt` with the
@@ -436,7 +450,10 @@ deck's first firing, with the ramp bias raised to 76 units (`xrt_src`) so that t
 begin, shows every stage slower than on the schematic: tap to sel_n falling 545 against 125 ps,
 narrow to fa_up 160 against 43 ps, fa_up to up_on 810 against 273 ps, and the falling edges alike.
 The ramp bias alone restores T_x only at some 90 units (about five times the bias current), so the
-four cells' output stages must be sized for the drawn loads first.
+four cells' output stages must be sized for the drawn loads first. Note that the PFD's reset delay is
+the pump's narrowing cell four times over on a schematic bias of its own (`pfd_ramp`), so a ramp
+resized for the 7 fF of drawn wire on late_n must keep its T_x on the schematic too, or the lock
+pulse stops following T_x.
 
 **DAC drain nodes of 170 fF.** The 1 LSB switch cells stood in rows of 16 below the steering pair, and
 the track of ndac or pdac crossed all seven rows, 169 and 175 fF. With the leg of bit 3 that is

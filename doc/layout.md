@@ -207,7 +207,8 @@ make cp-png                                   # doc/cp_layout.png
 `make all` builds the GDS too. `signoff/cp.toml` holds the drawn pump with the locked
 `cp.limits.toml`. DRC is clean in the kit's KLayout deck and in Magic's full rules, LVS matches
 `analog/cp.spice`, and pex passes. Antenna and density rules are not run. The row `current_match`
-stays open until a pump bench of the extracted block exists. The benches of `signoff/pll.toml`
+takes the static currents and the register check of the bench `pump` (`bench/run pump_static`),
+which drives the extracted pump from the schematic bias block, PFD, slot lines and CML buffer. The benches of `signoff/pll.toml`
 simulate the drawn pump once its `cp` cell there names `build/gds/cp.gds` as its layout.
 
 ## Area
