@@ -142,6 +142,10 @@ A first piece of 32 reference periods (forced acquisition, restart and hold) too
 minutes, 17.6 CPU minutes a microsecond, with the restart taken at 0.210 us, hold raised at
 0.250 us and vctl back at 1.0998 V by 1.35 us (`BAND_SEARCH_PERIODS=28 signoff sim signoff/pll.toml
 band_search --corner tt`). The whole run on commit b91352f started on 2026-12-22 at 04:48 UTC and
-needs some 5.5 to 6 hours. It had not ended when this page was written, so no band, count or time
-to lock is recorded yet (listed as `band_search_cosim` in `signoff/pending`). The model of the
+needs some 5.5 to 6 hours. It was stopped after 2 h 25 min, to leave its core to a CI run, so no
+band, final count or time to lock is recorded (listed as `band_search_cosim` in `signoff/pending`).
+By then the slot trim had ended on the transistor lines with codes 28 and 28 and no trim_fail
+(against the slotline bench's 29 and 29 for 5.00 ns cells at tt), and band search had counted its
+first window: band 8, 18 divider edges in 32 reference periods (`logic.txt` and `windows.txt` of the
+run). The model of the
 test parameters puts lock about 12 us after the restart (band search 9.56 us), within the run.
