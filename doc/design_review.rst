@@ -286,10 +286,13 @@ reading of the work planned from them gave R28 to R31.
        level through a short delay, then let go) and both pairs are lvt. The pump part fires every
        code in both swap states, and ``offset_ps`` is their mean, as the loop sees it. The code
        switches on ndac and pdac are narrow and the delay centres the nominal offset, which is
-       +11.6, +19.2 and -18.3 ps at tt, ss and ff (model bench of the clean-clone CI of 0078580), and the loop bench's
-       ``phase_error`` is 16.8, 5.0 and 26.7 ps in that run. With mismatch the offset spreads by about 50 ps one
-       sigma (steering-pair mismatch on the DAC nodes, ``bench/pump_attribution``), so the row
-       ``pump_offset`` is listed.
+       +11.6, +19.2 and -18.3 ps at tt, ss and ff (model bench of the clean-clone CI of 0078580),
+       and the loop bench's ``phase_error`` is 16.8, 5.0 and 26.7 ps in that run. Every gate
+       driver is now a full transmission gate, which mends the late up gate at ss and -40 C, and
+       the nominal offset is -9.1, +22.6 and -27.4 ps (model bench of the clean-clone CI of
+       0b2db1f). With mismatch the offset spreads by about 50 ps one sigma (steering-pair mismatch
+       on the DAC nodes, ``bench/pump_attribution``), so ``pump_offset`` and
+       ``static_phase_error`` are listed.
    * - R23
      - The model's firing charges came from firings of up and down apart, so the model and the
        settling run disagreed by 30 to 37% of the step.

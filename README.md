@@ -27,17 +27,20 @@ faults met during bring-up.
 
 ## Results
 
-Status: in the clean-clone run below 31 of the 39 rows were met, and the other 8 are listed in
-`signoff/pending`: pump_offset and spur_reduction (with mismatch), jitter and the five flow rows.
-The drawn pump is DRC and LVS clean but not yet back in the loop, so every transistor figure comes
-from the schematic. The OpenROAD flow and the jitter estimate are not built yet.
+Status: 31 of the 40 rows are met and 9 are listed in `signoff/pending`: pump_offset and
+static_phase_error (with mismatch), jitter, the five flow rows, and the drawn pump's current_match
+in `signoff/cp.toml`. The drawn pump is DRC and LVS clean but not yet back in the loop, so every
+transistor figure comes from the schematic. The OpenROAD flow and the jitter estimate are not built
+yet, and CI does not yet keep to its 60 minutes (`doc/ci_time.md`).
 
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
-each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
-figure comes from the clean-clone `.ci/run` of commit 0078580 (2026-12-22, SIGNOFF FAIL on the two
-pending rows that it did not match, since brought to its figures; `doc/ci_time.md`). "Listed" rows
-are in `signoff/pending` with their reasons.
+each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. The
+rows of the spur bench (spur to firing_width) come from the clean-clone `.ci/run` of commit 0b2db1f
+(2026-12-22), the tree as committed here apart from documents and pending reasons, whose loop
+settling runs had not ended at minute 62 when this page was written. Every other figure comes from
+the clean-clone run of commit 0078580 (2026-12-22), before the pump's transmission-gate drivers and
+the drawn registers' sizes. "Listed" rows are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
@@ -46,13 +49,13 @@ are in `signoff/pending` with their reasons.
 | band_overlap | at least 10 % | 38.8 % | ss -40 C | ring (schematic) | met |
 | divider_top_short, divider_top_long | 32 cycles a div period | 32 | every corner | ring (schematic) | met |
 | kvco_lock_low, kvco_lock_high | 0.5 to 1.15 per volt | 0.631 to 0.952 | ss -40 C, tt -40 C | ring (schematic) | met |
-| spur | at most -35 dBc | -65.4 dBc | ff sample 5 | spur (model) | met |
-| spur_reduction | at least 10 dB | -8.9 dB (17.6 dB or more in the other 14 samples) | ff sample 3 | spur (model) | listed |
-| static_phase_error | at most 100 ps | 93.3 ps | ss sample 1 | spur (model) | met |
-| pump_match | at most 2 % | 1.15 % | ss sample 1 | spur, pump part (schematic) | met |
-| pump_offset | -50 to 50 ps | +94.7 ps (+11.6, +19.2, -18.3 ps on nominal devices) | ss sample 1 | spur, pump part (schematic) | listed |
-| dummy_error | at most 20 mV | 14.3 mV | ff sample 5 | spur, pump part (schematic) | met |
-| firing_width | at least 0.8 ns | 1.05 ns | ff sample 5 | spur, lines and pump parts (schematic) | met |
+| spur | at most -35 dBc | -64.9 dBc | ff sample 5 | spur (model) | met |
+| spur_reduction | at least 10 dB | 11.4 dB | ff sample 2 | spur (model) | met |
+| static_phase_error | at most 100 ps | 102.9 ps (101.5 at ss sample 5, 80.2 or less at tt and ff) | ss sample 1 | spur (model) | listed |
+| pump_match | at most 2 % | 1.43 % | ff sample 5 | spur, pump part (schematic) | met |
+| pump_offset | -50 to 50 ps | +113.2 ps (-9.1, +22.6, -27.4 ps on nominal devices) | ss sample 1 | spur, pump part (schematic) | listed |
+| dummy_error | at most 20 mV | 13.9 mV | ff sample 1 | spur, pump part (schematic) | met |
+| firing_width | at least 0.8 ns | 1.03 ns | ff sample 5 | spur, lines and pump parts (schematic) | met |
 | phase_margin | at least 45 deg | 52.2 deg | ff | model (model) | met |
 | bandwidth_low | at least 0.4 MHz | 0.734 MHz | ss | model (model) | met |
 | bandwidth_high | at most 2 MHz | 1.548 MHz | ff | model (model) | met |
@@ -78,7 +81,7 @@ are in `signoff/pending` with their reasons.
 
 The static phase errors of the loop are the means of the settling runs' last 20 periods. The pump
 part fires every code in both swap states, as the loop does, and `offset_ps` is the mean of the
-two. On nominal devices it stays within 20 ps at every corner. With mismatch it spreads by about
+two. On nominal devices it stays within 30 ps at every corner. With mismatch it spreads by about
 50 ps one sigma, because the steering pairs' threshold mismatch, times the capacitance of the DAC
 nodes that they switch, is left on vctl at every firing (`make pump-attribution`). The model's
 static phase error with mismatch follows the offset of the same sample.
@@ -91,8 +94,9 @@ figures come from the schematic (transistors with junction areas), and model fig
 model, whose parameters the same run's block benches measured at that corner.
 
 Every block's shortest bench has also run once at the corner crossings that the three corners
-skip (`make crossings`, `doc/crossings.md`). All blocks but the pump meet their rows there, and the
-pump's two misses are listed.
+skip (`make crossings`, `doc/crossings.md`). Every block meets its rows there. The pump's two misses,
+a late up steering gate at ss, 1.71 V and -40 C (-1481 ps) and the up DAC's headroom at ff, 125 C
+and 1.71 V (2.59 %), were mended by transmission-gate drivers and a lower vcp (+12.1 ps and 1.18 %).
 
 The loop bench uses the specification's two-run form, because the whole loop on transistors takes
 several CPU seconds a simulated nanosecond. The settling run keeps the bias, PFD, slot lines, pump,

@@ -2,6 +2,7 @@
 
 The whole `.ci/run` of commit 33b0f36 took 38 minutes on the 8-core machine in the clean-clone run
 below, within the 60 minutes that CI must keep to and above the 30 that the specification aims at.
+The runs of 0078580 and 0b2db1f, at the top, took 69 minutes and more than 64.
 The spec check took 34.4 minutes and the three planted faults 3.3 minutes more. The loop's three
 corners are the critical path: they start first and end the spec check, and every other bench had
 finished by minute 25.
@@ -11,6 +12,37 @@ runs its block parts side by side (up to eight jobs, the lines part's three code
 because it has three runs and the quarter-Cz fault reruns it alone. The spur bench keeps one core a
 run. Every figure below is wall time under the load of the whole run, measured from the start of
 `.ci/run`, and CPU minutes are ngspice's own count as the bench prints them.
+
+## Clean-clone CI of commit 0b2db1f
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-22 06:38. For its first 35 minutes
+one other simulation shared the machine (a band-search co-simulation on one core, stopped then).
+It had not ended at minute 64, when this page was written: the three loop settling runs (2.6 us at
+tt, 2.9 us at ss and ff) were still running, so CI no longer keeps to its 60 minutes. Every other
+bench of the spec check had ended by minute 47.
+
+| bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
+|---|---|---|---|---|---|
+| loop | 3 | 2 | over 60 | 2.2 | not ended at 64 |
+| spur | 15 | 1 | 9.0 to 18.0 | 2.2 | 42.4 |
+| model | 3 | up to 8 | 5.1 to 5.5 | 40.1 | 45.9 |
+| ring | 6 | 1 | 1.0 to 2.2 | 41.0 | 45.7 |
+| logic, reset | 2 | 1 | under 0.1 | 45.5 | 45.5 |
+| slotline | 3 | 1 | 1.3 to 1.6 | 45.5 | 47.2 |
+| sampler | 3 | 1 | 0.4 | 45.7 | 46.5 |
+| divider | 6 | 1 | 0.1 | 46.3 | 46.7 |
+
+| loop part, CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 4.53 | 3.96 | 4.42 |
+| divider-phase run | 3.48 | 3.87 | 3.93 |
+| count run, 12.5 periods | 25.5 | 24.1 | 28.1 |
+| block parts, one after another (wall) | 16.9 | 15.4 | 19.7 |
+
+The oscillator fit, which starts with the loop, cost 4.0 to 4.5 CPU minutes against 2.0 to 2.3 in
+the two runs below, and the count runs twice as much as in the run of 33b0f36, so every deck ran
+at about half the speed that those runs saw. The spur runs also fire the pump in both swap states
+now. Both must be cut before CI fits its hour again: the settling runs are the critical path.
 
 ## Clean-clone CI of commit 0078580
 

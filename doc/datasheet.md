@@ -107,20 +107,20 @@ yet.
 | phase margin, least over N | 52.2 deg | ff | model |
 | unity-gain bandwidth | 0.73 to 1.55 MHz | ss to ff | model |
 | cold start to 100 ps at 800 MHz | 15.28 us or less | ss | model |
-| reference spur at 800 MHz, PPM and PR on | -65.4 dBc or lower | 15 samples | model |
-| spur reduction by PPM and PR | 17.6 dB or more in 14 of 15 samples, -8.9 dB in ff sample 3 (spur -91.1 dBc with both off) | 15 samples | model |
-| static phase error with mismatch, worst over N | 93.3 ps or less | 15 samples | model |
-| static phase error, transistor loop at N = 32 | 16.8, 5.0 and 26.7 ps (hold means) | tt, ss, ff | loop bench, schematic |
+| reference spur at 800 MHz, PPM and PR on | -64.9 dBc or lower | 15 samples | model |
+| spur reduction by PPM and PR | 11.4 dB or more | 15 samples | model |
+| static phase error with mismatch, worst over N | 102.9 ps or less | 15 samples | model |
+| static phase error, transistor loop at N = 32 | 16.8, 5.0 and 26.7 ps (hold means, before the transmission-gate drivers) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The one that a user would notice
 first is the pump's offset with mismatch. On nominal devices a lock-like firing, the mean of the two
-swap states, leaves +11.6, +19.2 and -18.3 ps of the firing's current (tt, ss, ff), and the
-transistor loop holds 5.0 to 26.7 ps. With mismatch the steering pairs' threshold mismatch leaves
-charge from the DAC nodes on vctl, which spreads the offset by about 50 ps one sigma, up to +94.7 ps
-in the fifteen samples, and the model settles up to 93.3 ps from zero phase error at its worst
-ratio. At ss devices, 1.71 V and -40 C, outside the three sign-off corners, the up steering switch
-turns on late and the offset reaches -1481 ps on nominal devices (`doc/crossings.md`).
+swap states, leaves -9.1, +22.6 and -27.4 ps of the firing's current (tt, ss, ff, model bench of the
+clean-clone CI of 0b2db1f). With mismatch the steering pairs' threshold mismatch leaves charge from
+the DAC nodes on vctl, which spreads the offset by about 50 ps one sigma, up to +113.2 ps in the
+fifteen samples, and the model settles up to 102.9 ps from zero phase error at its worst ratio
+(spur bench of the same run). At the corner crossings the pump meets its rows since its up drivers
+became transmission gates (`doc/crossings.md`).
 
 ## Area
 
