@@ -35,12 +35,11 @@ yet, and CI does not yet keep to its 60 minutes (`doc/ci_time.md`).
 
 The table gives the worst figure of each row over the corners that it runs at: tt, ss (slow
 devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring and divider rows
-each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. The
-rows of the spur bench (spur to firing_width) come from the clean-clone `.ci/run` of commit 0b2db1f
-(2026-12-22), the tree as committed here apart from documents and pending reasons, whose loop
-settling runs had not ended at minute 62 when this page was written. Every other figure comes from
-the clean-clone run of commit 0078580 (2026-12-22), before the pump's transmission-gate drivers and
-the drawn registers' sizes. "Listed" rows are in `signoff/pending` with their reasons.
+each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
+figure comes from the clean-clone `.ci/run` of commit 0b2db1f (2026-12-22), the tree as committed
+here apart from documents and pending reasons. Its spec check ended OPEN with only listed rows
+failing after 67 minutes, and its planted faults were still running when this page was written
+(`doc/ci_time.md`). "Listed" rows are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |
 |---|---|---|---|---|---|
@@ -64,10 +63,10 @@ the drawn registers' sizes. "Listed" rows are in `signoff/pending` with their re
 | jitter | at most 15 ps | not built | | model | listed |
 | lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
 | lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
-| phase_error | at most 100 ps | 26.7 ps (16.8 at tt, 5.0 at ss) | ff | loop, settling run (schematic) | met |
-| settle_tail | at most 10 ps | 9.66 ps (4.77 at tt, 5.60 at ff) | ss | loop, settling run (schematic) | met |
+| phase_error | at most 100 ps | 32.5 ps (25.5 at tt, 24.4 at ss) | ff | loop, settling run (schematic) | met |
+| settle_tail | at most 10 ps | 4.81 ps (4.28 at tt, 1.92 at ff) | ss | loop, settling run (schematic) | met |
 | power | at most 28 mW | 5.10 mW | tt | loop, count run (schematic) | met |
-| model_agreement | at most 20 % | 9.05 % (5.48 at tt, 7.90 at ff) | ss | loop, model against settling run | met |
+| model_agreement | at most 20 % | 6.78 % (3.14 at tt, 2.30 at ss) | ff | loop, model against settling run | met |
 | trim_step | at most 2.5 % | 1.97 % | tt | slotline (schematic) | met |
 | swap_width_diff | at most 10 ps | 4.72 ps | tt | slotline (schematic) | met |
 | sampler_offset | -20 to 20 ps | -5.1 ps | ss | sampler (schematic) | met |

@@ -2,7 +2,7 @@
 
 The whole `.ci/run` of commit 33b0f36 took 38 minutes on the 8-core machine in the clean-clone run
 below, within the 60 minutes that CI must keep to and above the 30 that the specification aims at.
-The runs of 0078580 and 0b2db1f, at the top, took 69 minutes and more than 64.
+The runs of 0078580 and 0b2db1f, at the top, took 69 minutes and more than 67.
 The spec check took 34.4 minutes and the three planted faults 3.3 minutes more. The loop's three
 corners are the critical path: they start first and end the spec check, and every other bench had
 finished by minute 25.
@@ -17,13 +17,14 @@ run. Every figure below is wall time under the load of the whole run, measured f
 
 `.ci/run` in a fresh clone with an empty HOME, started 2026-12-22 06:38. For its first 35 minutes
 one other simulation shared the machine (a band-search co-simulation on one core, stopped then).
-It had not ended at minute 64, when this page was written: the three loop settling runs (2.6 us at
-tt, 2.9 us at ss and ff) were still running, so CI no longer keeps to its 60 minutes. Every other
-bench of the spec check had ended by minute 47.
+Its spec check ended OPEN, with only listed rows failing, at minute 67, after the three loop
+settling runs (2.6 us at tt, 2.9 us at ss and ff), so CI no longer keeps to its 60 minutes. Every
+other bench of the spec check had ended by minute 47. The planted faults were still running when
+this page was written.
 
 | bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
 |---|---|---|---|---|---|
-| loop | 3 | 2 | over 60 | 2.2 | not ended at 64 |
+| loop | 3 | 2 | 60 to 65 | 2.2 | 67 |
 | spur | 15 | 1 | 9.0 to 18.0 | 2.2 | 42.4 |
 | model | 3 | up to 8 | 5.1 to 5.5 | 40.1 | 45.9 |
 | ring | 6 | 1 | 1.0 to 2.2 | 41.0 | 45.7 |

@@ -110,7 +110,7 @@ yet.
 | reference spur at 800 MHz, PPM and PR on | -64.9 dBc or lower | 15 samples | model |
 | spur reduction by PPM and PR | 11.4 dB or more | 15 samples | model |
 | static phase error with mismatch, worst over N | 102.9 ps or less | 15 samples | model |
-| static phase error, transistor loop at N = 32 | 16.8, 5.0 and 26.7 ps (hold means, before the transmission-gate drivers) | tt, ss, ff | loop bench, schematic |
+| static phase error, transistor loop at N = 32 | 25.5, 24.4 and 32.5 ps (hold means) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The one that a user would notice
