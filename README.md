@@ -38,7 +38,7 @@ devices at 1.71 V and 125 C) and ff (fast devices at 1.89 V and -40 C), the ring
 each also at -40 C and 125 C, and the rows with samples over five mismatch samples a corner. Every
 figure comes from the clean-clone `.ci/run` of commit 0b2db1f (2026-12-22), the tree as committed
 here apart from documents and pending reasons. Its spec check ended OPEN with only listed rows
-failing after 67 minutes, and its planted faults were still running when this page was written
+failing after 67 minutes, and the whole run ended SIGNOFF OPEN after 75 minutes with all planted faults caught
 (`doc/ci_time.md`). "Listed" rows are in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | bench (source) | status |

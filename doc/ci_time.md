@@ -19,8 +19,8 @@ run. Every figure below is wall time under the load of the whole run, measured f
 one other simulation shared the machine (a band-search co-simulation on one core, stopped then).
 Its spec check ended OPEN, with only listed rows failing, at minute 67, after the three loop
 settling runs (2.6 us at tt, 2.9 us at ss and ff), so CI no longer keeps to its 60 minutes. Every
-other bench of the spec check had ended by minute 47. The planted faults were still running when
-this page was written.
+other bench of the spec check had ended by minute 47. The three planted faults took 5.5 minutes
+more, and the run ended SIGNOFF OPEN after 75 minutes.
 
 | bench | runs | cores a run | wall minutes a run | started (minute) | last ended (minute) |
 |---|---|---|---|---|---|
