@@ -38,7 +38,7 @@ alogic_dac [logic_out0 logic_out1 logic_out2 logic_out3 logic_out4 logic_out5 lo
 + [logic_band0 logic_band1 logic_band2 logic_band3 logic_ta0 logic_ta1 logic_ta2 logic_ta3
 + logic_ta4 logic_ta5 logic_tb0 logic_tb1 logic_tb2 logic_tb3 logic_tb4 logic_tb5 logic_trim_a
 + logic_trim_b logic_s0 logic_s1 logic_swap logic_ppm logic_pr logic_code0 logic_code1 logic_code2
-+ logic_code3 logic_code4 logic_code5 logic_off logic_hold locked] logic_dac
++ logic_code3 logic_code4 logic_code5 logic_off_n logic_hold locked] logic_dac
 
 * output drivers
 .subckt logic_driver a y vdd vss
@@ -47,6 +47,12 @@ xmn1 yb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xmp2 y yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn2 y yb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends logic_driver
+* off comes from the logic inverted (rtl/cosim_top.sv), so it has one stage more
+.subckt logic_driver_n a y vdd vss
+xmp0 ya a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn0 ya a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuf ya y vdd vss logic_driver
+.ends logic_driver_n
 
 * The band outputs are driven in the count run only, because the settling run's oscillator is a
 * fitted phase model.
@@ -75,5 +81,5 @@ xlogic_code2 logic_code2 code2 vdd 0 logic_driver
 xlogic_code3 logic_code3 code3 vdd 0 logic_driver
 xlogic_code4 logic_code4 code4 vdd 0 logic_driver
 xlogic_code5 logic_code5 code5 vdd 0 logic_driver
-xlogic_off logic_off off vdd 0 logic_driver
+xlogic_off logic_off_n off vdd 0 logic_driver_n
 xlogic_hold logic_hold hold vdd 0 logic_driver

@@ -38,13 +38,16 @@ loop_preset() {
     }'
 }
 
-# CPU and wall minutes of one run, from ngspice's own account and the bench's clock
+# CPU and wall minutes of one run: the process's user and system time, which simulate() leaves in
+# NAME.cpu, and the bench's clock. ngspice's own "Total analysis time" follows elapsed time on this
+# build, so under load it is no CPU figure.
 loop_timed() {
   local name=$1 start=$SECONDS
   simulate "$name"
   local cpu
-  cpu=$(awk '$1 == "Total" && $2 == "analysis" && $3 == "time" {print $6}' "$name.log" | tail -1)
-  [ -n "$cpu" ] || { echo "bench/run: $name.log holds no analysis time" >&2; exit 1; }
+  cpu=$(awk 'NF == 2 && $1 ~ /^[0-9]+\.[0-9]+$/ && $2 ~ /^[0-9]+\.[0-9]+$/ {print $1 + $2; lines++}
+    END {if (lines != 1) exit 1}' "$name.cpu") ||
+    { echo "bench/run: $name.cpu holds no single CPU time" >&2; exit 1; }
   awk -v name="$name" -v cpu="$cpu" -v wall=$((SECONDS - start)) \
     'BEGIN {printf "%s_cpu_min = %.3g\n%s_wall_min = %.3g\n", name, cpu / 60, name, wall / 60}' > "$name.minutes"
 }
@@ -176,10 +179,12 @@ bench_loop() {
   fi
 
   # The block parts that the model's step and the count run's charge check read, one after another
-  # beside the runs below. The step mode has no calibration, so the sampler part is left out.
+  # beside the runs below. The step mode has no calibration, so the sampler part is left out. The
+  # pump part sweeps and fires the codes that the model bench reads, so that bench's run at this
+  # corner takes every part but the sampler from build/parts.
   (
     start=$SECONDS
-    model_parameters ring pump lines pfd divider lpf
+    pump_static_codes=$pump_codes_in_use pump_fired_codes=$pump_codes_cold model_parameters ring pump lines pfd divider lpf
     echo "params_wall_min = $(awk -v s=$((SECONDS - start)) 'BEGIN {printf "%.3g", s / 60}')" > params.minutes
   ) > params.out 2>&1 &
   params_job=$!

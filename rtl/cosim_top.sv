@@ -66,8 +66,14 @@ module cosim_top (
         .trim_fail (trim_fail)
     );
 
+    // d_cosim drives 0 at the operating point and until the logic's first output, which would run
+    // the pump from whatever state its registers took there. So off leaves inverted, 1 only while
+    // the logic runs the pump, and the deck inverts it back.
+    logic off_n;
+    assign off_n = (off === 1'b0);
+
     // ngspice's Icarus bridge hangs with more than 32 output bits, so m, band_fail and trim_fail
     // stay inside. A bench drives M itself and reads the failures through the model.
-    assign d_out = {locked, hold, off, code, pr, ppm, swap, s, trim_b, trim_a, tb, ta, band};
+    assign d_out = {locked, hold, off_n, code, pr, ppm, swap, s, trim_b, trim_a, tb, ta, band};
 
 endmodule

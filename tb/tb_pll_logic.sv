@@ -194,11 +194,11 @@ module tb_pll_logic;
 
     always @(negedge ref_clk) begin
         if (watching) begin
-            if (d_out !== {locked, hold, off, code, pr, ppm, swap, s, trim_b, trim_a, tb, ta, band}
+            if (d_out !== {locked, hold, !off, code, pr, ppm, swap, s, trim_b, trim_a, tb, ta, band}
                     || d_out[3:0] !== band || d_out[9:4] !== ta || d_out[15:10] !== tb
                     || d_out[16] !== trim_a || d_out[17] !== trim_b || d_out[19:18] !== s
                     || d_out[20] !== swap || d_out[21] !== ppm || d_out[22] !== pr
-                    || d_out[28:23] !== code || d_out[29] !== off || d_out[30] !== hold
+                    || d_out[28:23] !== code || d_out[29] !== !off || d_out[30] !== hold
                     || d_out[31] !== locked)
                 wrapper_mismatches++;
             if ((trim_a || trim_b) && !(off && hold))

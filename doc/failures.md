@@ -727,5 +727,16 @@ listed in `signoff/pending`.
 the clean-clone CI of 1bdd239 printed 36.3 minutes where its process used 27.5 minutes of CPU. Read
 as CPU, it put the loop corners over their 35 CPU minutes when by process time they took at most
 29.4. Every bench now also keeps each process's user and system time (`cpu.bench`, and `cpu_min`
-from it), which `doc/ci_time.md` uses. The part lines still print the analysis time until the loop
-bench takes them from the same account.
+from it), which `doc/ci_time.md` uses, and the loop's part lines (`settle_cpu_min` and the rest)
+now print that process time too.
+
+**The pump ran before the logic's reset.** d_cosim's outputs are 0 at the operating point and until
+the logic first drives them, so `off` sat low there and the pump ran from whatever state its
+registers took in the operating point, which at ff followed the solver's tolerance. At `reltol =
+1e-3` the four crossbar outputs sat low and nothing fired, at `1e-4` all four sat high, the pump
+fired at once and vctl moved by up to 7 mV before the reset at 1 ns took `off` high. That moved
+every acquisition period by some 49 ps between the two tolerances, and was most of what the ff
+settle check had read as the solver's floor. The co-simulation wrapper now brings `off` out
+inverted and high unless the logic drives it low, and the deck's driver inverts it back, so the
+pump starts off as it does behind the logic's reset on silicon. Hand runs of the first 6 ns at ff
+then hold vctl within 0.1 uV at both tolerances, and the first three periods agree within 0.6 ps.
