@@ -50,22 +50,11 @@ unit: all
 	cat build/unit_measure.log build/unit_model.log build/unit_logic.log; \
 	tools/tally build/unit_measure.log build/unit_model.log build/unit_logic.log
 
-# The configurations run side by side, so the loop's corners, the longest runs, start at once
-# rather than after the drawn pump's. Each log is printed when its run has ended.
 test: setup unit
-	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/test/$$(basename $$config .toml).log 2>&1 & \
-	  echo $$! > build/test/$$(basename $$config .toml).pid; \
-	done; \
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  wait $$(cat build/test/$$name.pid) || status=1; \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  cat build/test/$$name.log; \
-	done; \
-	exit $$status
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
 
 # Closed loop on transistors at the typical corner, with its plot
 lock: setup all

@@ -55,11 +55,15 @@ loop_timed() {
 # Integration settings of the settling run. Something in the slot lines, PFD or pump switches in most
 # nanoseconds, so the solver's own error control at xtrtol = 1 sets most steps, and the largest step
 # caps them between edges. A larger xtrtol moved the acquisition by up to 30 ps, and a 100 ps cap
-# drifted 13 ps (ss) and 44 ps (ff) from the same run at a quarter of its steps. `make settle-check`
-# holds these settings against a quarter of both steps.
+# drifted 13 ps (ss) and 44 ps (ff) from the same run at a quarter of its steps. At ff the edges are
+# fast enough that reltol = 1e-3 leaves up to 21 ps in the first large firings and a scatter of
+# 15 ps from period to period once PPM runs, so that corner takes reltol = 3e-4, which holds both
+# within 3 ps of a 12.5 ps step and costs less with a 200 ps cap than with 50 ps. `make
+# settle-check` holds these settings against a quarter of both steps at the same reltol.
 settle_xtrtol=1
 settle_step_ps=25
 settle_step_max_ps=50
+settle_reltol=1e-3
 
 # The lock detector's count in the settling run, so that PPM and PR turn on early in it, and the
 # periods of its hold
@@ -78,8 +82,8 @@ loop_settle() {
     ln -sf "$root/build/rtl/cosim_logic.vvp" cosim_logic.vvp
     ln -sf ../vco_fit.spice vco_fit.spice
     loop_preset "$band" "$trim_a" "$trim_b" "$settle_lock_count" > preset.vec
-    printf '.control\nset xtrtol=%s\nlet settle_step = %se-12\nlet settle_step_max = %se-12\nlet settle_stop = %se-6\n.endc\n' \
-      "$xtrtol" "$step_ps" "$step_max_ps" "$settle_stop_us" > settle_run.spice
+    printf '.control\nset xtrtol=%s\noption reltol=%s\nlet settle_step = %se-12\nlet settle_step_max = %se-12\nlet settle_stop = %se-6\n.endc\n' \
+      "$xtrtol" "$settle_reltol" "$step_ps" "$step_max_ps" "$settle_stop_us" > settle_run.spice
     deck settle "$root/analog/pll.spice" "$root/bench/stimulus.cir" "$root/bench/logic.cir" "$dir/settle_run.spice" \
       "$root/bench/settle.cir"
     loop_timed settle
@@ -162,7 +166,7 @@ bench_loop() {
   case ${SIGNOFF_CORNER:?} in
     tt)           band=14; trim_a=29; trim_b=29; settle_stop_us=2.6 ;;
     ss_125C_1v71) band=15; trim_a=56; trim_b=56; settle_stop_us=2.9 ;;
-    ff_n40C_1v89) band=12; trim_a=13; trim_b=13; settle_stop_us=2.9 ;;
+    ff_n40C_1v89) band=12; trim_a=13; trim_b=13; settle_stop_us=2.5; settle_reltol=3e-4; settle_step_max_ps=200 ;;
     *) echo "bench/run: no preset codes for corner $SIGNOFF_CORNER" >&2; exit 2 ;;
   esac
   [ -f "$root/build/rtl/cosim_logic.vvp" ] || { echo "bench/run: build/rtl/cosim_logic.vvp is missing; run make first" >&2; exit 2; }
@@ -179,9 +183,8 @@ bench_loop() {
   fi
 
   # The block parts that the model's step and the count run's charge check read, one after another
-  # beside the runs below. The step mode has no calibration, so the sampler part is left out. The
-  # pump part sweeps and fires the codes that the model bench reads, so that bench's run at this
-  # corner takes every part but the sampler from build/parts.
+  # beside the runs below. The step mode has no calibration, so the sampler part is left out, and
+  # the pump part sweeps the codes in use and fires N and N/2 alone, which is all that it reads.
   (
     start=$SECONDS
     pump_static_codes=$pump_codes_in_use pump_fired_codes=$pump_codes_cold model_parameters ring pump lines pfd divider lpf

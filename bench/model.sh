@@ -19,16 +19,11 @@ model_parameters() {
   # shell tested by if would drop. A failed part is reported after the others have run. With
   # part_jobs set, the parts run side by side instead, except that pfd reads the lines run and
   # waits for it.
-  local failed=0 reused=0
+  local failed=0
   local -A job status
   for part in "${parts[@]}"; do
     if [ "$part" = pfd ] && [ -n "${job[lines]:-}" ] && [ -z "${status[lines]:-}" ]; then
       wait "${job[lines]}" && status[lines]=0 || status[lines]=$?
-    fi
-    if part_reuse "$part"; then
-      status[$part]=0
-      reused=$((reused + 1))
-      continue
     fi
     (
       params=$dir/model.params.$part
@@ -36,7 +31,6 @@ model_parameters() {
       : > "$params"
       : > "$cpu_account"
       "params_$part"
-      part_keep "$part"
     ) > "params_$part.out" 2>&1 &
     job[$part]=$!
     if [ -z "${part_jobs:-}" ]; then
@@ -56,46 +50,6 @@ model_parameters() {
   for part in "${parts[@]}"; do
     cat "model.params.$part" >> "$params"
   done
-  echo "$reused" > parts.reused
-}
-
-# Parts already run by another bench
-# The loop and model benches run the same block decks at each corner, with nominal devices. A part
-# that ended is kept under build/parts by a digest of everything its decks and measures read:
-# the corner's header, the cells, every deck and script under analog/ and bench/, the measure
-# binary and the pump codes. Another bench with the same digest takes its parameters (and the
-# lines runs that params_pfd reads) instead of running it again. The kit and ngspice are left
-# out of the digest, so the store is emptied with build/.
-part_digest() {
-  {
-    echo "$1 ${pump_static_codes:-all} ${pump_fired_codes:-fired}"
-    cat "${SIGNOFF_HEADER:?}"
-    grep -v '^\*' "${SIGNOFF_NETLIST:?}"
-    cat "$root"/analog/*.spice "$measure"
-    find "$root/bench" -maxdepth 1 -type f | sort | xargs cat
-  } | sha256sum | cut -c1-40
-}
-
-part_reuse() {
-  local part=$1 kept
-  kept=$root/build/parts/$(part_digest "$part")
-  [ -f "$kept/done" ] || return 1
-  find "$kept" -maxdepth 1 -type f ! -name done -exec cp {} . \;
-  : > "cpu.part.$part"
-}
-
-part_keep() {
-  local part=$1 kept staging
-  kept=$root/build/parts/$(part_digest "$part")
-  [ -f "$kept/done" ] && return 0
-  staging=$(mktemp -d "$root/build/parts.XXXXXX")
-  cp "model.params.$part" "$staging/"
-  if [ "$part" = lines ]; then
-    cp lines.cells lines*.log "$staging/"
-  fi
-  : > "$staging/done"
-  mkdir -p "$root/build/parts"
-  mv -T "$staging" "$kept" 2> /dev/null || rm -rf "$staging"
 }
 
 # The PFD's lock pulse and the firing that reaches the pump, the lock pulse less the pump's
@@ -138,7 +92,6 @@ cpu_figures() {
   done
   [ ${#parts[@]} = 0 ] || awk '{ sum += $2 } END { printf "parts_cpu_min = %.3g\n", sum / 60 }' "${parts[@]}"
   awk '{ sum += $2 } END { printf "cpu_min = %.3g\n", sum / 60 }' "${parts[@]}" "$cpu_account"
-  [ ! -f parts.reused ] || echo "parts_reused = $(cat parts.reused)"
 }
 
 bench_model() {

@@ -2,7 +2,7 @@
 * dividers replaced by a phase model fitted to the transistor oscillator of this corner (vco_fit.spice,
 * written by measure tune). The divider lags the reference by 0.5 ns at the start. The logic
 * acquires with one firing a period and turns PPM and PR on after the preset lock count of periods
-* without wide, and the last 20 periods are the hold. Steps, xtrtol and length come from
+* without wide, and the last 20 periods are the hold. Steps, xtrtol, reltol and length come from
 * settle_run.spice, which the bench writes for each corner.
 
 .param tref_first=58n t_div_first=58.5n

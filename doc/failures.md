@@ -716,11 +716,9 @@ solver's tolerance rather than the step. With a 25 ps first step, a 12.5 ps cap 
 differ by at most 6.8 ps over the first six periods, where the check's reference, whose first step
 is 6.25 ps, differs from the 50 ps run by 20.6 ps, so the first step alone moves that reference by
 some 14 ps. At `reltol = 1e-4`, in place of the 1e-3 that `signoff/pll.toml` sets, even the first
-period moves by 49 ps, before any firing. That is what a vctl offset of about 1 mV gives over the
-58 ns before the first edge, the size of error that `reltol = 1e-3` allows on 1.1 V. At 1e-4 a
-50 ps and a 100 ps cap agree within 0.3 ps, but at the cost of the 12.5 ps reference (63900 against 28747 iterations). The ff check
-therefore compares runs whose difference sits at the floor that `reltol = 1e-3` leaves, and stays
-listed in `signoff/pending`.
+period moved by 49 ps, before any firing. That was read at the time as the floor that `reltol =
+1e-3` leaves on vctl, but it was the pump running before the logic's reset (below), which the
+first step and the tolerance both moved. The check stays listed in `signoff/pending`.
 
 **Loop part minutes were elapsed time.** The loop bench prints each run's `*_cpu_min` from ngspice's
 "Total analysis time", which on this build follows elapsed time: under load the ff settling run of
@@ -735,8 +733,7 @@ the logic first drives them, so `off` sat low there and the pump ran from whatev
 registers took in the operating point, which at ff followed the solver's tolerance. At `reltol =
 1e-3` the four crossbar outputs sat low and nothing fired, at `1e-4` all four sat high, the pump
 fired at once and vctl moved by up to 7 mV before the reset at 1 ns took `off` high. That moved
-every acquisition period by some 49 ps between the two tolerances, and was most of what the ff
-settle check had read as the solver's floor. The co-simulation wrapper now brings `off` out
+every acquisition period by some 49 ps between the two tolerances. The co-simulation wrapper now brings `off` out
 inverted and high unless the logic drives it low, and the deck's driver inverts it back, so the
 pump starts off as it does behind the logic's reset on silicon. Hand runs of the first 6 ns at ff
 then hold vctl within 0.1 uV at both tolerances, and the first three periods agree within 0.6 ps.
