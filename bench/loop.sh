@@ -58,8 +58,8 @@ loop_timed() {
 # drifted 13 ps (ss) and 44 ps (ff) from the same run at a quarter of its steps. At ff the edges are
 # fast enough that reltol = 1e-3 leaves up to 21 ps in the first large firings and a scatter of
 # 15 ps from period to period once PPM runs, so that corner takes reltol = 3e-4, which holds both
-# within 3 ps of a 12.5 ps step and costs less with a 200 ps cap than with 50 ps. `make
-# settle-check` holds these settings against a quarter of both steps at the same reltol.
+# within 3 ps of a 12.5 ps step. `make settle-check` holds these settings against a quarter of both
+# steps at the same reltol.
 settle_xtrtol=1
 settle_step_ps=25
 settle_step_max_ps=50

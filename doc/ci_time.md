@@ -1,21 +1,56 @@
 # CI time
 
-The whole `.ci/run` took 45.6 minutes in the clean-clone run of 7f44406 and 47.3 minutes in that of
-1bdd239 (the same benches, with the machine to itself), within the 60 minutes that CI must keep to
-and above the 30 that the specification aims at. The spec check took 37.6 and 38.9 minutes and 268
-and 280 CPU minutes, the user and system time of every process that the benches ran. The loop's
-three corners are the critical path. They start first and end the spec check. By process CPU the ff
-corner's oscillator fit and settling run took 27.7 and 29.4 CPU minutes, within the 35 that a corner
-may take. The loop bench's own `settle_cpu_min` and the other `*_cpu_min` of its parts print
-ngspice's "Total analysis time", which on this build follows elapsed time (it matches each run's
-`*_wall_min`), so under load they read 31 to 36 minutes for the same settling runs.
+The whole `.ci/run` took 57.3 minutes in the clean-clone run of b3ff875, within the 60 minutes that
+CI must keep to and well above the 30 that the specification aims at. That run shared the machine
+with the two runs of `make settle-check` at ff (a core each for its whole length), and the two
+clean-clone runs before it, 45.6 and 47.3 minutes, had the ff settling run at `reltol = 1e-3`. The
+spec check took 271 CPU minutes, the user and system time of every process that its benches ran.
+The loop's three corners are the critical path. They start first and end the spec check, and the
+ff corner, whose settling run now takes `reltol = 3e-4` (`doc/failures.md`), is the last: its
+oscillator fit and settling run took 35.2 CPU minutes, over the 35 that a corner may take. The
+loop bench's `*_cpu_min` lines are each process's user and system time.
 
-A loop run starts its block parts beside its settling run, so it takes two cores. The model bench
-runs its block parts side by side (up to eight jobs, the lines part's three codes among them),
-because it has three runs and the quarter-Cz fault reruns it alone. The spur bench keeps one core a
-run. Every figure below is wall time under the load of the whole run, measured from the start of
-`.ci/run`. The loop's part figures are ngspice's own count of analysis time, and a bench's
+A loop run starts its block parts beside its settling run, and its divider-phase and count runs
+beside both, so it takes up to three cores. The model bench runs its block parts side by side (up
+to eight jobs, the lines part's three codes among them), because it has three runs and the
+quarter-Cz fault reruns it alone. The spur bench keeps one core a run. Every figure below is wall
+time under the load of the whole run, measured from the start of `.ci/run`, and a bench's
 `cpu_min` is the user and system time of every ngspice and pllmodel process that it ran.
+
+## Clean-clone CI of commit b3ff875
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-23 01:38:29, ended SIGNOFF OPEN on
+both configurations after 57.3 minutes, with only listed items failing (31 of 39 items of
+`signoff/pll.toml`) and all four planted faults caught. The 3e-4 and 50 ps runs of `make
+settle-check` at ff took two cores for the whole run. The build with eight jobs took some 10
+seconds, `signoff/cp.toml` ended at minute 4.4 (its pump bench's fifteen runs, 17.0 CPU minutes,
+0.97 % for `current_match` at tt), the spec check of `signoff/pll.toml` ran from minute 4.4 to
+53.5, and its three planted faults took 3.8 minutes more.
+
+| bench | runs | CPU minutes a run | last ended (minute) |
+|---|---|---|---|
+| loop | 3 | 44.3 to 61.8 | 53.5 (ff), 42.9 (ss), 42.5 (tt) |
+| spur | 15 | 5.08 to 7.79 | 33.7 |
+| model | 3 | 4.41 to 5.91 | 37.7 |
+| ring | 6 | 1.06 to 1.42 | 38.5 |
+| slotline | 3 | 0.75 to 0.93 | |
+| sampler | 3 | 0.31 to 0.34 | |
+| divider | 6 | 0.08 to 0.11 | 39.0 |
+
+The spec check's benches add up to 271 CPU minutes: loop 151.9, spur 92.5, model 15.1, ring 7.7,
+slotline 2.5, sampler 1.0 and divider 0.6.
+
+| loop part, process CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 1.78 | 1.61 | 1.78 |
+| settling run | 22.3 (2.6 us, 50 ps, 1e-3) | 22.6 (2.9 us, 50 ps, 1e-3) | 33.4 (2.5 us, 200 ps, 3e-4) |
+| divider-phase run | 1.28 | 1.11 | 1.45 |
+| count run, 12.5 periods | 16.1 | 14.7 | 19.3 |
+| block parts | 4.44 | 4.21 | 5.85 |
+| critical path, fit and settling run | 24.1 | 24.2 | 35.2 |
+
+The loop's pump part now sweeps the codes in use and fires N and N/2 alone, which is all that the
+step and the count check read, so the block parts cost 4.2 to 5.9 CPU minutes against 5.7 to 7.1.
 
 ## Clean-clone CI of commit 1bdd239
 

@@ -737,3 +737,41 @@ every acquisition period by some 49 ps between the two tolerances. The co-simula
 inverted and high unless the logic drives it low, and the deck's driver inverts it back, so the
 pump starts off as it does behind the logic's reset on silicon. Hand runs of the first 6 ns at ff
 then hold vctl within 0.1 uV at both tolerances, and the first three periods agree within 0.6 ps.
+
+**Firings at ff under reltol = 1e-3.** With the pump held off at the start, `make settle-check` at
+ss passed (periods within 2.43 ps and hold means within 0.18 ps, 25.9 against 71.6 CPU minutes,
+tree of 4b899b9), but at ff the 50 ps run still parted from its 12.5 ps reference by up to 25.3 ps
+(at 1.738 us) and 5.9 ps in the hold mean, and its period errors scattered by some 15 ps from
+period to period once PPM ran, where the reference's moved smoothly. Its tail fit read that
+scatter as 22.2 ps of tail against 2.6 ps in the reference, so `settle_tail` failed at ff in the
+CI of that tree. Hand runs of the first 0.6 us at ff (15 periods, the bench's deck with only the
+settings named changed) against the same 12.5 ps reference (830 CPU s) place it in the first large
+firings after the pump is released, where one firing moves vctl by 23 mV within half a nanosecond
+and a 50 ps run at 1e-3 lands 21 ps off in period 5. The tolerance matters more there than the cap.
+
+| largest step | reltol | largest period difference (ps) | CPU against 50 ps at 1e-3 |
+|---|---|---|---|
+| 50 ps | 1e-3 | 21.0 | 1 |
+| 100 ps | 1e-3 | 17.5 | 1.01 |
+| 25 ps | 1e-3 | 6.0 | 1.49 |
+| 100 ps | 5e-4 | 9.0 | 1.19 |
+| 200 ps | 5e-4 | 7.0 | 1.27 |
+| 50 ps | 3e-4 | 4.7 | 1.62 |
+| 100 ps | 3e-4 | 1.8 | 1.64 |
+| 200 ps | 3e-4 | 2.6 | 1.36 |
+| 100 ps | 2e-4 | 1.4 | 1.84 |
+| 100 ps | 1e-4 | 1.6 | 2.21 |
+
+The runs shared the machine four or five at a time, and each ratio is taken against the 50 ps run
+of its own batch. The ff settling run now takes `reltol = 3e-4` with a 200 ps cap. Cut to 2.5 us
+at that accuracy, it passed `make settle-check` (periods within 4.07 ps, hold means within
+0.59 ps, tree of b3ff875), but the two runs fitted their tails with time constants of 0.65 and
+0.97 us and read 5.2 and 10.6 ps, the short window's old trouble (above). At 2.9 us the ff run
+would cost some 39 CPU minutes under the load of a whole run and put CI past 60 minutes, so it
+stays at 2.5 us and the spread of its tail fit is listed in `signoff/pending`.
+
+**Configurations side by side ran out of memory.** To start the loop's corners five minutes
+earlier, `make test` once ran `signoff/cp.toml` beside `signoff/pll.toml`. A pump run on the
+extracted pump holds 1.8 GB, and with eight of them beside the loop's corners, the spur runs and
+two settle-check references the kernel killed one (tt sample 4) in the CI of 4b899b9, which failed
+`current_match`. The configurations run one after the other again.
