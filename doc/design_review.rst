@@ -373,12 +373,15 @@ reading of the work planned from them gave R28 to R31.
        count run at 34.
      - project cannot land
      - The settling run's largest step goes from 25 to 50 ps, with the step left to the solver's
-       error control at xtrtol = 1, and every bench prints its CPU minutes. The model bench sweeps and
-       fires only the codes that its own runs read.
-     - ``doc/ci_time.md`` from the clean-clone CI of 7f44406 and 1bdd239: 45.6 and 47.3 minutes, the
-       spec check 268 and 280 CPU minutes, and the loop's critical path 27.7 and 29.4 CPU minutes at
-       ff by process time, within 35. CI's wall time stays listed (``ci_time`` in ``signoff/pending``). ``make settle-check`` holds
-       the 50 ps step at ss but not at ff (``settle_check_ff``).
+       error control at xtrtol = 1, and every bench prints its CPU minutes. The model and loop
+       benches sweep and fire only the codes that their own runs read. The pump is held off from
+       the operating point, and the ff settling run takes reltol = 3e-4 with a 200 ps cap.
+     - ``doc/ci_time.md`` from the clean-clone CI of 7f44406 and 1bdd239: 45.6 and 47.3 minutes,
+       the spec check 268 and 280 CPU minutes. With the ff settling run at reltol = 3e-4 the CI of
+       b3ff875 took 57.3 minutes beside two settle-check runs, 271 CPU minutes, and the ff corner's
+       critical path 35.2 CPU minutes. ``make settle-check`` passes at ss (2.43 ps, 0.18 ps) and ff
+       (4.07 ps, 0.59 ps). CI's wall time and the ff tail fit stay listed (``ci_time`` and
+       ``settle_tail_ff_fit`` in ``signoff/pending``).
    * - R33
      - The drawn pump does not fire: its pulse-path nets cross the block (21 to 46 fF on cells sized
        for 2 to 3 fF).
