@@ -31,8 +31,8 @@ Status: 31 of the 40 rows are met and 9 are listed in `signoff/pending`: pump_of
 static_phase_error (with mismatch), jitter, the five flow rows, and the drawn pump's current_match
 in `signoff/cp.toml`, met on the extracted pump but judged with its driving blocks undrawn. The
 drawn pump is not yet back in the loop, so every loop figure comes from the schematic. The flow and
-the jitter estimate are not built yet. CI took 57.3 minutes in the clean-clone run of b3ff875,
-which shared the machine with two settle-check runs (`doc/ci_time.md`).
+the jitter estimate are not built yet. CI took 49.4 minutes in the clean-clone run of 7707c36, with
+the same figures as the run of b3ff875 below (`doc/ci_time.md`).
 
 The table gives each row's worst figure over its corners: tt, ss (slow devices, 1.71 V, 125 C) and
 ff (fast devices, 1.89 V, -40 C), the ring and divider rows also at -40 C and 125 C, and five mismatch
@@ -86,7 +86,7 @@ it, so on a fresh machine they are all that is needed:
 
 ```
 make lock     # the closed loop on transistors at tt, with doc/lock_transient.png (about 30 minutes)
-make test     # unit tests, then signoff run on every configuration in signoff/ (about 55 minutes on 8 cores)
+make test     # unit tests, then signoff run on every configuration in signoff/ (about 50 minutes on 8 cores)
 ```
 
 `make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone

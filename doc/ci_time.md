@@ -1,14 +1,14 @@
 # CI time
 
-The whole `.ci/run` took 57.3 minutes in the clean-clone run of b3ff875, within the 60 minutes that
-CI must keep to and well above the 30 that the specification aims at. That run shared the machine
-with the two runs of `make settle-check` at ff (a core each for its whole length), and the two
-clean-clone runs before it, 45.6 and 47.3 minutes, had the ff settling run at `reltol = 1e-3`. The
-spec check took 271 CPU minutes, the user and system time of every process that its benches ran.
-The loop's three corners are the critical path. They start first and end the spec check, and the
-ff corner, whose settling run now takes `reltol = 3e-4` (`doc/failures.md`), is the last: its
-oscillator fit and settling run took 35.2 CPU minutes, over the 35 that a corner may take. The
-loop bench's `*_cpu_min` lines are each process's user and system time.
+The whole `.ci/run` took 49.4 minutes in the clean-clone run of 7707c36, with the machine to itself,
+within the 60 minutes that CI must keep to but above the 45 that the last changes aimed at and the
+30 that the specification aims at. The spec check took 257 CPU minutes, the user and system time of
+every process that its benches ran. The loop's three corners are the critical path. They start
+first and end the spec check, and the ff corner, whose settling run takes `reltol = 3e-4`
+(`doc/failures.md`), is the last: its oscillator fit and settling run took 33.8 CPU minutes, within
+the 35 that a corner may take. The runs of 7f44406 and 1bdd239, with the ff settling run at `reltol
+= 1e-3`, took 45.6 and 47.3 minutes. The loop bench's `*_cpu_min` lines are each process's user and
+system time.
 
 A loop run starts its block parts beside its settling run, and its divider-phase and count runs
 beside both, so it takes up to three cores. The model bench runs its block parts side by side (up
@@ -17,9 +17,41 @@ quarter-Cz fault reruns it alone. The spur bench keeps one core a run. Every fig
 time under the load of the whole run, measured from the start of `.ci/run`, and a bench's
 `cpu_min` is the user and system time of every ngspice and pllmodel process that it ran.
 
+## Clean-clone CI of commit 7707c36
+
+`.ci/run` in a fresh clone with an empty HOME and nothing else on the machine, started 2026-12-23
+02:40:21, ended SIGNOFF OPEN on both configurations after 49.4 minutes, with only listed items
+failing (31 of 39 items of `signoff/pll.toml`) and all four planted faults caught. The benches are
+those of b3ff875 below, and every row figure is the same. `signoff/cp.toml` ended at minute 4.4
+(16.6 CPU minutes), the spec check ran from minute 4.4 to 46.5, and its three planted faults took
+2.9 minutes more.
+
+| bench | runs | CPU minutes a run | last ended (minute) |
+|---|---|---|---|
+| loop | 3 | 42.5 to 58.3 | 46.5 (ff), 36.9 (ss), 36.5 (tt) |
+| spur | 15 | 5.03 to 7.31 | |
+| model | 3 | 4.03 to 5.77 | |
+| ring | 6 | 1.16 to 1.53 | |
+| slotline | 3 | 0.90 to 0.95 | |
+| sampler | 3 | 0.35 to 0.41 | |
+| divider | 6 | 0.08 to 0.11 | 32.2 |
+
+The spec check's benches add up to 257 CPU minutes: loop 144.8, spur 85.6, model 14.1, ring 8.4,
+slotline 2.8, sampler 1.1 and divider 0.6.
+
+| loop part, process CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 1.50 | 1.44 | 1.51 |
+| settling run | 22.4 | 22.6 | 32.3 |
+| settling run, wall | 30.0 | 30.5 | 40.1 |
+| divider-phase run | 1.23 | 1.00 | 1.39 |
+| count run, 12.5 periods | 15.1 | 13.8 | 18.1 |
+| block parts | 3.81 | 3.71 | 4.95 |
+| critical path, fit and settling run | 23.9 | 24.0 | 33.8 |
+
 ## Clean-clone CI of commit b3ff875
 
-`.ci/run` in a fresh clone with an empty HOME, started 2026-12-23 01:38:29, ended SIGNOFF OPEN on
+`.ci/run` in a fresh clone with an empty HOME, beside two `make settle-check` runs, started 2026-12-23 01:38:29, ended SIGNOFF OPEN on
 both configurations after 57.3 minutes, with only listed items failing (31 of 39 items of
 `signoff/pll.toml`) and all four planted faults caught. The 3e-4 and 50 ps runs of `make
 settle-check` at ff took two cores for the whole run. The build with eight jobs took some 10
