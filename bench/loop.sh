@@ -45,7 +45,9 @@ loop_timed() {
   local name=$1 start=$SECONDS
   simulate "$name"
   local cpu
-  cpu=$(cpu_seconds "$name.cpu") || { echo "bench/run: $name.cpu holds no single CPU time" >&2; exit 1; }
+  cpu=$(awk 'NF == 2 && $1 ~ /^[0-9]+\.[0-9]+$/ && $2 ~ /^[0-9]+\.[0-9]+$/ {print $1 + $2; lines++}
+    END {if (lines != 1) exit 1}' "$name.cpu") ||
+    { echo "bench/run: $name.cpu holds no single CPU time" >&2; exit 1; }
   awk -v name="$name" -v cpu="$cpu" -v wall=$((SECONDS - start)) \
     'BEGIN {printf "%s_cpu_min = %.3g\n%s_wall_min = %.3g\n", name, cpu / 60, name, wall / 60}' > "$name.minutes"
 }
@@ -61,7 +63,7 @@ loop_timed() {
 settle_xtrtol=1
 settle_step_ps=25
 settle_step_max_ps=50
-settle_reltol=
+settle_reltol=1e-3
 
 # The lock detector's count in the settling run, so that PPM and PR turn on early in it, and the
 # periods of its hold
@@ -80,13 +82,8 @@ loop_settle() {
     ln -sf "$root/build/rtl/cosim_logic.vvp" cosim_logic.vvp
     ln -sf ../vco_fit.spice vco_fit.spice
     loop_preset "$band" "$trim_a" "$trim_b" "$settle_lock_count" > preset.vec
-    {
-      printf '.control\nset xtrtol=%s\n' "$xtrtol"
-      # the configuration's reltol unless the corner sets its own
-      [ -z "$settle_reltol" ] || printf 'option reltol=%s\n' "$settle_reltol"
-      printf 'let settle_step = %se-12\nlet settle_step_max = %se-12\nlet settle_stop = %se-6\n.endc\n' \
-        "$step_ps" "$step_max_ps" "$settle_stop_us"
-    } > settle_run.spice
+    printf '.control\nset xtrtol=%s\noption reltol=%s\nlet settle_step = %se-12\nlet settle_step_max = %se-12\nlet settle_stop = %se-6\n.endc\n' \
+      "$xtrtol" "$settle_reltol" "$step_ps" "$step_max_ps" "$settle_stop_us" > settle_run.spice
     deck settle "$root/analog/pll.spice" "$root/bench/stimulus.cir" "$root/bench/logic.cir" "$dir/settle_run.spice" \
       "$root/bench/settle.cir"
     loop_timed settle
