@@ -410,3 +410,9 @@ reading of the work planned from them gave R28 to R31.
      - vctl is drawn from the settling run's waveform at every time point.
      - ``doc/plots/lock.gp`` (``make lock``, ``make plots``) and the README's plot, redrawn from the
        clean-clone CI of 7f44406.
+   * - R37
+     - Loop rows read met, though with the extracted pump the loop does not lock at tt and ss; the
+       datasheet omitted ``vhold`` and the ref driver behind its phase error.
+     - documents mislead
+     - Rows and pins corrected.
+     - Hand runs (``cp_layout``, ``signoff/pending``).

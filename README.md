@@ -29,8 +29,9 @@ faults met during bring-up.
 
 Status: 31 of the 40 rows are met and 9 are listed in `signoff/pending`: pump_offset and
 static_phase_error (with mismatch), jitter, the five flow rows, and the drawn pump's current_match
-in `signoff/cp.toml`, met on the extracted pump but judged with its driving blocks undrawn. The
-drawn pump is not yet back in the loop, so every loop figure comes from the schematic. The flow and
+in `signoff/cp.toml`, met on the extracted pump but judged with its driving blocks undrawn. With
+the extracted pump the loop fails to lock at tt and ss, because the drawn pulse path does not fire
+on the lock pulse, so every loop figure below comes from the schematic pump. The flow and
 the jitter estimate are not built yet. CI took 49.4 minutes in the clean-clone run of 7707c36, with
 the same figures as the run of b3ff875 below (`doc/ci_time.md`).
 
@@ -59,9 +60,9 @@ commit b3ff875 (`doc/ci_time.md`). "Listed" rows are in `signoff/pending` with t
 | lock_time | at most 30 us | 14.88 us | ss | model (model) | met |
 | hold_settle | at most 20 mV | 4.45 mV | ss | model (model) | met |
 | jitter | at most 15 ps | not built | | model | listed |
-| lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met |
-| lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met |
-| phase_error | at most 100 ps | 31.0 ps (23.6 at tt, 23.7 at ss) | ff | loop, settling run (schematic) | met |
+| lock_typical | 1 | 1 | tt | loop, both runs (schematic) | met on the schematic pump, fails after extraction |
+| lock_corners | 1 at every corner | 1 | every corner | loop, both runs (schematic) | met on the schematic pump, fails after extraction |
+| phase_error | at most 100 ps | 31.0 ps (23.6 at tt, 23.7 at ss) | ff | loop, settling run (schematic) | met on the schematic pump, fails after extraction |
 | settle_tail | at most 10 ps | 5.21 ps (1.86 at tt, 4.85 at ss) | ff | loop, settling run (schematic) | met |
 | power | at most 28 mW | 5.10 mW | tt | loop, count run (schematic) | met |
 | model_agreement | at most 20 % | 3.21 % (2.87 at tt, 2.78 at ss) | ff | loop, model against settling run | met |

@@ -15,13 +15,14 @@ runs behind this sheet are noiseless, and no jitter can be read from them.
 
 | pin | direction | description |
 |---|---|---|
-| `ref` | in | 25 MHz reference, 1.8 V CMOS |
+| `ref` | in | 25 MHz reference, 1.8 V CMOS. The loop figures take it from an inverter of W 4/2 um, and a weaker driver raises the static phase error. |
 | `rst_n` | in | asynchronous reset of the logic, active low, released on the reference |
 | `we`, `addr[3:0]`, `wdata[7:0]` | in | register write port, taken on the rising reference edge |
 | `rdata[7:0]` | out | register read-back, combinational from `addr` |
 | `locked`, `band_fail`, `trim_fail` | out | status |
 | `outp`, `outn` | out | CML clock, each side loaded by up to 200 fF |
 | `vctl` | analog | control voltage, the filter node (test access only) |
+| `vhold` | in | analog, 1.1 V, the level that `hold` drives vctl to during band search |
 | `vdd`, `vss` | supply | 1.8 V +-5 % |
 
 Inside the IP the logic drives the analog macro through `band[3:0]`, `m[4:0]`, `ta[5:0]`, `tb[5:0]`,
@@ -56,21 +57,21 @@ a flag. A new count takes effect on the next reference edge and starts nothing.
 ## Start-up
 
 After reset the IP is idle, with the pump off. Setting enable starts calibration. The pump is held
-off and `hold` drives vctl to 1.1 V. Band search waits 4 us for vctl to settle, counts divider edges
-over 32 reference periods for each band of a binary search and one step either side, and keeps the
-band whose count is nearest 32. It raises band_fail only when that count is 5 or more from 32, so a
-band more than 12% off. Beside it, the slot trim runs a successive approximation on each line from
-the sampler's reading of tap 8 and tap 3 (4 periods a step). The sampler is clocked by the same
-line's tap 0 as the next reference edge passes it, so the trim sets 8 cells, without the line's
-entry, to one period. The trim raises trim_fail when a line ends
-at a rail code still pointing past it, or reads too long at tap 3. Then hold is released and the loop
-acquires with one full-current firing a period. After lock_count periods in a row without a wide
-PFD pulse (32 after reset) the detector reports lock and PPM and PR turn on as ppm_en and pr_en
-allow. A short count brings the modulation on sooner (8 gives it 24 periods, 0.96 us, earlier)
-with less evidence that the loop has settled. A count lowered while a clean run is already longer
-reports lock on the next period without a wide pulse. A wide pulse in 2 periods
-of 4 drops lock and the modulation; a loss that lasts 64 periods restarts calibration. After
-trim_fail the modulation stays off until restart.
+off and `hold` drives vctl to the level on `vhold`, 1.1 V. Band search waits 4 us for vctl to
+settle, counts divider edges over 32 reference periods for each band of a binary search and one step
+either side, and keeps the band whose count is nearest 32. It raises band_fail only when that count
+is 5 or more from 32, so a band more than 12% off. Beside it, the slot trim runs a successive
+approximation on each line from the sampler's reading of tap 8 and tap 3 (4 periods a step). The
+sampler is clocked by the same line's tap 0 as the next reference edge passes it, so the trim sets 8
+cells, without the line's entry, to one period. The trim raises trim_fail when a line ends at a rail
+code still pointing past it, or reads too long at tap 3. Then hold is released and the loop acquires
+with one full-current firing a period. After lock_count periods in a row without a wide PFD pulse
+(32 after reset) the detector reports lock and PPM and PR turn on as ppm_en and pr_en allow. A short
+count brings the modulation on sooner (8 gives it 24 periods, 0.96 us, earlier) with less evidence
+that the loop has settled. A count lowered while a clean run is already longer reports lock on the
+next period without a wide pulse. A wide pulse in 2 periods of 4 drops lock and the modulation; a
+loss that lasts 64 periods restarts calibration. After trim_fail the modulation stays off until
+restart.
 
 ## Operating conditions
 
@@ -97,7 +98,8 @@ Each figure is the worst over the corners that the row runs at (tt; ss at 1.71 V
 1.89 V and -40 C; the ring and divider rows also at -40 C and 125 C of each), from the sign-off run
 named in the README. Transistor figures are from the schematic, and model figures from the C++ model
 fed by the same run's block benches. The pump is drawn but no figure here comes from its extraction
-yet.
+yet. With the extracted pump the loop does not lock, because its pulse path does not fire on the
+lock pulse.
 
 | quantity | figure | corner | source |
 |---|---|---|---|
@@ -106,11 +108,11 @@ yet.
 | oscillator supply pushing at 800 MHz | 112 to 297 MHz/V | every corner and temperature end | ring bench, schematic |
 | phase margin, least over N | 52.2 deg | ff | model |
 | unity-gain bandwidth | 0.73 to 1.55 MHz | ss to ff | model |
-| cold start to 100 ps at 800 MHz | 15.28 us or less | ss | model |
+| cold start to 100 ps at 800 MHz | 14.88 us or less | ss | model |
 | reference spur at 800 MHz, PPM and PR on | -64.9 dBc or lower | 15 samples | model |
 | spur reduction by PPM and PR | 11.4 dB or more | 15 samples | model |
 | static phase error with mismatch, worst over N | 102.9 ps or less | 15 samples | model |
-| static phase error, transistor loop at N = 32 | 25.5, 24.4 and 32.5 ps (hold means) | tt, ss, ff | loop bench, schematic |
+| static phase error, transistor loop at N = 32 | 23.6, 23.7 and 31.0 ps (hold means) (ref and div each from an inverter of W 4/2 um) | tt, ss, ff | loop bench, schematic |
 | CML output swing into 2 x 200 fF at 800 MHz | 840 mVpp or more | every corner and temperature end | divider bench, schematic |
 
 Rows still missed, with their reasons, are in `signoff/pending`. The one that a user would notice
@@ -131,6 +133,6 @@ nothing). The other blocks are not drawn yet.
 
 | block | tt | source |
 |---|---|---|
-| whole macro at 800 MHz | 4.98 mW | loop bench, count run (acquiring, near lock) |
+| whole macro at 800 MHz | 5.10 mW | loop bench, count run (acquiring, near lock) |
 | oscillator, band nearest 800 MHz at vhold | 2.03 mW (-40 C) to 2.56 mW (125 C) | ring bench |
 | CML output buffer at 800 MHz | 1.69 mW (-40 C) to 1.46 mW (125 C) | divider bench |

@@ -502,6 +502,10 @@ four cells' output stages must be sized for the drawn loads first. Note that the
 the pump's narrowing cell four times over on a schematic bias of its own (`pfd_ramp`), so a ramp
 resized for the 7 fF of drawn wire on late_n must keep its T_x on the schematic too, or the lock
 pulse stops following T_x.
+With the extracted pump in place of `analog/cp.spice` the loop does not lock at tt and ss: in hand
+runs of the whole macro at N = 32, started in lock with div 0.5 ns late, the phase error grew in every
+reference period (417 to 2001 ps in eleven periods at tt), and on pll_core with vctl held the pump's
+charge per period did not change with phase (a gain below 0.01 uA, against some 42 uA).
 
 **DAC drain nodes of 170 fF.** The 1 LSB switch cells stood in rows of 16 below the steering pair, and
 the track of ndac or pdac crossed all seven rows, 169 and 175 fF. With the leg of bit 3 that is
