@@ -1,14 +1,15 @@
 # CI time
 
-The whole `.ci/run` took 49.4 minutes in the clean-clone run of 7707c36, with the machine to itself,
-within the 60 minutes that CI must keep to but above the 45 that the last changes aimed at and the
-30 that the specification aims at. The spec check took 257 CPU minutes, the user and system time of
-every process that its benches ran. The loop's three corners are the critical path. They start
-first and end the spec check, and the ff corner, whose settling run takes `reltol = 3e-4`
-(`doc/failures.md`), is the last: its oscillator fit and settling run took 33.8 CPU minutes, within
-the 35 that a corner may take. The runs of 7f44406 and 1bdd239, with the ff settling run at `reltol
-= 1e-3`, took 45.6 and 47.3 minutes. The loop bench's `*_cpu_min` lines are each process's user and
-system time.
+The whole `.ci/run` took 65 minutes in the clean-clone run of 6adc39a, past the 60 minutes that CI
+must keep to, and 49.4 minutes in that of 7707c36, with the machine to itself both times and the
+same benches and row figures. The same runs took 1.3 to 1.5 times the CPU time in the later one: its
+spec check took 344 CPU minutes against 257, and the ff corner's oscillator fit and settling run
+45.9 against 33.8, past the 35 that a corner may take. The specification aims at 30 minutes. The
+spec check's CPU time is the user and system time of every process that its benches ran. The
+loop's three corners are the critical path. They start first and end the spec check, and the ff
+corner, whose settling run takes `reltol = 3e-4` (`doc/failures.md`), is the last. The runs of
+7f44406 and 1bdd239, with the ff settling run at `reltol = 1e-3`, took 45.6 and 47.3 minutes. The
+loop bench's `*_cpu_min` lines are each process's user and system time.
 
 A loop run starts its block parts beside its settling run, and its divider-phase and count runs
 beside both, so it takes up to three cores. The model bench runs its block parts side by side (up
@@ -16,6 +17,41 @@ to eight jobs, the lines part's three codes among them), because it has three ru
 quarter-Cz fault reruns it alone. The spur bench keeps one core a run. Every figure below is wall
 time under the load of the whole run, measured from the start of `.ci/run`, and a bench's
 `cpu_min` is the user and system time of every ngspice and pllmodel process that it ran.
+
+## Clean-clone CI of commit 6adc39a
+
+`.ci/run` in a fresh clone with an empty HOME and nothing else on the machine, started 2026-12-23
+20:49:54, ended SIGNOFF OPEN on both configurations after 65 minutes, with only listed items
+failing (31 of 39 items of `signoff/pll.toml`) and all four planted faults caught. The benches are
+those of b3ff875 and 7707c36, and every row figure is the same (phase error 23.6, 23.7 and 31.0 ps,
+model agreement 2.87, 2.78 and 3.21 %, power 5.10 mW at tt). `signoff/cp.toml` ended at minute 6.0
+(its spec check 320 s), the spec check of `signoff/pll.toml` took 56.3 minutes (3376 s) and ended
+at about minute 62.6, and its three planted faults took 3.2 minutes more. Each run took more CPU
+time than the same run of 7707c36 (the settling run at tt 29.0 CPU minutes against 22.4), which is
+the machine, since no bench changed.
+
+| bench | runs | CPU minutes a run | last ended (minute) |
+|---|---|---|---|
+| loop | 3 | 56.1 to 78.9 | 62.5 (ff), 48.1 (ss), 47.4 (tt) |
+| spur | 15 | 6.69 to 9.33 | 39.3 |
+| model | 3 | 5.36 to 6.99 | 42.0 |
+| ring | 6 | 1.54 to 2.18 | 43.0 |
+| slotline | 3 | 1.17 to 1.70 | |
+| sampler | 3 | 0.39 to 0.54 | |
+| divider | 6 | 0.11 to 0.19 | 43.9 |
+
+The spec check's benches add up to 344 CPU minutes: loop 192.5, spur 115.5, model 18.2, ring 11.0,
+slotline 4.3, sampler 1.5 and divider 0.9.
+
+| loop part, process CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 1.82 | 1.77 | 2.02 |
+| settling run | 29.0 | 29.6 | 43.9 |
+| settling run, wall | 38.8 | 39.3 | 53.0 |
+| divider-phase run | 1.67 | 1.45 | 1.97 |
+| count run, 12.5 periods | 19.6 | 18.1 | 23.8 |
+| block parts | 5.44 | 5.16 | 7.17 |
+| critical path, fit and settling run | 30.8 | 31.4 | 45.9 |
 
 ## Clean-clone CI of commit 7707c36
 
