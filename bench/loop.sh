@@ -45,9 +45,7 @@ loop_timed() {
   local name=$1 start=$SECONDS
   simulate "$name"
   local cpu
-  cpu=$(awk 'NF == 2 && $1 ~ /^[0-9]+\.[0-9]+$/ && $2 ~ /^[0-9]+\.[0-9]+$/ {print $1 + $2; lines++}
-    END {if (lines != 1) exit 1}' "$name.cpu") ||
-    { echo "bench/run: $name.cpu holds no single CPU time" >&2; exit 1; }
+  cpu=$(cpu_seconds "$name.cpu") || { echo "bench/run: $name.cpu holds no single CPU time" >&2; exit 1; }
   awk -v name="$name" -v cpu="$cpu" -v wall=$((SECONDS - start)) \
     'BEGIN {printf "%s_cpu_min = %.3g\n%s_wall_min = %.3g\n", name, cpu / 60, name, wall / 60}' > "$name.minutes"
 }
