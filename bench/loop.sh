@@ -72,7 +72,7 @@ settle_hold=20
 # the reset count of 32, because a short count would lock and halve the pump's code within its
 # twelve periods.
 loop_settle() {
-  local folder=$1 xtrtol=$2 step_ps=$3 step_max_ps=$4
+  local folder=$1 xtrtol=$2 step_ps=$3 step_max_ps=$4 sim_nice=0
   mkdir -p "$folder"
   (
     cd "$folder"
@@ -110,6 +110,7 @@ loop_settle_figures() {
 
 # Oscillator fit of this corner, which leaves vco_fit.spice and vnom
 loop_fit() {
+  local sim_nice=0
   deck vcofit "$root/bench/vcofit.cir" "$dir/codes.spice"
   loop_timed vcofit
   "$measure" tune --vdd "$vdd" --steps 0.9,0.95,1.0,1.05,1.1,1.15,1.2,1.25,1.3 --step-ns 50 --window-ns 30 \
