@@ -380,7 +380,8 @@ reading of the work planned from them gave R28 to R31.
        the spec check 268 and 280 CPU minutes. With the ff settling run at reltol = 3e-4 the CI of
        b3ff875 took 57.3 minutes beside two settle-check runs, and that of 7707c36 49.4 minutes with
        the machine to itself, 257 CPU minutes, and the ff corner's critical path 33.8 CPU minutes;
-       the same benches took 65 minutes and 344 CPU minutes in the CI of 6adc39a. ``make
+       the same benches took 65 minutes in the CI of 6adc39a, and 47 minutes in that of 1e2c650 with
+       every run off the loop's fit and settling runs at nice 10. ``make
        settle-check`` passes at ss (2.43 ps, 0.18 ps) and ff
        (4.07 ps, 0.59 ps). CI's wall time and the ff tail fit stay listed (``ci_time`` and
        ``settle_tail_ff_fit`` in ``signoff/pending``).

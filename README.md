@@ -32,10 +32,8 @@ static_phase_error (with mismatch), jitter, the five flow rows, and the drawn pu
 in `signoff/cp.toml`, met on the extracted pump but judged with its driving blocks undrawn. With
 the extracted pump the loop fails to lock at tt and ss, because the drawn pulse path does not fire
 on the lock pulse, so every loop figure below comes from the schematic pump. The flow and
-the jitter estimate are not built yet. CI took 65 minutes in the clean-clone run of 6adc39a, past the
-60 that it must keep to, on a machine that gave the same runs 1.3 to 1.5 times the CPU time of the
-49.4-minute run of 7707c36; both printed the same figures as the run of b3ff875 below
-(`doc/ci_time.md`).
+the jitter estimate are not built yet. CI took 47 minutes in the clean-clone run of 1e2c650, with the
+same figures as the run of b3ff875 below (`doc/ci_time.md`).
 
 The table gives each row's worst figure over its corners: tt, ss (slow devices, 1.71 V, 125 C) and
 ff (fast devices, 1.89 V, -40 C), the ring and divider rows also at -40 C and 125 C, and five mismatch
@@ -89,7 +87,7 @@ it, so on a fresh machine they are all that is needed:
 
 ```
 make lock     # the closed loop on transistors at tt, with doc/lock_transient.png (about 30 minutes)
-make test     # unit tests, then signoff run on every configuration in signoff/ (50 to 65 minutes on 8 cores)
+make test     # unit tests, then signoff run on every configuration in signoff/ (47 minutes on 8 cores in the last clean-clone run)
 ```
 
 `make unit` runs the measurement-code tests, the model's tests and the logic testbenches alone

@@ -1,15 +1,17 @@
 # CI time
 
-The whole `.ci/run` took 65 minutes in the clean-clone run of 6adc39a, past the 60 minutes that CI
-must keep to, and 49.4 minutes in that of 7707c36, with the machine to itself both times and the
-same benches and row figures. The same runs took 1.3 to 1.5 times the CPU time in the later one: its
-spec check took 344 CPU minutes against 257, and the ff corner's oscillator fit and settling run
-45.9 against 33.8, past the 35 that a corner may take. The specification aims at 30 minutes. The
-spec check's CPU time is the user and system time of every process that its benches ran. The
-loop's three corners are the critical path. They start first and end the spec check, and the ff
-corner, whose settling run takes `reltol = 3e-4` (`doc/failures.md`), is the last. The runs of
-7f44406 and 1bdd239, with the ff settling run at `reltol = 1e-3`, took 45.6 and 47.3 minutes. The
-loop bench's `*_cpu_min` lines are each process's user and system time.
+The whole `.ci/run` took 47 minutes in the clean-clone run of 1e2c650, with the machine to itself.
+That is within the 60 minutes that CI must keep to, but above the 30 that the specification aims at.
+The spec check took 320 CPU minutes, the user and system time of every process that its benches
+ran. The loop's three corners are the critical path: they start first and end the spec check. The
+ff corner, whose settling run takes `reltol = 3e-4` (`doc/failures.md`), is the last. Its
+oscillator fit and settling run took 39.7 CPU minutes, past the 35 that a corner may take. Since
+1e2c650 every ngspice run off that chain runs at nice 10 (`bench/run`), so each settling run holds a
+core of its own (wall 23.9, 24.1 and 38.1 minutes against CPU 23.8, 24.0 and 38.0). The run of
+6adc39a before it, on the same benches without nice, took 65 minutes and 344 CPU minutes: its ff
+settling run took 53.0 wall minutes for 43.9 CPU minutes. The runs of 7707c36, 7f44406 and 1bdd239
+took 49.4, 45.6 and 47.3 minutes. The loop bench's `*_cpu_min` lines are each process's user and
+system time.
 
 A loop run starts its block parts beside its settling run, and its divider-phase and count runs
 beside both, so it takes up to three cores. The model bench runs its block parts side by side (up
@@ -17,6 +19,43 @@ to eight jobs, the lines part's three codes among them), because it has three ru
 quarter-Cz fault reruns it alone. The spur bench keeps one core a run. Every figure below is wall
 time under the load of the whole run, measured from the start of `.ci/run`, and a bench's
 `cpu_min` is the user and system time of every ngspice and pllmodel process that it ran.
+
+## Clean-clone CI of commit 1e2c650
+
+`.ci/run` in a fresh clone with an empty HOME and nothing else on the machine, started 2026-12-23
+22:01:59, ended SIGNOFF OPEN on both configurations after 47 minutes, with only listed items failing
+(31 of 39 items of `signoff/pll.toml`) and all four planted faults caught. Every row figure is that
+of 6adc39a and b3ff875. `signoff/cp.toml` ended at minute 4.9 (its spec check 258 s), the spec
+check of `signoff/pll.toml` took 39.8 minutes (2386 s) and ended at minute 44.9, and its three
+planted faults took 3.1 minutes more. The benches are those of 6adc39a, with one reader of the CPU
+report and every ngspice run off the loop's fit and settling runs at nice 10.
+
+| bench | runs | CPU minutes a run | last ended (minute) |
+|---|---|---|---|
+| loop | 3 | 47.4 to 73.1 | 44.9 (ff), 32.3 (tt), 30.8 (ss) |
+| spur | 15 | 5.50 to 8.61 | 39.5 |
+| model | 3 | 4.29 to 6.95 | 36.4 |
+| ring | 6 | 1.11 to 1.53 | 39.2 |
+| slotline | 3 | 0.86 to 1.24 | 40.0 |
+| sampler | 3 | 0.33 to 0.38 | 39.5 |
+| divider | 6 | 0.09 to 0.13 | 39.5 |
+
+The spec check's benches add up to 320 CPU minutes: loop 189.8, spur 101.6, model 15.6, ring 8.1,
+slotline 3.0, sampler 1.1 and divider 0.6.
+
+| loop part, process CPU minutes | tt | ss | ff |
+|---|---|---|---|
+| oscillator fit | 1.54 | 1.54 | 1.68 |
+| settling run | 23.8 | 24.0 | 38.0 |
+| settling run, wall | 23.9 | 24.1 | 38.1 |
+| divider-phase run | 1.32 | 1.08 | 1.49 |
+| count run, 12.5 periods | 41.5 (22.8 wall) | 16.1 | 21.6 |
+| block parts | 4.93 | 4.61 | 6.57 |
+| critical path, fit and settling run | 25.3 | 25.5 | 39.7 |
+
+The tt count run printed more CPU time than wall time (41.5 against 22.8 minutes), so some of its
+work ran on a second thread; its figures are those of the earlier runs, and the cause has not
+been looked into.
 
 ## Clean-clone CI of commit 6adc39a
 

@@ -774,6 +774,14 @@ at that accuracy, it passed `make settle-check` (periods within 4.07 ps, hold me
 would cost some 39 CPU minutes under the load of a whole run and put CI past 60 minutes, so it
 stays at 2.5 us and the spread of its tail fit is listed in `signoff/pending`.
 
+**CI past 60 minutes on a slower machine.** The clean-clone CI of 6adc39a took 65 minutes on the
+benches that took 49.4 in that of 7707c36. Every run took 1.3 to 1.5 times the CPU time, and the
+settling runs shared the cores with the spur and model benches' runs: the ff settling run took 53.0
+wall minutes for 43.9 CPU minutes. Every ngspice run off the loop's oscillator fit and settling runs
+now runs at nice 10 (`bench/run`), so each settling run holds a core. The CI of 1e2c650 took 47
+minutes, with its ff settling run at 38.1 wall minutes for 38.0 CPU minutes and every figure the same
+(`doc/ci_time.md`).
+
 **Configurations side by side ran out of memory.** To start the loop's corners five minutes
 earlier, `make test` once ran `signoff/cp.toml` beside `signoff/pll.toml`. A pump run on the
 extracted pump holds 1.8 GB, and with eight of them beside the loop's corners, the spur runs and
