@@ -53,6 +53,11 @@ slotline 3.0, sampler 1.1 and divider 0.6.
 | block parts | 4.93 | 4.61 | 6.57 |
 | critical path, fit and settling run | 25.3 | 25.5 | 39.7 |
 
+The clean-clone CI of 2e4ed03, whose tree differs from 1e2c650 in documents and pending reasons
+alone, also took 47 minutes and ended the same way: the spec check of `signoff/pll.toml` 2322 s, its
+faults 168 s, the settling runs 22.2, 24.0 and 36.8 CPU minutes (tt, ss, ff) and every row figure
+the same.
+
 The tt count run printed more CPU time than wall time (41.5 against 22.8 minutes), so some of its
 work ran on a second thread; its figures are those of the earlier runs, and the cause has not
 been looked into.
